@@ -1,0 +1,70 @@
+.subckt bouts_mfb vdd vss dp dn inp inn outp outn range pd
+
+* Fully differential Rauch low-pass, Q = 0.707, DC gain -1 per side.
+* Wide range: R1 = R2 = 10k, R3 = 5k, C1 = 11.25p single-ended (5.63p floating), C2 = 2.81p.
+* Narrow range doubles every R and C (RC x4, 1 MHz). The dp half feeds inp and takes its feedback
+* from outn, so bs = 1 puts outp above outn.
+
+* RANGE DECODE
+XMrbn rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u   ; logic only, drives gates
+XMrbp rangeb range vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* WAKE CLAMP PULSE
+* C1 keeps whatever the receiver left across it during sleep, and that charge would ring out
+* through the loop for more than the wake limit. clamp is high for about 40 ns after pd falls and
+* shorts C1; it stays low in sleep so the receiver sees no differential load.
+XMpn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMpp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRdel pd pdrc vss rppd w=0.5u l=195u b=0                ; 100k, with Cdel about 40 ns at the threshold
+XCdel pdrc vss cap_cmim w=20u l=20u                      ; 0.6p
+XMdn pdrcb pdrc vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMdp pdrcb pdrc vdd vdd sg13_lv_pmos w=1u l=0.13u
+* clampb = NOR(pd, pdrcb) inverted: low only while pd is low and pdrc still high
+XMn1 clampb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMn2 clampb pdrcb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp1 nor1 pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMp2 clampb pdrcb nor1 vdd sg13_lv_pmos w=2u l=0.13u
+XMcn clamp clampb vss vss sg13_lv_nmos w=1u l=0.13u
+XMcp clamp clampb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* Transmission gate, since the receiver may leave the X nodes near either rail
+XMkn xp clamp xn vss sg13_lv_nmos w=40u l=1u            ; long channel for the low threshold at mid-rail
+XMkp xp clampb xn vdd sg13_lv_pmos w=40u l=0.5u         ; conducts when the X nodes sit high
+
+* P HALF
+XR1pa dp r1p vss rppd w=2u l=77.1u b=0                   ; 10k, w = 2u for matching
+XR1pb r1p xp vss rppd w=2u l=77.1u b=0                   ; 10k, bypassed in wide
+XS1p r1p range xp vss sg13_lv_nmos w=30u l=1u            ; Ron < 1k at ss, 1.08 V, -40 C
+XR2pa outn r2p vss rppd w=2u l=77.1u b=0
+XR2pb r2p xp vss rppd w=2u l=77.1u b=0
+XS2p r2p range xp vss sg13_lv_nmos w=30u l=1u
+XR3pa xp r3p vss rppd w=2u l=38.4u b=0                   ; 5k
+XR3pb r3p inp vss rppd w=2u l=38.4u b=0
+XS3p r3p range inp vss sg13_lv_nmos w=60u l=1u           ; Ron < 500 at ss, 1.08 V, -40 C
+XC2pa inp outn cap_cmim w=43.3u l=43.3u                  ; 2.81p, bottom plate on the output
+XC2pb c2p outn cap_cmim w=43.3u l=43.3u
+XT2p inp rangeb c2p vss sg13_lv_nmos w=40u l=1u          ; on the virtual-ground side, so its Ron barely moves
+
+* N HALF
+XR1na dn r1n vss rppd w=2u l=77.1u b=0
+XR1nb r1n xn vss rppd w=2u l=77.1u b=0
+XS1n r1n range xn vss sg13_lv_nmos w=30u l=1u
+XR2na outp r2n vss rppd w=2u l=77.1u b=0
+XR2nb r2n xn vss rppd w=2u l=77.1u b=0
+XS2n r2n range xn vss sg13_lv_nmos w=30u l=1u
+XR3na xn r3n vss rppd w=2u l=38.4u b=0
+XR3nb r3n inn vss rppd w=2u l=38.4u b=0
+XS3n r3n range inn vss sg13_lv_nmos w=60u l=1u
+XC2na inn outp cap_cmim w=43.3u l=43.3u
+XC2nb c2n outp cap_cmim w=43.3u l=43.3u
+XT2n inn rangeb c2n vss sg13_lv_nmos w=40u l=1u
+
+* FLOATING C1
+* Each value is split into two antiparallel halves, so both X nodes carry the same bottom plate.
+XC1a1 xp xn cap_cmim w=43.3u l=43.3u                     ; 2 x 2.81p = 5.63p floating
+XC1a2 xn xp cap_cmim w=43.3u l=43.3u
+XC1b1 c1p c1n cap_cmim w=43.3u l=43.3u                   ; added in narrow
+XC1b2 c1n c1p cap_cmim w=43.3u l=43.3u
+XT1p xp rangeb c1p vss sg13_lv_nmos w=100u l=1u          ; two in series with C1b, 100u keeps the zero far
+XT1n xn rangeb c1n vss sg13_lv_nmos w=100u l=1u
+
+.ends bouts_mfb

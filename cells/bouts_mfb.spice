@@ -19,13 +19,13 @@ XRdel pd pdrc vss rppd w=0.5u l=195u b=0                ; 100k, with Cdel about 
 XCdel pdrc vss cap_cmim w=20u l=20u                      ; 0.6p
 XMdn pdrcb pdrc vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMdp pdrcb pdrc vdd vdd sg13_lv_pmos w=1u l=0.13u
-* clampb = NOR(pd, pdrcb) inverted: low only while pd is low and pdrc still high
-XMn1 clampb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMn2 clampb pdrcb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMp1 nor1 pd vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMp2 clampb pdrcb nor1 vdd sg13_lv_pmos w=2u l=0.13u
-XMcn clamp clampb vss vss sg13_lv_nmos w=1u l=0.13u
-XMcp clamp clampb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* clamp = NOR(pd, pdrcb), high only while pd is low and pdrc still high
+XMn1 clamp pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMn2 clamp pdrcb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp1 nor1 pd vdd vdd sg13_lv_pmos w=4u l=0.13u           ; series pair drives the 40u clamp gate in a few ns
+XMp2 clamp pdrcb nor1 vdd sg13_lv_pmos w=4u l=0.13u
+XMcn clampb clamp vss vss sg13_lv_nmos w=1u l=0.13u
+XMcp clampb clamp vdd vdd sg13_lv_pmos w=2u l=0.13u
 * Transmission gate, since the receiver may leave the X nodes near either rail
 XMkn xp clamp xn vss sg13_lv_nmos w=40u l=1u            ; long channel for the low threshold at mid-rail
 XMkp xp clampb xn vdd sg13_lv_pmos w=40u l=0.5u         ; conducts when the X nodes sit high

@@ -1,0 +1,31 @@
+BOUTS filter corner: network, core and bias with the ADC load, driven through the driver's output resistance
+.include ../cells/bouts.spice
+.include lib/adc_load.spice
+.include lib/bench_sources.spice
+.include lib/filter_harness.spice
+
+.param vdd=1.2
+.param range=0
+
+.control
+save v(outp) v(outn) v(xdut.vcm) i(vsup)
+op
+let vcm_error = (v(outp) + v(outn))/2 - v(xdut.vcm)
+let supply_ua = -i(vsup)*1e6
+print vcm_error supply_ua
+set op_ok = 0
+if abs(vcm_error) < 0.05
+  set op_ok = 1
+end
+ac dec 40 1k 100meg
+let gain_db = db(v(outp) - v(outn))
+meas ac gain_dc find gain_db at=1k
+let corner_level = gain_dc - 3
+meas ac f3db when gain_db=corner_level fall=1
+let f3db_mhz = f3db/1e6
+if $op_ok = 1
+  print f3db_mhz
+else
+  echo "operating point wrong, no figure"
+end
+.endc

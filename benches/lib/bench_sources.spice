@@ -1,0 +1,20 @@
+.subckt bench_bits bit bitb bs bsb vsup
+Bbs bsdrv 0 V = v(vsup)*v(bit)
+Bbsb bsbdrv 0 V = v(vsup)*v(bitb)
+Rbs bsdrv bs 500
+Rbsb bsbdrv bsb 500
+.ends bench_bits
+
+.subckt bench_iref iref
+Iref 0 iref 10u
+Rref iref 0 10meg
+Cref iref 0 1p
+.ends bench_iref
+
+* Samples at (8k + 8.5) T, the middle of a bit, at the end of a 4-bit track phase
+.subckt bench_adc outp outn vss
+Vclk clkdrv vss PULSE(0 1.65 {4.5*tbit - 0.1n} 200p 200p {4*tbit - 200p} {8*tbit})
+Rclk clkdrv clk 100
+Xadcp outp clk vss adc_load
+Xadcn outn clk vss adc_load
+.ends bench_adc

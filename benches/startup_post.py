@@ -1,0 +1,16 @@
+import benchdata
+
+
+def main():
+    columns = benchdata.read_columns(benchdata.run_file("startup.txt"))
+    settle = benchdata.settling_time(columns, 0.0)
+    print(f"settle_us = {settle * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except benchdata.Unsettled as error:
+        print(f"no figure: {error}")
+    except (benchdata.BenchError, ValueError, KeyError) as error:
+        benchdata.fail(str(error))

@@ -1,0 +1,53 @@
+BOUTS tone: whole circuit, short pattern, one period after settling
+.include ../cells/bouts.spice
+.include lib/adc_load.spice
+.include lib/bench_sources.spice
+.include ../build/patterns/short_1v08.inc
+.include ../build/patterns/short_1v20.inc
+.include ../build/patterns/short_1v32.inc
+
+.param vdd=1.2
+.param range=0
+.param tbit=6.25n
+.param tstart={416*tbit}
+.param tstop={tstart + 2048*tbit}
+
+* SUPPLY AND CONTROLS
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Vrange rangedrv 0 {range*vdd}
+Rrange rangedrv range 1k
+Vpd pddrv 0 0
+Rpd pddrv pd 1k
+Xiref iref bench_iref
+
+* BITSTREAM
+* Each supply gets the pattern encoded at 0.5 V / vdd
+.if (vdd < 1.14)
+Xpattern bit bitb pattern_short_1v08
+.elseif (vdd < 1.26)
+Xpattern bit bitb pattern_short_1v20
+.else
+Xpattern bit bitb pattern_short_1v32
+.endif
+Xbits bit bitb bs bsb vsup bench_bits
+
+* CIRCUIT AND ADC
+Xdut vdd 0 bs bsb range pd iref outp outn bouts
+Xadc outp outn 0 bench_adc
+
+.tran 0.1n {tstop} 0 1n
+
+.control
+save v(outp) v(outn) v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(vsup) i(vsup)
+run
+let tstart = 416*6.25e-9
+let tstop = tstart + 2048*6.25e-9
+let supply_power = -v(vsup)*i(vsup)
+meas tran power_avg avg supply_power from=$&tstart to=$&tstop
+let power_mw = power_avg*1e3
+print power_mw
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt v(outp) v(outn) v(xadc.xadcp.hold) v(xadc.xadcn.hold)
+.endc

@@ -1,0 +1,49 @@
+import numpy
+
+import benchdata
+from bouts import pattern, spectrum
+
+SETTLE_BITS = 416
+TONE_BIN = 3
+POINTS = 8192
+CORNER_HZ = {0: 1e6, 1: 4e6}
+
+
+def main():
+    vdd = float(benchdata.setting("vdd"))
+    wide = int(float(benchdata.setting("range")))
+    columns = benchdata.read_columns(benchdata.run_file("tone.txt"))
+    time = columns["time"]
+    output = columns["v(outp)"] - columns["v(outn)"]
+    held = columns["v(xadc.xadcp.hold)"] - columns["v(xadc.xadcn.hold)"]
+
+    tone = pattern.load(short_name(vdd))
+    start = SETTLE_BITS * benchdata.BIT_PERIOD
+    period = tone.length * benchdata.BIT_PERIOD
+
+    values = spectrum.resample(time, output, start, period, POINTS)
+    amplitude = spectrum.tone(values, TONE_BIN)
+    ideal = spectrum.ideal_tone(tone.bits, TONE_BIN, vdd, CORNER_HZ[wide], benchdata.BIT_PERIOD)
+    levels, worst = spectrum.harmonics_dbc(values, TONE_BIN)
+
+    # ADC samples, one period at 20 MHz
+    instants = benchdata.adc_instants(start, start + period)[: tone.length // benchdata.ADC_DECIMATION]
+    sampled = spectrum.tone(numpy.interp(instants, time, held), TONE_BIN)
+
+    print(f"amplitude_error_db = {20 * numpy.log10(amplitude / ideal):.4f}")
+    print(f"harmonics_dbc = {worst:.2f}")
+    for order, level in levels.items():
+        print(f"hd{order}: {level:.2f} dBc")
+    print(f"tone amplitude {amplitude:.5f} V, ideal {ideal:.5f} V, ADC samples {sampled:.5f} V "
+          f"({20 * numpy.log10(sampled / amplitude):+.3f} dB against the continuous output)")
+
+
+def short_name(vdd):
+    return f"build/patterns/short_{int(vdd)}v{round((vdd % 1) * 100):02d}.pat"
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (benchdata.BenchError, ValueError, KeyError) as error:
+        benchdata.fail(str(error))

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it by hand: headroom,
+range, stability and start-up at the worst corner, the mode changes, the budgets and the CPU time of
+the longest run. A second reading of the plan and the specification added cases 18 to 20. Every
+fault below was fixed in the plan or the circuit, and none was fixed by easing a limit. The last
+column names the bench, test or run that covers each fault, or says that its cover is still pending
+(each pending cover is also a row of ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The common-mode loop closed inside the drawn core, so no probe could open it in an extracted
+       netlist.
+     - blocker
+     - ``bouts_ota`` brings out ``sensp`` and ``sensn``. The top level joins them to the outputs.
+     - ``benches/loop.sp`` (``cm_phase_margin``, both ranges, every corner, -40 and 85 C). On the
+       extracted core and with a CM step cross-check: pending.
+   * - 2
+     - Mid-rail range switches and clamps fell in a dead band at ss, 1.08 V, -40 C (wide corner near
+       2.1 MHz).
+     - major
+     - Mid-rail switches are long-channel NMOS or transmission gates sized at ss, -40 C, with Ron at
+       most 10 % of the bypassed half.
+     - ``benches/ac.sp`` (``corner_narrow``, ``corner_wide`` at ss, -40 C). The printed Ron of each
+       switch: pending.
+   * - 3
+     - The loop bench had no ADC load. With 1 pF behind the switch the phase margin dropped from 65
+       to about 47 degrees.
+     - major
+     - The loop, ac and noise benches carry the ADC branch with its switch closed.
+     - ``benches/loop.sp``, ``benches/lib/filter_harness.spice``.
+   * - 4
+     - A transmission-gate ADC switch has the same dead band at 0.6 V, so the load vanished at ss.
+     - major
+     - The ADC load is an NMOS switch on a boosted 1.65 V clock.
+     - ``benches/tone_post.py`` prints the sampled tone against the continuous one at every corner.
+   * - 5
+     - Output headroom was checked at -40 C. At ss, 85 C the second-stage PMOS keeps 0.139 V and no
+       locked tone run covered that case.
+     - minor
+     - Headroom rule set at ss, 1.08 V, 85 C, 0.27 V per side.
+     - Recorded make target for the tone at ss, 85 C: pending.
+   * - 6
+     - vcm had no current during the bias start at wake and fell by up to 430 mV.
+     - major
+     - No signal node is parked at vcm in power-down. vcm is needed only awake and starts within 50 ns.
+     - Wake rows (``benches/idle.sp``). The printed vcm after pd falls: pending.
+   * - 7
+     - Power-up with pd low could latch with both outputs at vss and the input pair off.
+     - major
+     - The common-mode loop moves the outputs from any level with the input pair off. A startup row is
+       locked and the AC benches refuse a wrong operating point.
+     - ``benches/startup.sp`` (``startup``), operating-point checks in the loop, ac and noise benches.
+   * - 8
+     - The wake measure was unsound: free pd phase, a 50 ns average that hid a 30 MHz ring, no final
+       value.
+     - major
+     - Wake is read on the ADC's 20 MHz samples against the mean of the last ten. The idle pattern
+       1001 starts in phase with pd at a bit boundary.
+     - ``tests/test_wake.py`` (known settling time, 30 MHz ring), ``benches/idle.sp``. The sweep of
+       eight release phases: pending.
+   * - 9
+     - Short-channel NMOS power-down switches at 0.65 V could not turn on at ss, -40 C.
+     - major
+     - Covered by the fixes of 2 and 6.
+     - ``benches/idle.sp`` at ss, -40 C.
+   * - 10
+     - A garbled or wrong-length pattern was not refused.
+     - minor
+     - The loader refuses lengths other than 2^n (n at least 11), symbols other than 0 and 1,
+       non-prime bins and patterns that do not match their encoder parameters.
+     - ``tests/cases`` (one flipped bit, 2^16 - 8 bits, 2^16 + 1 bits, a symbol 2), ``tests/test_pattern.py``.
+   * - 11
+     - Kind models runs no DRC or LVS, so a drawn short would land green.
+     - blocker
+     - The drawn core gets a configuration of kind analog.
+     - Pending: the core is not drawn yet.
+   * - 12
+     - The SFDR floor at ff is about -68 dBc at the worst ADC phase, not -73 dBc.
+     - major
+     - SFDR is read at the worst of eight ADC phases and the encoder selects its pattern by the
+       worst-phase floor at 1.2 MHz.
+     - Encoder selection in ``bouts/encoder.py``. The model against a direct FFT and the ``sfdr`` row:
+       pending.
+   * - 13
+     - Power-down leakage at ff, 1.32 V, 85 C through output clamps into the vcm resistor.
+     - major
+     - No output clamps, and every path from vdd to vss has a short-channel device off in series.
+     - ``sleep_current`` at ff, 85 C, both ranges (``benches/idle.sp``).
+   * - 14
+     - CI time was at or over the 30 minute aim.
+     - major
+     - Power rows read from the tone bench, long runs start from an operating point.
+     - CI log and the CPU time of one tone run in ``doc/design_notes.rst``.
+   * - 15
+     - The wake line for the idle start-up and the C2 step were wrong.
+     - minor
+     - Idle pattern 1001 in phase, C2 step of 64 mV, CM and differential settling run together.
+     - ``benches/idle_post.py`` prints the differential and CM settling apart.
+   * - 16
+     - Clamping the outputs in power-down would load the receiver on the shared ADC input.
+     - major
+     - Outputs float in power-down.
+     - Make target for the leakage and capacitance on the ADC input while asleep: pending.
+   * - 17
+     - The noise budget's total was 137 uV rss, not 130.
+     - minor
+     - Op-amp line set to 80 uV.
+     - ``noise_wide`` (``benches/noise.sp``). Printing each contributor: pending.
+   * - 18
+     - Charge left across C1 by the receiver during sleep rings out after pd falls and breaks both wake
+       limits at ss. The idle bench left the outputs undriven, so it did not show.
+     - major
+     - A transmission gate shorts C1 for about 40 ns after pd falls. It is open in sleep, so the
+       receiver sees no differential load.
+     - ``benches/idle.sp`` drives the outputs during sleep to both differential extremes and to a
+       common mode near each rail and lets go at pd.
+   * - 19
+     - An amplifier stuck at a rail passes the start-up and wake rows, since settling is judged
+       against the run's own final value.
+     - major
+     - The startup and idle benches give no figure unless the final common mode is within 50 mV of
+       the intended vcm (0.6 V scaled by the resistor corner) and the final differential output is
+       within 20 mV of zero.
+     - ``benches/benchdata.py``, ``benches/startup.sp``, ``benches/idle.sp``.
+   * - 20
+     - The model's op-amp has a constant gain and no distortion, so a -61 dBc third harmonic could
+       pass as 66 dBc SFDR.
+     - major
+     - The model takes the loaded op-amp's gain against output voltage from a DC sweep at each corner
+       and sample. Its harmonics are checked against the tone bench.
+     - Pending: the model is not built yet.

@@ -1,0 +1,138 @@
+BOUTS filter loop stability with Tian probes
+
+.include ../cells/bouts_mfb.spice
+.include ../cells/bouts_ota.spice
+.include lib/adc_load.spice
+
+.param range=0
+
+* SUPPLY AND CONTROLS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pdsource 0 0
+Rpd pdsource pd 1k
+Vrange rangesource 0 {range*vdd}
+Rrange rangesource range 1k
+Vclock clock 0 1.65                                  ; ADC switches held closed
+
+* DRIVER OUTPUT RESISTANCE
+Vdrive drivemid 0 {vdd/2} ac 0
+Rdp drivemid dp 100
+Rdn drivemid dn 100
+
+* BIAS STAND-INS
+Vvcm vcmsource 0 0.6
+Rvcm vcmsource vcm 10k
+Ibias vdd ibias {10u + 30u*range}
+Rbias ibias vss 1Meg                                 ; mirror output resistance
+
+* FILTER AND CORE
+xmfb vdd vss dp dn inp inn outp outn range pd bouts_mfb
+xota vdd vss inp inn corep coren sensp sensn vcm ibias range pd bouts_ota
+
+* DIFFERENTIAL PROBE AT THE CORE OUTPUTS
+Vdmp outp corep dc 0 ac 0
+Vdmn outn coren dc 0 ac 0
+Idmp 0 corep dc 0 ac 0
+Idmn 0 coren dc 0 ac 0
+
+* COMMON-MODE PROBE AT THE SENSE PORTS
+Vcmp sensp outp dc 0 ac 0
+Vcmn sensn outn dc 0 ac 0
+Icmp 0 outp dc 0 ac 0
+Icmn 0 outn dc 0 ac 0
+
+* ADC LOAD AND WIRES
+xadcp outp clock vss adc_load
+xadcn outn clock vss adc_load
+Cwdp dp vss 30f
+Cwdn dn vss 30f
+Cwinp inp vss 10f
+Cwinn inn vss 10f
+Cwoutp outp vss 60f
+Cwoutn outn vss 60f
+Cwibias ibias vss 20f
+Cwvcm vcm vss 20f
+
+.control
+set units=degrees
+
+* OPERATING POINT
+op
+let tail = abs(@n.xota.xopamp.xmtail.nsg13_lv_nmos[ids])
+let tail_design = 2*@ibias[dc]
+let tail_error = tail/tail_design - 1
+let offset_p = v(outp) - v(vcm)
+let offset_n = v(outn) - v(vcm)
+echo "operating point: tail $&tail A, design $&tail_design A, outputs $&offset_p V and $&offset_n V from vcm"
+let op_good = abs(tail_error) lt 0.3 and abs(offset_p) lt 0.05 and abs(offset_n) lt 0.05
+if op_good = 0
+  echo "operating point out of range, no figures"
+  quit 1
+end
+
+* DIFFERENTIAL LOOP
+alter @vdmp[acmag] = 1
+alter @vdmn[acmag] = -1
+ac dec 40 1k 10g
+alter @vdmp[acmag] = 0
+alter @vdmn[acmag] = 0
+alter @idmp[acmag] = 1
+alter @idmn[acmag] = -1
+ac dec 40 1k 10g
+alter @idmp[acmag] = 0
+alter @idmn[acmag] = 0
+
+* COMMON-MODE LOOP
+alter @vcmp[acmag] = 1
+alter @vcmn[acmag] = 1
+ac dec 40 1k 10g
+alter @vcmp[acmag] = 0
+alter @vcmn[acmag] = 0
+alter @icmp[acmag] = 1
+alter @icmn[acmag] = 1
+ac dec 40 1k 10g
+
+* TIAN LOOP GAIN
+* Tv = -v(driver side)/v(loop side), Ti = (injected + i(probe))/(-i(probe)),
+* T = (Tv Ti - 1)/(Tv + Ti + 2)
+let tv_dm = -(ac1.v(corep) - ac1.v(coren))/(ac1.v(outp) - ac1.v(outn))
+let i_dm = ac2.i(vdmp) - ac2.i(vdmn)
+let ti_dm = (2 + i_dm)/(-i_dm)
+let t_dm = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
+let tv_cm = -(ac3.v(outp) + ac3.v(outn))/(ac3.v(sensp) + ac3.v(sensn))
+let i_cm = ac4.i(vcmp) + ac4.i(vcmn)
+let ti_cm = (2 + i_cm)/(-i_cm)
+let t_cm = (tv_cm*ti_cm - 1)/(tv_cm + ti_cm + 2)
+let t_dm_db = db(t_dm)
+let t_cm_db = db(t_cm)
+let t_dm_phase = cph(t_dm)
+let t_cm_phase = cph(t_cm)
+
+* PHASE MARGINS
+let dc_dm = t_dm_db[0]
+let dc_cm = t_cm_db[0]
+let f_dm = -1
+let f_cm = -1
+meas ac f_dm when t_dm_db=0 fall=1 > /dev/null
+meas ac f_cm when t_cm_db=0 fall=1 > /dev/null
+if f_dm le 0 or f_cm le 0 or dc_dm lt 20 or dc_cm lt 20
+  echo "no unity-gain crossing found: dc loop gains $&dc_dm dB and $&dc_cm dB"
+  quit 1
+end
+let phase_dm = -1000
+let phase_cm = -1000
+meas ac phase_dm find t_dm_phase at=f_dm > /dev/null
+meas ac phase_cm find t_cm_phase at=f_cm > /dev/null
+if phase_dm lt -900 or phase_cm lt -900
+  echo "phase measure failed"
+  quit 1
+end
+let pm_dm = 180 + phase_dm
+let pm_cm = 180 + phase_cm
+echo "crossovers: differential $&f_dm Hz, common mode $&f_cm Hz"
+echo "pm_dm_deg = $&pm_dm"
+echo "pm_cm_deg = $&pm_cm"
+.endc
+
+.end

@@ -30,17 +30,17 @@ XKgatep gatep pdb vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; output PM
 XKgaten gaten pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT STAGE
-XMoutp outp gatep vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40          ; weak inversion, saturated at 0.14 V at ss, 85 C
-XMoutn outn gaten vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40
+XMoutp outp gatep vdd vdd sg13_lv_pmos w=400u l=0.3u ng=40          ; weak inversion, saturated at 0.14 V at ss, 85 C
+XMoutn outn gaten vdd vdd sg13_lv_pmos w=400u l=0.3u ng=40
 XMsinkp outp ibias sinkfootp vss sg13_lv_nmos w=128u l=1u ng=16    ; 8 x diode, 80 or 320 uA
 XFsinkp sinkfootp pdb vss vss sg13_lv_nmos w=32u l=0.13u
 XMsinkn outn ibias sinkfootn vss sg13_lv_nmos w=128u l=1u ng=16
 XFsinkn sinkfootn pdb vss vss sg13_lv_nmos w=32u l=0.13u
 
 * MILLER COMPENSATION
-XRzp gatep millerp vss rppd w=2u l=6u b=0                            ; nulling resistor, about 800 ohm
+XRzp gatep millerp vss rppd w=2u l=12u b=0                           ; nulling resistor, about 1.6 kohm
 XCcp millerp outp cap_cmim w=25.8u l=25.8u                           ; 1 pF, bottom plate on the output
-XRzn gaten millern vss rppd w=2u l=6u b=0
+XRzn gaten millern vss rppd w=2u l=12u b=0
 XCcn millern outn cap_cmim w=25.8u l=25.8u
 
 .ends bouts_opamp

@@ -3,6 +3,8 @@
 * POWER-DOWN LOGIC
 XMpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMsleepn sleep pdb vss vss sg13_lv_nmos w=2u l=0.13u                ; drives the header gate
+XMsleepp sleep pdb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * BIAS DIODE
 * Every NMOS current source has its own short-channel footer, sized at the same current per width
@@ -30,12 +32,15 @@ XKgatep gatep pdb vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; output PM
 XKgaten gaten pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT STAGE
-XMoutp outp gatep vdd vdd sg13_lv_pmos w=400u l=0.3u ng=40          ; weak inversion, saturated at 0.14 V at ss, 85 C
-XMoutn outn gaten vdd vdd sg13_lv_pmos w=400u l=0.3u ng=40
-XMsinkp outp ibias sinkfootp vss sg13_lv_nmos w=128u l=1u ng=16    ; 8 x diode, 80 or 320 uA
-XFsinkp sinkfootp pdb vss vss sg13_lv_nmos w=32u l=0.13u
-XMsinkn outn ibias sinkfootn vss sg13_lv_nmos w=128u l=1u ng=16
-XFsinkn sinkfootn pdb vss vss sg13_lv_nmos w=32u l=0.13u
+* The output PMOS must be wide to stay saturated at 0.14 V, so it leaks too much on its own in power-down.
+* A shared short-channel header stacks with it, and carries only common-mode current when active.
+XHout outsupply sleep vdd vdd sg13_lv_pmos w=1000u l=0.13u ng=50     ; a few mV at 2 x 400 uA
+XMoutp outp gatep outsupply vdd sg13_lv_pmos w=1600u l=0.2u ng=80    ; 0.25 uA/um at ss, 85 C, wide
+XMoutn outn gaten outsupply vdd sg13_lv_pmos w=1600u l=0.2u ng=80
+XMsinkp outp ibias sinkfootp vss sg13_lv_nmos w=112u l=1u ng=14    ; 7 x diode, near 8 x with the drain at mid-rail
+XFsinkp sinkfootp pdb vss vss sg13_lv_nmos w=28u l=0.13u
+XMsinkn outn ibias sinkfootn vss sg13_lv_nmos w=112u l=1u ng=14
+XFsinkn sinkfootn pdb vss vss sg13_lv_nmos w=28u l=0.13u
 
 * MILLER COMPENSATION
 XRzp gatep millerp vss rppd w=2u l=12u b=0                           ; nulling resistor, about 1.6 kohm

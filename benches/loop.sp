@@ -112,6 +112,12 @@ let t_cm_phase = cph(t_cm)
 * PHASE MARGINS
 let dc_dm = t_dm_db[0]
 let dc_cm = t_cm_db[0]
+let sign_dm = real(t_dm[0])
+let sign_cm = real(t_cm[0])
+if sign_dm le 0 or sign_cm le 0
+  echo "loop gain not negative feedback at the lowest frequency"
+  quit 1
+end
 let f_dm = -1
 let f_cm = -1
 meas ac f_dm when t_dm_db=0 fall=1 > /dev/null
@@ -128,9 +134,22 @@ if phase_dm lt -900 or phase_cm lt -900
   echo "phase measure failed"
   quit 1
 end
+* Wrap the margins into (-180, 180], so a loop whose phase climbs through a wrap reads low, not high
 let pm_dm = 180 + phase_dm
 let pm_cm = 180 + phase_cm
-echo "crossovers: differential $&f_dm Hz, common mode $&f_cm Hz"
+while pm_dm gt 180
+  let pm_dm = pm_dm - 360
+end
+while pm_dm le -180
+  let pm_dm = pm_dm + 360
+end
+while pm_cm gt 180
+  let pm_cm = pm_cm - 360
+end
+while pm_cm le -180
+  let pm_cm = pm_cm + 360
+end
+echo "crossovers: differential $&f_dm Hz, common mode $&f_cm Hz; lowest-frequency loop gains $&dc_dm dB and $&dc_cm dB"
 echo "pm_dm_deg = $&pm_dm"
 echo "pm_cm_deg = $&pm_cm"
 .endc

@@ -3,47 +3,57 @@
 * POWER-DOWN LOGIC
 XMpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMsleepn sleep pdb vss vss sg13_lv_nmos w=2u l=0.13u                ; drives the header gate
+XMsleepn sleep pdb vss vss sg13_lv_nmos w=2u l=0.13u                 ; drives the 1000u header gate
 XMsleepp sleep pdb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * BIAS DIODE
-* Every NMOS current source has its own short-channel footer, sized at the same current per width
-* as the diode's, so the footer drops cancel in the mirror ratios.
-XMdiode ibias ibias diodefoot vss sg13_lv_nmos w=16u l=1u ng=2     ; 10 or 40 uA
-XFdiode diodefoot pdb vss vss sg13_lv_nmos w=4u l=0.13u              ; footer, quarter width
-XKbias ibias pd vss vss sg13_lv_nmos w=1u l=0.13u                    ; clamp to vss in power-down
+* Each NMOS current source has its own short-channel footer at a quarter of its width, so every
+* footer drops the same few millivolts and the mirror ratios hold.
+XMdiode ibias ibias diodefoot vss sg13_lv_nmos w=16u l=1u ng=2       ; 10 or 40 uA, same L as every mirror
+XFdiode diodefoot pdb vss vss sg13_lv_nmos w=4u l=0.13u
+XKbias ibias pd vss vss sg13_lv_nmos w=1u l=0.13u                    ; holds the mirrors off in power-down
 
 * INPUT PAIR
-XMtail tail ibias tailfoot vss sg13_lv_nmos w=32u l=1u ng=4        ; 2 x diode, 20 or 80 uA
+XMtail tail ibias tailfoot vss sg13_lv_nmos w=32u l=1u ng=4          ; 2 x diode, 20 or 80 uA
 XFtail tailfoot pdb vss vss sg13_lv_nmos w=8u l=0.13u
-XMinp gatep inp tail vss sg13_lv_nmos w=40u l=1u ng=4              ; 1 uA/um wide, keeps the tail above 150 mV at ss
+XMinp gatep inp tail vss sg13_lv_nmos w=40u l=1u ng=4                ; 1 uA/um wide, tail keeps 150 mV at ss, -40 C
 XMinn gaten inn tail vss sg13_lv_nmos w=40u l=1u ng=4
 
 * FIRST-STAGE LOADS
-* The loads follow cmc alone and the bleeds pull the first-stage outputs down whenever the common-mode
-* loop throttles them, so a low output common mode turns the output PMOS on even with the input pair off.
-XMloadp gatep cmc vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2             ; 1.2 x CMFB diode, tail/2 plus bleed
-XMloadn gaten cmc vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2
-XMbleedp gatep ibias bleedfootp vss sg13_lv_nmos w=3.2u l=1u       ; 0.2 x diode, 2 or 8 uA
-XFbleedp bleedfootp pdb vss vss sg13_lv_nmos w=0.8u l=0.13u
-XMbleedn gaten ibias bleedfootn vss sg13_lv_nmos w=3.2u l=1u
-XFbleedn bleedfootn pdb vss vss sg13_lv_nmos w=0.8u l=0.13u
-XKgatep gatep pdb vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; output PMOS off in power-down
+* The loads take their gate from the average of the two first-stage outputs, so they are current
+* sources to the difference and diodes to the common mode. Without that the tail's output conductance,
+* fed back through the filter's common-mode divider, makes a positive common-mode loop stronger than one.
+* The loads also mirror into the output PMOS, so with the input pair off and cmc throttled the bleeds
+* alone still turn the outputs up, which brings the outputs and inputs up from vss after power-up.
+XMloadp gatep loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8 ; 1:10 mirror to the output PMOS, 8 or 32 uA
+XMloadn gaten loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8
+XRavgp gatep loadgate vss rppd w=0.5u l=580u b=0                     ; 300 kohm, light on the differential gain
+XRavgn gaten loadgate vss rppd w=0.5u l=580u b=0
+XCavgp gatep loadgate cap_cmim w=14.1u l=14.1u                       ; 0.3 pF, keeps the average flat past the crossover
+XCavgn gaten loadgate cap_cmim w=14.1u l=14.1u
+XMtrimp gatep cmc vdd vdd sg13_lv_pmos w=27u l=0.5u ng=2             ; 1.35 x CMFB diode, 14 or 56 uA
+XMtrimn gaten cmc vdd vdd sg13_lv_pmos w=27u l=0.5u ng=2
+XMbleedp gatep ibias bleedfootp vss sg13_lv_nmos w=13u l=1u ng=2     ; 0.8 x diode, 12 or 48 uA with the drain high
+XFbleedp bleedfootp pdb vss vss sg13_lv_nmos w=3.2u l=0.13u
+XMbleedn gaten ibias bleedfootn vss sg13_lv_nmos w=13u l=1u ng=2
+XFbleedn bleedfootn pdb vss vss sg13_lv_nmos w=3.2u l=0.13u
+XKgatep gatep pdb vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; loads and output PMOS off in power-down
 XKgaten gaten pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT STAGE
-* The output PMOS must be wide to stay saturated at 0.14 V, so it leaks too much on its own in power-down.
-* A shared short-channel header stacks with it, and carries only common-mode current when active.
-XHout outsupply sleep vdd vdd sg13_lv_pmos w=1000u l=0.13u ng=50     ; a few mV at 2 x 400 uA
+* The output PMOS is wide enough to stay saturated with 0.14 V across it, and on its own it would
+* leak about 1 uA a side in power-down at ff, 85 C. The shared header stacks with it and carries only
+* common-mode current when active.
+XHout outsupply sleep vdd vdd sg13_lv_pmos w=1000u l=0.13u ng=50     ; 2 to 3 mV at 2 x 400 uA
 XMoutp outp gatep outsupply vdd sg13_lv_pmos w=1600u l=0.2u ng=80    ; 0.25 uA/um at ss, 85 C, wide
 XMoutn outn gaten outsupply vdd sg13_lv_pmos w=1600u l=0.2u ng=80
-XMsinkp outp ibias sinkfootp vss sg13_lv_nmos w=112u l=1u ng=14    ; 7 x diode, near 8 x with the drain at mid-rail
+XMsinkp outp ibias sinkfootp vss sg13_lv_nmos w=112u l=1u ng=14      ; 7 x diode, near 8 x with the drain at mid-rail
 XFsinkp sinkfootp pdb vss vss sg13_lv_nmos w=28u l=0.13u
 XMsinkn outn ibias sinkfootn vss sg13_lv_nmos w=112u l=1u ng=14
 XFsinkn sinkfootn pdb vss vss sg13_lv_nmos w=28u l=0.13u
 
 * MILLER COMPENSATION
-XRzp gatep millerp vss rppd w=2u l=12u b=0                           ; nulling resistor, about 1.6 kohm
+XRzp gatep millerp vss rppd w=2u l=12u b=0                           ; 1.6 kohm, zero near the wide-range crossover
 XCcp millerp outp cap_cmim w=25.8u l=25.8u                           ; 1 pF, bottom plate on the output
 XRzn gaten millern vss rppd w=2u l=12u b=0
 XCcn millern outn cap_cmim w=25.8u l=25.8u

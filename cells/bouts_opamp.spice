@@ -20,11 +20,10 @@ XMinp gatep inp tail vss sg13_lv_nmos w=40u l=1u ng=4                ; 1 uA/um w
 XMinn gaten inn tail vss sg13_lv_nmos w=40u l=1u ng=4
 
 * FIRST-STAGE LOADS
-* The loads take their gate from the average of the two first-stage outputs, so they are current
-* sources to the difference and diodes to the common mode. Without that the tail's output conductance,
-* fed back through the filter's common-mode divider, makes a positive common-mode loop stronger than one.
-* The loads also mirror into the output PMOS, so with the input pair off and cmc throttled the bleeds
-* alone still turn the outputs up, which brings the outputs and inputs up from vss after power-up.
+* The loads take their gate from the average of the two first-stage outputs, so they are diodes to the
+* common mode and current sources to the difference. This keeps the tail's output conductance, fed back
+* through the filter's common-mode divider, from closing a positive common-mode loop above unity gain,
+* and lets the bleeds turn the output PMOS on through the 1:10 mirror when the input pair is off.
 XMloadp gatep loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8 ; 1:10 mirror to the output PMOS, 8 or 32 uA
 XMloadn gaten loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8
 XRavgp gatep loadgate vss rppd w=0.5u l=580u b=0                     ; 300 kohm, light on the differential gain

@@ -26,8 +26,8 @@ XMinn gaten inn tail vss sg13_lv_nmos w=40u l=1u ng=4
 * and lets the bleeds turn the output PMOS on through the 1:10 mirror when the input pair is off.
 XMloadp gatep loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8 ; 1:10 mirror to the output PMOS, 8 or 32 uA
 XMloadn gaten loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8
-XRavgp gatep loadgate vss rppd w=0.5u l=580u b=0                     ; 300 kohm, light on the differential gain
-XRavgn gaten loadgate vss rppd w=0.5u l=580u b=0
+XRavgp gatep loadgate vss rppd w=0.5u l=193u b=0                     ; 100 kohm, light on the differential gain
+XRavgn gaten loadgate vss rppd w=0.5u l=193u b=0
 XCavgp gatep loadgate cap_cmim w=14.1u l=14.1u                       ; 0.3 pF, keeps the average flat past the crossover
 XCavgn gaten loadgate cap_cmim w=14.1u l=14.1u
 XMtrimp gatep cmc vdd vdd sg13_lv_pmos w=27u l=0.5u ng=2             ; 1.35 x CMFB diode, 14 or 56 uA

@@ -23,8 +23,8 @@ XMinn gaten inn tail vss sg13_lv_nmos w=40u l=1u ng=4
 * The loads take their gate from the average of the two first-stage outputs, so they are diodes to the
 * common mode and current sources to the difference. This keeps the tail's output conductance, fed back
 * through the filter's common-mode divider, from closing a positive common-mode loop above unity gain,
-* and lets the bleeds turn the output PMOS on through the 1:10 mirror when the input pair is off.
-XMloadp gatep loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8 ; 1:10 mirror to the output PMOS, 8 or 32 uA
+* and lets the bleeds turn the output PMOS on through the 1:15 mirror when the input pair is off.
+XMloadp gatep loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8 ; 1:15 mirror to the output PMOS, 8 or 29 uA
 XMloadn gaten loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8
 XRavgp gatep loadgate vss rppd w=0.5u l=193u b=0                     ; 100 kohm, light on the differential gain
 XRavgn gaten loadgate vss rppd w=0.5u l=193u b=0
@@ -41,15 +41,15 @@ XKgaten gaten pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT STAGE
 * The output PMOS is wide enough to stay saturated with 0.14 V across it, and on its own it would
-* leak about 1 uA a side in power-down at ff, 85 C. The shared header stacks with it and carries only
+* leak about 1.5 uA a side in power-down at ff, 85 C. The shared header stacks with it and carries only
 * common-mode current when active.
-XHout outsupply sleep vdd vdd sg13_lv_pmos w=1000u l=0.13u ng=50     ; 2 to 3 mV at 2 x 400 uA
-XMoutp outp gatep outsupply vdd sg13_lv_pmos w=1600u l=0.2u ng=80    ; 0.25 uA/um at ss, 85 C, wide
-XMoutn outn gaten outsupply vdd sg13_lv_pmos w=1600u l=0.2u ng=80
-XMsinkp outp ibias sinkfootp vss sg13_lv_nmos w=112u l=1u ng=14      ; 7 x diode, near 8 x with the drain at mid-rail
-XFsinkp sinkfootp pdb vss vss sg13_lv_nmos w=28u l=0.13u
-XMsinkn outn ibias sinkfootn vss sg13_lv_nmos w=112u l=1u ng=14
-XFsinkn sinkfootn pdb vss vss sg13_lv_nmos w=28u l=0.13u
+XHout outsupply sleep vdd vdd sg13_lv_pmos w=1000u l=0.13u ng=50     ; about 3 mV at 2 x 520 uA
+XMoutp outp gatep outsupply vdd sg13_lv_pmos w=2400u l=0.2u ng=120    ; 0.22 uA/um at ss, 85 C, wide
+XMoutn outn gaten outsupply vdd sg13_lv_pmos w=2400u l=0.2u ng=120
+XMsinkp outp ibias sinkfootp vss sg13_lv_nmos w=168u l=1u ng=21      ; 10.5 x diode, 12 to 13 x with the drain at mid-rail
+XFsinkp sinkfootp pdb vss vss sg13_lv_nmos w=42u l=0.13u
+XMsinkn outn ibias sinkfootn vss sg13_lv_nmos w=168u l=1u ng=21
+XFsinkn sinkfootn pdb vss vss sg13_lv_nmos w=42u l=0.13u
 
 * MILLER COMPENSATION
 XRzp gatep millerp vss rppd w=2u l=12u b=0                           ; 1.6 kohm, zero near the wide-range crossover

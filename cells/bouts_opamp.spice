@@ -26,7 +26,7 @@ XMinn gaten inn tail vss sg13_lv_nmos w=40u l=1u ng=4
 * and lets the bleeds turn the output PMOS on through the 1:15 mirror when the input pair is off.
 XMloadp gatep loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8 ; 1:15 mirror to the output PMOS, 8 or 29 uA
 XMloadn gaten loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8
-XRavgp gatep loadgate vss rppd w=0.5u l=193u b=0                     ; 100 kohm, light on the differential gain
+XRavgp gatep loadgate vss rppd w=0.5u l=193u b=0                     ; 100 kohm, about 2 dB of differential gain
 XRavgn gaten loadgate vss rppd w=0.5u l=193u b=0
 XCavgp gatep loadgate cap_cmim w=14.1u l=14.1u                       ; 0.3 pF, keeps the average flat past the crossover
 XCavgn gaten loadgate cap_cmim w=14.1u l=14.1u

@@ -8,13 +8,22 @@ BOUTS filter corner: network, core and bias with the ADC load, driven through th
 .param range=0
 
 .control
-save v(outp) v(outn) v(xdut.vcm) i(vsup)
+save v(outp) v(outn) v(xdut.vcm) v(range) v(vdd) i(vsup)
 op
+
+* OPERATING POINT
+* Output common mode within 50 mV of vcm and the supply current within 30 % of the design value,
+* which is mostly the core's second stage (390 uA narrow, 1280 uA wide at tt)
 let vcm_error = (v(outp) + v(outn))/2 - v(xdut.vcm)
 let supply_ua = -i(vsup)*1e6
-print vcm_error supply_ua
+let design_ua = 390
+if v(range) gt v(vdd)/2
+  let design_ua = 1280
+end
+let supply_error = supply_ua/design_ua - 1
+print vcm_error supply_ua supply_error
 set op_ok = 0
-if abs(vcm_error) < 0.05
+if abs(vcm_error) lt 0.05 and abs(supply_error) lt 0.3
   set op_ok = 1
 end
 ac dec 40 1k 100meg

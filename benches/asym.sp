@@ -1,8 +1,10 @@
-BOUTS asym: driver edge asymmetry from a lone-high and a lone-low pulse in the whole circuit
+BOUTS asym: lone-high and lone-low pulse areas of the driver in the whole circuit
 .include ../cells/bouts.spice
 .include lib/adc_load.spice
+.include lib/bench_sources.spice
 .include ../build/patterns/asym.inc
 
+.param vdd=1.2
 .param range=1
 .param tbit=6.25n
 
@@ -13,31 +15,23 @@ Vrange rangedrv 0 {range*vdd}
 Rrange rangedrv range 1k
 Vpd pddrv 0 0
 Rpd pddrv pd 1k
-Iref 0 iref 10u
-Riref iref 0 10meg
-Ciref iref 0 1p
+Xiref iref bench_iref
 
 * BITSTREAM
-Xpattern bitunit bitbunit pattern_asym
-Bbs bsdrv 0 V={vdd}*v(bitunit)
-Bbsb bsbdrv 0 V={vdd}*v(bitbunit)
-Rbs bsdrv bs 500
-Rbsb bsbdrv bsb 500
+* Two periods of 130 bits; the second is measured, where both pulses follow the same history
+Xpattern bit bitb pattern_asym
+Xbits bit bitb bs bsb vsup bench_bits
 
-* ADC SAMPLING LOAD
-Vclk clkdrv 0 PULSE(0 1.65 0 200p 200p 24.8n 50n)
-Rclk clkdrv clk 100
-Xadcp outp clk 0 adc_load
-Xadcn outn clk 0 adc_load
-
+* CIRCUIT AND ADC
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
+Xadc outp outn 0 bench_adc
+
+.tran 20p 1625n
 
 .control
 save v(xdut.dp) v(xdut.dn)
-tran 20p 812.5n
+run
 set wr_singlescale
 set wr_vecnames
 wrdata asym.txt v(xdut.dp) v(xdut.dn)
 .endc
-
-.end

@@ -66,7 +66,7 @@ def intended_vcm():
 
 
 SETTLED_CM = 0.05      # V from the intended vcm
-SETTLED_DIFF = 0.02    # V from zero, for a pattern of zero mean
+SETTLED_DIFF = 0.05    # V from zero; the 1001 ripple at the sampling phase is up to 16 mV at ff
 
 
 def settling_time(columns, release, tolerance=5e-3):

@@ -56,6 +56,6 @@ foreach receiver 1 2 3 4
   meas tran sleep_avg avg i(vsup) from=1.3u to=1.5u
   let sleep_ua = -sleep_avg*1e6
   print sleep_ua
-  wrdata idle_$receiver.txt v(xadc.xadcp.hold) v(xadc.xadcn.hold)
+  wrdata idle_$receiver v(xadc.xadcp.hold) v(xadc.xadcn.hold)
 end
 .endc

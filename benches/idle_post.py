@@ -7,7 +7,7 @@ RECEIVER_CASES = (1, 2, 3, 4)
 def main():
     times = []
     for case in RECEIVER_CASES:
-        columns = benchdata.read_columns(benchdata.run_file(f"idle_{case}.txt"))
+        columns = benchdata.read_columns(benchdata.run_file(f"idle_{case}"))
         times.append(benchdata.settling_time(columns, RELEASE))
         print(f"receiver case {case}: wake {times[-1] * 1e9:.1f} ns")
 

@@ -8,15 +8,25 @@ BOUTS output noise: network, core and bias with the ADC load, .noise from 100 Hz
 .param range=1
 
 .control
-save v(outp) v(outn) v(xdut.vcm) i(vsup)
+save all
 op
+
+* OPERATING POINT
+* Output common mode within 50 mV of vcm and the supply current within 30 % of the design value,
+* which is mostly the core's second stage (390 uA narrow, 1280 uA wide at tt)
 let vcm_error = (v(outp) + v(outn))/2 - v(xdut.vcm)
-print vcm_error
+let supply_ua = -i(vsup)*1e6
+let design_ua = 390
+if v(range) gt v(vdd)/2
+  let design_ua = 1280
+end
+let supply_error = supply_ua/design_ua - 1
+print vcm_error supply_ua supply_error
 set op_ok = 0
-if abs(vcm_error) < 0.05
+if abs(vcm_error) lt 0.05 and abs(supply_error) lt 0.3
   set op_ok = 1
 end
-noise v(outp,outn) vdp dec 40 100 4meg
+noise v(outp,outn) vdp dec 40 100 4meg 1
 setplot noise2
 let noise_uv = onoise_total*1e6
 if $op_ok = 1

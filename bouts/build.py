@@ -68,12 +68,13 @@ def build(outdir, command):
         contents[f"long_{suffix}"] = _tone_pattern(outdir, f"long_{suffix}", LONG, vdd, command, False)
 
     # EDGE ASYMMETRY
+    # Two periods, so the second one starts from the same history for both pulses
     bits = asym_bits()
-    stimulus.write_subckt(outdir / "asym.inc", "pattern_asym", bits, command=command)
+    stimulus.write_subckt(outdir / "asym.inc", "pattern_asym", bits, periods=2, command=command)
     contents["asym"] = {
         "files": ["asym.inc"],
         "length": len(bits),
-        "periods": 1,
+        "periods": 2,
         "lone_high_bit": LONE_HIGH_BIT,
         "lone_low_bit": LONE_LOW_BIT,
     }

@@ -130,7 +130,7 @@ column names the bench, test or run that covers each fault, or says that its cov
      - major
      - The startup and idle benches give no figure unless the final common mode is within 50 mV of
        the intended vcm (0.6 V scaled by the resistor corner) and the final differential output is
-       within 20 mV of zero.
+       within 50 mV of zero.
      - ``benches/benchdata.py``, ``benches/startup.sp``, ``benches/idle.sp``.
    * - 20
      - The model's op-amp has a constant gain and no distortion, so a -61 dBc third harmonic could

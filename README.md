@@ -1,0 +1,56 @@
+# BOUTS
+
+BOUTS (bitstream output unit for test stimulus) is the baseband self-test source of a narrowband
+receiver in IHP SG13G2. It turns a one-bit sigma-delta bitstream at 160 Mb/s into a clean
+differential tone at 0.6 V common mode at the input of the receiver's baseband ADC. The range bit
+selects a second-order Butterworth low-pass with its corner at 1 MHz (narrow) or 4 MHz (wide). BOUTS
+sleeps during reception and lets its outputs float, since the receiver drives the same ADC input.
+
+```
+ bs  --+                      +---- bouts_mfb: R1 R2 R3, C1 floating, C2, range switches ----+
+ bsb --+-> bouts_driver -dp,dn-+-> R1 --X-- R3 --> in+-   bouts_ota (op-amp + CMFB) out+- -+--+--> outp, outn
+ pd  ---->  (edge-symmetric)                                  sense+- <--------------------+  |    ADC input,
+                                                                                               |    1 pF + switch
+ iref, pd, range --> bouts_bias --> ibias (x4 in wide), vcm = 0.6 V --> bouts_ota
+```
+
+The driver is what sets BOUTS apart. Both sides are identical inverter chains whose rise and fall
+delays are matched by sizing, so the rise-fall difference that is left is common to both sides and
+cancels in the differential pulse area. Only the mismatch between the sides remains, and the
+`edge_asymmetry` row bounds it.
+
+## Results
+
+RESULTS_TABLE
+
+Each figure above comes from the run named beside it. "Schematic" means the hand-written transistor
+netlists with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted
+layout, and the rows that the specification holds to the extracted core are judged on the schematic
+until then. Every row that is not met, and every part not built yet, is listed in `signoff/pending`
+with its reason.
+
+## Set-up
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
+`signoff`, which runs the benches at every corner and holds each figure to the specification. Only a
+last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
+
+```
+make          # BOUTS plays the short tone at tt and leaves build/tone_tt_narrow.png
+make check    # the tests and the whole sign-off run, as CI runs them
+```
+
+`make` needs the Python package installed (`pip install -e ".[test]"`). CI runs `.ci/run`, which
+installs what it needs into `build/venv` and runs `make check`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one subcircuit a file, hand-written SPICE on sg13_lv MOS, rppd and cap_cmim |
+| `benches/` | plain ngspice decks and the Python scripts that read their waveforms |
+| `bouts/` | the encoder, pattern files, spectrum and wake measurements |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, `cases/` with bad patterns, `faults/` with planted faults |
+| `doc/` | datasheet, design review and design notes |

@@ -26,7 +26,7 @@ Xbits bit bitb bs bsb vsup bench_bits
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
-.tran 20p 1625n
+.tran 20p 1625n 0 0.5n
 
 .control
 save v(xdut.dp) v(xdut.dn)

@@ -69,15 +69,15 @@ SETTLED_CM = 0.05      # V from the intended vcm
 SETTLED_DIFF = 0.05    # V from zero; the 1001 ripple at the sampling phase is up to 16 mV at ff
 
 
-def settling_time(columns, release, tolerance=5e-3):
-    """From release to the ADC sample after which the differential output and the common mode both stay settled.
+def settling_time(columns, release, end=None, tolerance=5e-3):
+    """From release to the ADC sample, before end, after which the differential output and the common mode both stay settled.
 
     A run that ends away from the intended operating point (an output stuck at a rail, for one) has no settling time.
     """
     from bouts import wake
 
     time = columns["time"]
-    instants = adc_instants(release, time[-1])
+    instants = adc_instants(release, time[-1] if end is None else end)
     positive = wake.adc_samples(time, columns["v(xadc.xadcp.hold)"], instants)
     negative = wake.adc_samples(time, columns["v(xadc.xadcn.hold)"], instants)
     differential = positive - negative

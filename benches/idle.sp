@@ -1,40 +1,55 @@
-BOUTS idle: active, power-down with the receiver on the outputs, wake with the idle pattern
+BOUTS idle: active, then three power-downs with the receiver on the outputs, each woken with the idle pattern
 .include ../cells/bouts.spice
 .include lib/adc_load.spice
 .include lib/bench_sources.spice
-.include ../build/patterns/idle.inc
+.include ../build/patterns/idle_wide.inc
+.include ../build/patterns/idle_narrow.inc
 
 .param vdd=1.2
 .param range=1
 .param tbit=6.25n
-.param tsleep={80*tbit}
-.param twake={240*tbit}
-.param tstop={range > 0.5 ? twake + 1.5u : twake + 4.5u}
 
-* RECEIVER CASES
-* The receiver owns the ADC input while BOUTS sleeps and leaves it anywhere: 1 and 2 are the
-* differential extremes, 3 and 4 common modes near each rail. It lets go when pd falls.
-.param receiver=1
-.param rxp={receiver == 1 ? vdd - 0.05 : receiver == 2 ? 0.05 : receiver == 3 ? vdd - 0.05 : 0.05}
-.param rxn={receiver == 1 ? 0.05 : receiver == 2 ? vdd - 0.05 : receiver == 3 ? vdd - 0.05 : 0.05}
+* TIMING
+* Power-down k runs from ts_k for 1 us to the release tr_k at a bit boundary. The wake that follows
+* lasts 1.5 us (wide) or 4.5 us (narrow) before the next power-down.
+.param wake_bits={range > 0.5 ? 240 : 720}
+.param cycle={(160 + wake_bits)*tbit}
+.param ts0={80*tbit}
+.param ts1={ts0 + cycle}
+.param ts2={ts0 + 2*cycle}
+.param tr0={ts0 + 160*tbit}
+.param tr1={ts1 + 160*tbit}
+.param tr2={ts2 + 160*tbit}
+.param tstop={ts0 + 3*cycle}
+.param high={vdd - 0.05}
 
 * SUPPLY AND CONTROLS
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Vrange rangedrv 0 {range*vdd}
 Rrange rangedrv range 1k
-Vpd pddrv 0 PWL(0 0 {tsleep - 0.5n} 0 {tsleep + 0.5n} {vdd} {twake - 0.5n} {vdd} {twake + 0.5n} 0)
+Vpd pddrv 0 PWL(0 0 {ts0 - 0.5n} 0 {ts0 + 0.5n} {vdd} {tr0 - 0.5n} {vdd} {tr0 + 0.5n} 0
++ {ts1 - 0.5n} 0 {ts1 + 0.5n} {vdd} {tr1 - 0.5n} {vdd} {tr1 + 0.5n} 0
++ {ts2 - 0.5n} 0 {ts2 + 0.5n} {vdd} {tr2 - 0.5n} {vdd} {tr2 + 0.5n} 0)
 Rpd pddrv pd 1k
 Xiref iref bench_iref
 
 * BITSTREAM
-Xpattern bit bitb pattern_idle
+.if (range > 0.5)
+Xpattern bit bitb pattern_idle_wide
+.else
+Xpattern bit bitb pattern_idle_narrow
+.endif
 Xbits bit bitb bs bsb vsup bench_bits
 
 * RECEIVER
-Vrxp rxp 0 {rxp}
-Vrxn rxn 0 {rxn}
-Vrxon rxon 0 PWL(0 0 {tsleep + 10n} 0 {tsleep + 11n} 1 {twake - 0.5n} 1 {twake + 0.5n} 0)
+* The receiver owns the ADC input while BOUTS sleeps and leaves it anywhere. It lets go when pd
+* falls. Power-down 0 leaves the differential extreme, 1 a common mode near vdd, 2 one near vss.
+Vrxp rxp 0 PWL(0 {high} {ts2} {high} {ts2 + 1n} 0.05)
+Vrxn rxn 0 PWL(0 0.05 {ts1} 0.05 {ts1 + 1n} {high} {ts2} {high} {ts2 + 1n} 0.05)
+Vrxon rxon 0 PWL(0 0 {ts0 + 10n} 0 {ts0 + 11n} 1 {tr0 - 0.5n} 1 {tr0 + 0.5n} 0
++ {ts1 + 10n} 0 {ts1 + 11n} 1 {tr1 - 0.5n} 1 {tr1 + 0.5n} 0
++ {ts2 + 10n} 0 {ts2 + 11n} 1 {tr2 - 0.5n} 1 {tr2 + 0.5n} 0)
 Srxp rxp outp rxon 0 receiver_switch
 Srxn rxn outn rxon 0 receiver_switch
 .model receiver_switch sw vt=0.5 vh=0.01 ron=1k roff=1e12
@@ -46,16 +61,9 @@ Xadc outp outn 0 bench_adc
 .tran 0.1n {tstop} 0 1n
 
 .control
-save v(xadc.xadcp.hold) v(xadc.xadcn.hold) i(vsup)
+save v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(pd) v(xdut.xlowpass.vcm) i(vsup)
+run
 set wr_singlescale
 set wr_vecnames
-foreach receiver 1 2 3 4
-  alterparam receiver = $receiver
-  reset
-  run
-  meas tran sleep_avg avg i(vsup) from=1.3u to=1.5u
-  let sleep_ua = -sleep_avg*1e6
-  print sleep_ua
-  wrdata idle_$receiver v(xadc.xadcp.hold) v(xadc.xadcn.hold)
-end
+wrdata idle.txt v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(pd) v(xdut.xlowpass.vcm) i(vsup)
 .endc

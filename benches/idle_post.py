@@ -1,19 +1,43 @@
+import numpy
+
 import benchdata
 
-RELEASE = 240 * benchdata.BIT_PERIOD
-RECEIVER_CASES = (1, 2, 3, 4)
+RECEIVER_CASES = ("differential extreme", "common mode near vdd", "common mode near vss")
+SLEEP_WINDOW = 200e-9
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    index = numpy.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
 
 
 def main():
-    times = []
-    for case in RECEIVER_CASES:
-        columns = benchdata.read_columns(benchdata.run_file(f"idle_{case}"))
-        times.append(benchdata.settling_time(columns, RELEASE))
-        print(f"receiver case {case}: wake {times[-1] * 1e9:.1f} ns")
+    columns = benchdata.read_columns(benchdata.run_file("idle.txt"))
+    time = columns["time"]
+    pd = columns["v(pd)"]
+    vdd = float(benchdata.setting("vdd"))
+    sleeps = crossings(time, pd, vdd / 2, True)
+    releases = crossings(time, pd, vdd / 2, False)
+    if len(sleeps) != len(RECEIVER_CASES) or len(releases) != len(RECEIVER_CASES):
+        raise benchdata.BenchError(f"expected {len(RECEIVER_CASES)} power-downs, found {len(sleeps)} and {len(releases)} edges of pd")
 
-    # Printed only once every case has settled
-    for value in times:
+    # Every case must settle before any figure is printed
+    wakes, currents = [], []
+    for index, (case, release) in enumerate(zip(RECEIVER_CASES, releases)):
+        end = sleeps[index + 1] if index + 1 < len(sleeps) else time[-1]
+        wakes.append(benchdata.settling_time(columns, release, end))
+        window = (time >= release - SLEEP_WINDOW) & (time <= release)
+        currents.append(-numpy.trapezoid(columns["i(vsup)"][window], time[window]) / SLEEP_WINDOW)
+        vcm = numpy.interp(release + numpy.array([25e-9, 50e-9, 100e-9]), time, columns["v(xdut.xlowpass.vcm)"])
+        print(f"power-down {index}, {case}: wake {wakes[-1] * 1e9:.1f} ns, sleep {currents[-1] * 1e6:.3f} uA, "
+              f"vcm {vcm[0]:.3f} / {vcm[1]:.3f} / {vcm[2]:.3f} V at 25 / 50 / 100 ns")
+
+    for value in wakes:
         print(f"wake_ns = {value * 1e9:.2f}")
+    for value in currents:
+        print(f"sleep_ua = {value * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -12,17 +12,20 @@ SHORT = {"length": 2**11, "tone_bin": 3, "seeds": range(256), "harmonic_limit": 
 LONG = {"length": 2**16, "tone_bin": 103, "seeds": range(48), "harmonic_limit": None}   # 0.2 s a start
 LONE_HIGH_BIT = 32
 LONE_LOW_BIT = 97
-IDLE_RELEASE_BIT = 240
+ACTIVE_BITS = 80
+SLEEP_BITS = 160
+WAKE_BITS = {"wide": 240, "narrow": 720}   # 1.5 us and 4.5 us after each release
+RECEIVER_CASES = 3
 
 
 def asym_bits():
     return "0" * 32 + "1" + "0" * 32 + "1" * 32 + "0" + "1" * 32
 
 
-def idle_bits():
-    # Power-down covers bits 80 to 239 with the stream held high. Bit 240 starts a new 1001
-    # cycle, so the filter sees no start-up step when pd is released there.
-    return "1001" * 20 + "1" * 160 + "1001" * 240
+def idle_bits(wake_bits, cycles=RECEIVER_CASES):
+    # Each power-down holds the stream high for 1 us. The release bit starts a new 1001 cycle,
+    # so the filter sees no start-up step when pd falls there.
+    return "1001" * (ACTIVE_BITS // 4) + ("1" * SLEEP_BITS + "1001" * (wake_bits // 4)) * cycles
 
 
 def _tone_pattern(outdir, name, kind, vdd, command, subckt):
@@ -80,15 +83,17 @@ def build(outdir, command):
     }
 
     # IDLE AND POWER-DOWN
-    bits = idle_bits()
-    stimulus.write_subckt(outdir / "idle.inc", "pattern_idle", bits, command=command)
-    contents["idle"] = {
-        "files": ["idle.inc"],
-        "length": len(bits),
-        "periods": 1,
-        "held_high_bits": [80, IDLE_RELEASE_BIT - 1],
-        "release_bit": IDLE_RELEASE_BIT,
-    }
+    for name, wake_bits in WAKE_BITS.items():
+        bits = idle_bits(wake_bits)
+        stimulus.write_subckt(outdir / f"idle_{name}.inc", f"pattern_idle_{name}", bits, command=command)
+        contents[f"idle_{name}"] = {
+            "files": [f"idle_{name}.inc"],
+            "length": len(bits),
+            "periods": 1,
+            "sleep_bits": [ACTIVE_BITS + cycle * (SLEEP_BITS + wake_bits) for cycle in range(RECEIVER_CASES)],
+            "release_bits": [ACTIVE_BITS + SLEEP_BITS + cycle * (SLEEP_BITS + wake_bits)
+                             for cycle in range(RECEIVER_CASES)],
+        }
 
     (outdir / "patterns.json").write_text(json.dumps(contents, indent=2) + "\n")
     return contents

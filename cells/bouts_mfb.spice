@@ -6,8 +6,12 @@
 * from outn, so bs = 1 puts outp above outn.
 
 * RANGE DECODE
-XMrbn rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u   ; logic only, drives gates
-XMrbp rangeb range vdd vdd sg13_lv_pmos w=1u l=0.13u
+* The capacitor switches open in power-down too. Their gates at vdd would otherwise leak about 1 uA
+* into outputs that the receiver holds near vss (ff, 1.32 V, 85 C).
+XMrbn1 narrow range vss vss sg13_lv_nmos w=0.5u l=0.13u  ; NOR(range, pd), logic only
+XMrbn2 narrow pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMrbp1 narrowpu range vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMrbp2 narrow pd narrowpu vdd sg13_lv_pmos w=2u l=0.13u
 
 * WAKE CLAMP PULSE
 * C1 keeps whatever the receiver left across it during sleep, and that charge would ring out
@@ -42,7 +46,7 @@ XR3pb r3p inp vss rppd w=2u l=38.4u b=0
 XS3p r3p range inp vss sg13_lv_nmos w=60u l=1u           ; Ron < 500 at ss, 1.08 V, -40 C
 XC2pa inp outn cap_cmim w=43.3u l=43.3u                  ; 2.81p, bottom plate on the output
 XC2pb c2p outn cap_cmim w=43.3u l=43.3u
-XT2p inp rangeb c2p vss sg13_lv_nmos w=40u l=1u          ; on the virtual-ground side, so its Ron barely moves
+XT2p inp narrow c2p vss sg13_lv_nmos w=40u l=1u          ; on the virtual-ground side, so its Ron barely moves
 
 * N HALF
 XR1na dn r1n vss rppd w=2u l=77.1u b=0
@@ -56,7 +60,7 @@ XR3nb r3n inn vss rppd w=2u l=38.4u b=0
 XS3n r3n range inn vss sg13_lv_nmos w=60u l=1u
 XC2na inn outp cap_cmim w=43.3u l=43.3u
 XC2nb c2n outp cap_cmim w=43.3u l=43.3u
-XT2n inn rangeb c2n vss sg13_lv_nmos w=40u l=1u
+XT2n inn narrow c2n vss sg13_lv_nmos w=40u l=1u
 
 * FLOATING C1
 * Each value is split into two antiparallel halves, so both X nodes carry the same bottom plate.
@@ -64,7 +68,7 @@ XC1a1 xp xn cap_cmim w=43.3u l=43.3u                     ; 2 x 2.81p = 5.63p flo
 XC1a2 xn xp cap_cmim w=43.3u l=43.3u
 XC1b1 c1p c1n cap_cmim w=43.3u l=43.3u                   ; added in narrow
 XC1b2 c1n c1p cap_cmim w=43.3u l=43.3u
-XT1p xp rangeb c1p vss sg13_lv_nmos w=100u l=1u          ; two in series with C1b, 100u keeps the zero far
-XT1n xn rangeb c1n vss sg13_lv_nmos w=100u l=1u
+XT1p xp narrow c1p vss sg13_lv_nmos w=100u l=1u          ; two in series with C1b, 100u keeps the zero far
+XT1n xn narrow c1n vss sg13_lv_nmos w=100u l=1u
 
 .ends bouts_mfb

@@ -16,3 +16,52 @@ Wake clamp stuck on
    directly and the inverter makes ``clampb``. The same scratch run then gave 0.995 MHz and 3.90 MHz
    at tt, 0.81 to 0.83 MHz and 3.14 to 3.23 MHz at ss, and 1.21 to 1.24 MHz and 4.75 to 4.90 MHz at
    ff (schematic network, ideal amplifier), which leaves room for the op-amp's own shift.
+
+Core
+----
+
+Common-mode loop positive at DC
+   The first core let cmc control the first-stage PMOS loads directly. The tail's finite output
+   resistance, fed back through the network's common-mode divider of about 0.5, formed a positive
+   common-mode loop with a gain near +26, and the loop gain at the sense ports started at -33. The
+   first-stage loads are now a PMOS pair whose gate is the average of the two first-stage outputs
+   (100 kohm and 0.3 pF a side). They act as diodes to the common mode and as current sources to the
+   difference. cmc drives a separate trim pair, and a fixed NMOS bleed sits on each first-stage node.
+   The loads also form a 1:15 mirror with the output PMOS, so with the input pair off the bleeds alone
+   turn the outputs up, which is the start-up case. The loop bench now refuses a loop gain that is
+   not negative at its lowest frequency.
+
+Benches
+-------
+
+Comparison in a control block
+   The ac and noise benches first wrote their operating-point check as ``if abs(x) < 0.05``. In an
+   ngspice control block ``<`` redirects input, so the check never ran. They now use ``lt``.
+
+Edge asymmetry read while the filter settled
+   The first asym bench started from an operating point with bs low and measured the first period.
+   The high run before the lone-low pulse lasted 200 ns while the filter was still settling, and
+   about 1 % of that movement reached dp - dn through the driver's 100 ohm output resistance. The
+   settled level read before the lone-low pulse drifted by 1 to 3 mV, which alone gave about -1.07 %
+   in the first whole-circuit runs. The bench now plays two periods and measures the second, where
+   both pulses follow the same history. The nominal sample at tt then reads -0.010 % (asym bench, tt,
+   schematic).
+
+Idle cases in a control loop
+   The first idle bench ran its receiver cases as four transients in a ``foreach`` loop with
+   ``alterparam`` and ``reset``. Three cases took about 80 s each, and the fourth had not finished
+   after 23 minutes, although the same case alone finished in 71 s. The bench now runs the cases as
+   three power-downs in one transient, which is also how the block meets bursts in use. The
+   reversed differential extreme was dropped, since the circuit is symmetric.
+
+Power-down
+----------
+
+Capacitor switch gates leaking into the outputs
+   The first idle runs read 2.35 uA asleep at ff, 85 C in the narrow range with the receiver holding
+   both outputs at 0.05 V (idle bench, schematic). A scratch run with a supply source for each block
+   put 1.01 uA in the network. The narrow-range capacitor switches kept their gates at vdd in sleep,
+   and with their channels near vss the gate current of their 280 um2 of thin oxide came from vdd.
+   Their gate is now NOR(range, pd), so they open in power-down. The network then draws 0.031 uA in
+   the same scratch run. C1b and C2b keep their active charge while open, which is close to what they
+   need at wake.

@@ -1,0 +1,81 @@
+BOUTS datasheet
+===============
+
+BOUTS is the baseband self-test source of the receiver. It takes a one-bit sigma-delta bitstream at
+160 Mb/s and its complement, and drives the receiver's baseband ADC input with the bitstream's tone
+under a second-order Butterworth low-pass, differential at 0.6 V common mode. The range bit sets the
+corner to 1 MHz or 4 MHz. In power-down the outputs float, so the receiver can drive the same ADC
+input during reception.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, one domain
+   * - bs, bsb
+     - input
+     - bitstream and complement, 160 Mb/s, CMOS levels. bs = 1 drives outp above outn.
+   * - range
+     - input
+     - 1 selects the wide range (4 MHz), 0 the narrow range (1 MHz). Static, may change at any time.
+   * - pd
+     - input
+     - 1 powers the block down. Static.
+   * - iref
+     - input
+     - 10 uA sourced into the pin, also in power-down. It flows to vss through the reference diode.
+   * - outp, outn
+     - output
+     - differential tone at 0.6 V common mode, wired to the ADC input with no series switch.
+       High impedance in power-down.
+
+Operation
+---------
+
+The driver turns bs and bsb into two rail-to-rail NRZ waveforms, dp and dn. Both sides are the same
+NAND gate and output inverter, sized so that each side's rise and fall delays match. What is left of
+the rise-fall difference is common to both sides and cancels in the differential pulse area. The
+output resistance of each side is about 100 ohm, 1 % of the filter's input resistor.
+
+The low-pass is a fully differential multiple-feedback (Rauch) network with R1 = R2 = 2 R3 and Q =
+0.707 around a two-stage Miller op-amp with an NMOS input pair. In the narrow range every resistor
+and capacitor is doubled. The added resistor halves are bypassed by long-channel NMOS switches in the
+wide range, and the added capacitors are connected by series switches in the narrow range, so in the
+narrow range no switch carries signal current through a resistor. The op-amp and CMFB bias is four
+times higher in the wide range.
+
+The output common mode is set by a resistive-sense CMFB against vcm, which the bias block makes as a
+mirrored current into an rppd resistor. vcm therefore follows the resistor corner by about 10 %.
+
+Power-down
+----------
+
+With pd = 1 every bias line is held at its off rail, the driver's last stage floats behind its
+short-channel header and footer, and every path from vdd to vss has a short-channel device off in
+series. No signal node is clamped, so the outputs follow whatever the receiver drives. C1 keeps the
+charge that the receiver's levels leave across it, so a transmission gate shorts C1 for about 40 ns
+after pd falls. That gate is open during sleep, so the receiver sees no differential load.
+
+After pd falls the bias and vcm settle within about 50 ns, and the pattern player starts the idle
+pattern 1001 at the same bit boundary, so the filter sees no start-up step.
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
+
+Figures
+-------
+
+.. figure:: tone_tt_narrow.png
+
+   Output of the short pattern in the narrow range at tt and its spectrum over one pattern period
+   (schematic, ``make``).

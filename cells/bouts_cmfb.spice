@@ -17,8 +17,8 @@ XMtail tail ibias tailfoot vss sg13_lv_nmos w=32u l=1u ng=4          ; 2 x op-am
 XFtail tailfoot pdb vss vss sg13_lv_nmos w=8u l=0.13u
 XMsense cmc sense tail vss sg13_lv_nmos w=40u l=1u ng=4              ; weak inversion, gm sets the output common-mode error
 XMref ref vcm tail vss sg13_lv_nmos w=40u l=1u ng=4
-XMdiode cmc cmc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
-XMdioderef ref ref vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XMdiode cmc cmc vdd vdd sg13_lv_pmos w=30u l=0.75u ng=2              ; long like the trims, for their flicker noise
+XMdioderef ref ref vdd vdd sg13_lv_pmos w=30u l=0.75u ng=2
 XKcmc cmc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u                      ; trim sources off in power-down
 
 .ends bouts_cmfb

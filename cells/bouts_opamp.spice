@@ -16,26 +16,26 @@ XKbias ibias pd vss vss sg13_lv_nmos w=1u l=0.13u                    ; holds the
 * INPUT PAIR
 XMtail tail ibias tailfoot vss sg13_lv_nmos w=32u l=1u ng=4          ; 2 x diode, 20 or 80 uA
 XFtail tailfoot pdb vss vss sg13_lv_nmos w=8u l=0.13u
-XMinp gatep inp tail vss sg13_lv_nmos w=40u l=1u ng=4                ; 1 uA/um wide, tail keeps 150 mV at ss, -40 C
-XMinn gaten inn tail vss sg13_lv_nmos w=40u l=1u ng=4
+XMinp gatep inp tail vss sg13_lv_nmos w=80u l=1u ng=8                ; 0.5 uA/um, weak inversion for the most gm per noise current
+XMinn gaten inn tail vss sg13_lv_nmos w=80u l=1u ng=8
 
 * FIRST-STAGE LOADS
 * The loads take their gate from the average of the two first-stage outputs, so they are diodes to the
 * common mode and current sources to the difference. This keeps the tail's output conductance, fed back
 * through the filter's common-mode divider, from closing a positive common-mode loop above unity gain,
-* and lets the bleeds turn the output PMOS on through the 1:15 mirror when the input pair is off.
-XMloadp gatep loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8 ; 1:15 mirror to the output PMOS, 8 or 29 uA
-XMloadn gaten loadgate outsupply vdd sg13_lv_pmos w=160u l=0.2u ng=8
+* and lets the bleeds turn the output PMOS on through the 1:30 mirror when the input pair is off.
+XMloadp gatep loadgate outsupply vdd sg13_lv_pmos w=80u l=0.2u ng=4  ; 1:30 mirror to the output PMOS, 4 or 15 uA
+XMloadn gaten loadgate outsupply vdd sg13_lv_pmos w=80u l=0.2u ng=4
 XRavgp gatep loadgate vss rppd w=0.5u l=193u b=0                     ; 100 kohm, about 2 dB of differential gain
 XRavgn gaten loadgate vss rppd w=0.5u l=193u b=0
 XCavgp gatep loadgate cap_cmim w=14.1u l=14.1u                       ; 0.3 pF, keeps the average flat past the crossover
 XCavgn gaten loadgate cap_cmim w=14.1u l=14.1u
-XMtrimp gatep cmc vdd vdd sg13_lv_pmos w=27u l=0.5u ng=2             ; 1.35 x CMFB diode, 14 or 56 uA
-XMtrimn gaten cmc vdd vdd sg13_lv_pmos w=27u l=0.5u ng=2
-XMbleedp gatep ibias bleedfootp vss sg13_lv_nmos w=13u l=1u ng=2     ; 0.8 x diode, 12 or 48 uA with the drain high
-XFbleedp bleedfootp pdb vss vss sg13_lv_nmos w=3.2u l=0.13u
-XMbleedn gaten ibias bleedfootn vss sg13_lv_nmos w=13u l=1u ng=2
-XFbleedn bleedfootn pdb vss vss sg13_lv_nmos w=3.2u l=0.13u
+XMtrimp gatep cmc vdd vdd sg13_lv_pmos w=34u l=0.75u ng=2            ; 1.13 x CMFB diode so its pair balances, 10 or 40 uA
+XMtrimn gaten cmc vdd vdd sg13_lv_pmos w=34u l=0.75u ng=2
+XMbleedp gatep ibias bleedfootp vss sg13_lv_nmos w=6.5u l=1u         ; 0.4 x diode, 30 times its current beats the sinks
+XFbleedp bleedfootp pdb vss vss sg13_lv_nmos w=1.6u l=0.13u
+XMbleedn gaten ibias bleedfootn vss sg13_lv_nmos w=6.5u l=1u
+XFbleedn bleedfootn pdb vss vss sg13_lv_nmos w=1.6u l=0.13u
 XKgatep gatep pdb vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; loads and output PMOS off in power-down
 XKgaten gaten pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 

@@ -14,25 +14,40 @@ XMrbp1 narrowpu range vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMrbp2 narrow pd narrowpu vdd sg13_lv_pmos w=2u l=0.13u
 
 * WAKE CLAMP PULSE
-* C1 keeps whatever the receiver left across it during sleep, and that charge would ring out
-* through the loop for more than the wake limit. clamp is high for about 40 ns after pd falls and
-* shorts C1; it stays low in sleep so the receiver sees no differential load.
-XMpn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMpp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRdel pd pdrc vss rppd w=0.5u l=195u b=0                ; 100k, with Cdel about 40 ns at the threshold
-XCdel pdrc vss cap_cmim w=20u l=20u                      ; 0.6p
-XMdn pdrcb pdrc vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMdp pdrcb pdrc vdd vdd sg13_lv_pmos w=1u l=0.13u
-* clamp = NOR(pd, pdrcb), high only while pd is low and pdrc still high
+* C1 and C2 keep whatever the receiver left across them during sleep, and that charge would ring
+* out through the loop for longer than the wake limit. clamp is high after pd falls and shorts C1
+* and both C2, the idle state of the network, until the core is awake: about 40 ns in the wide
+* range and 90 ns in the narrow range, where the core's bias line charges four times slower. It
+* stays low in sleep, so the receiver sees no load.
+XMrn rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMrp rangeb range vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRdw pd delayw vss rppd w=0.5u l=195u b=0                ; 100k
+XCdw delayw vss cap_cmim w=20u l=20u                     ; 0.6p, about 40 ns to the threshold
+XRdn pd delayn vss rppd w=0.5u l=195u b=0
+XCdn delayn vss cap_cmim w=34.6u l=34.6u                 ; 1.8p, about 90 ns
+* delayb = AOI22(range, delayw, rangeb, delayn)
+XMan1 delayb range an1 vss sg13_lv_nmos w=1u l=0.13u
+XMan2 an1 delayw vss vss sg13_lv_nmos w=1u l=0.13u
+XMan3 delayb rangeb an3 vss sg13_lv_nmos w=1u l=0.13u
+XMan4 an3 delayn vss vss sg13_lv_nmos w=1u l=0.13u
+XMap1 ap1 range vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMap2 ap1 delayw vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMap3 delayb rangeb ap1 vdd sg13_lv_pmos w=2u l=0.13u
+XMap4 delayb delayn ap1 vdd sg13_lv_pmos w=2u l=0.13u
+* clamp = NOR(pd, delayb), high only while pd is low and the selected delay still high
 XMn1 clamp pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMn2 clamp pdrcb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMp1 nor1 pd vdd vdd sg13_lv_pmos w=4u l=0.13u           ; series pair drives the 40u clamp gate in a few ns
-XMp2 clamp pdrcb nor1 vdd sg13_lv_pmos w=4u l=0.13u
+XMn2 clamp delayb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp1 nor1 pd vdd vdd sg13_lv_pmos w=4u l=0.13u           ; series pair drives the clamp gates in a few ns
+XMp2 clamp delayb nor1 vdd sg13_lv_pmos w=4u l=0.13u
 XMcn clampb clamp vss vss sg13_lv_nmos w=1u l=0.13u
 XMcp clampb clamp vdd vdd sg13_lv_pmos w=2u l=0.13u
-* Transmission gate, since the receiver may leave the X nodes near either rail
+* Transmission gates, since the receiver may leave the network near either rail
 XMkn xp clamp xn vss sg13_lv_nmos w=40u l=1u            ; long channel for the low threshold at mid-rail
 XMkp xp clampb xn vdd sg13_lv_pmos w=40u l=0.5u         ; conducts when the X nodes sit high
+XMk2pn outn clamp inp vss sg13_lv_nmos w=20u l=1u       ; C2 of 2.8p or 5.6p in a few ns
+XMk2pp outn clampb inp vdd sg13_lv_pmos w=20u l=0.5u
+XMk2nn outp clamp inn vss sg13_lv_nmos w=20u l=1u
+XMk2np outp clampb inn vdd sg13_lv_pmos w=20u l=0.5u
 
 * P HALF
 XR1pa dp r1p vss rppd w=2u l=77.1u b=0                   ; 10k, w = 2u for matching

@@ -9,28 +9,42 @@ XMwp1 wideb range vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMwp2 wideb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * REFERENCE DIODE
-* A self-cascode pair: the lower device sits in triode near 0.15 V and the upper one shields it,
-* so the mirror holds its ratio while its drain moves from 0.26 V (ss) to 0.70 V (ff).
-* The diode conducts the bench current in power-down as well, so its gate line never moves.
-XMra iref iref rm vss sg13_lv_nmos w=16u l=0.5u ng=2         ; W/L 4 times the lower device
-XMrb rm iref rs vss sg13_lv_nmos w=4u l=1u                   ; 4 um2 a device keeps the mirror near 1 % sigma
-XMrs rs vdd vss vss sg13_lv_nmos w=2u l=0.13u                ; always on, matches the mirror's power-down switch
+* A low-voltage cascode: the resistor lifts the cascode gates above rg, so the lower devices of
+* the reference and of every NMOS copy sit at the same drain voltage, well in saturation.
+* The diode conducts the bench current in power-down as well, so its gate lines never move.
+XRref iref rg vss rppd w=2u l=38.6u b=0                      ; 5 kohm, 50 mV at 10 uA
+XMra rg iref rm vss sg13_lv_nmos w=16u l=1u ng=2             ; wide, leaves rg - rm for its own saturation at ff
+XMrb rm rg rs vss sg13_lv_nmos w=2u l=4u                     ; long and narrow for a high rg and a low drain sensitivity
+XMrs rs vdd vss vss sg13_lv_nmos w=2u l=0.13u                ; always on, matches the copies' power-down switches
 
 * NMOS MIRROR, 20 UA INTO THE PMOS REFERENCE
-* Twice the unit current halves the slewing time of the PMOS gate lines at wake.
-XMna pc iref nm vss sg13_lv_nmos w=32u l=0.5u ng=4
-XMnb nm iref ns vss sg13_lv_nmos w=8u l=1u ng=2
+* Twice the unit current halves the slewing time of the PMOS gate lines at wake. It sinks from pb
+* rather than from the cascode gate line, which gives the copy 0.2 V more drain at ss, 1.08 V.
+XMna pb iref nm vss sg13_lv_nmos w=32u l=1u ng=4
+XMnb nm rg ns vss sg13_lv_nmos w=4u l=4u ng=2
 XMns ns pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2           ; power-down switch at the rail
 
-* PMOS REFERENCE WITH CASCODE BIAS
-* pc sits 0.2 V under pb, which leaves that much across every lower PMOS of the mirrors.
+* CASCODE BIAS
+* Only pc hangs on this branch, so its current needs no accuracy and no NMOS cascode.
+XMpsc psc pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMpc pct pct psc vdd sg13_lv_pmos w=4u l=0.35u               ; same density as the PMOS reference
+XRcas pct pc vss rppd w=2u l=200.5u b=0                      ; 26 kohm, 0.26 V across every lower PMOS
+XMnbc pc rg nsc vss sg13_lv_nmos w=2u l=4u                   ; 10 uA
+XMnsc nsc pdb vss vss sg13_lv_nmos w=2u l=0.13u
+
+* WAKE CHARGE DUMMIES
+* The copies' lower devices turn on with their footers and draw channel charge from rg and iref,
+* which the reference then repays through its resistor for some 40 ns. These dummies are on in
+* power-down and hand the same charge back as pdb rises.
+XDlow pdb rg pdb vss sg13_lv_nmos w=3u l=4u                  ; sized in the bias scratch runs, tt to ss
+XDup pdb iref pdb vss sg13_lv_nmos w=5u l=1u
+
+* PMOS REFERENCE
 XMps0 ps0 pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2          ; rail switch, 10 mV drop, copied in every branch
 XMp10 px0 pb ps0 vdd sg13_lv_pmos w=8u l=0.35u ng=2          ; short and narrow for little gate charge at wake
 XMp20 pb pc px0 vdd sg13_lv_pmos w=8u l=0.35u ng=2
-XRcas pb pc vss rppd w=2u l=77.1u b=0                        ; 10 kohm, 0.2 V at 20 uA
 
 * IBIAS, 10 UA AND 30 UA MORE IN THE WIDE RANGE
-* The cascode keeps the current within 0.5 % over a port voltage of 0.3 to 0.6 V.
 XMps1 ps1 pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMp11 px1 pb ps1 vdd sg13_lv_pmos w=4u l=0.35u
 XMp21 ibias pc px1 vdd sg13_lv_pmos w=4u l=0.35u
@@ -44,7 +58,9 @@ XMp23 ibias pc px3 vdd sg13_lv_pmos w=12u l=0.35u ng=3
 XMpsv psv pd vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XMp1v pxv pb psv vdd sg13_lv_pmos w=12u l=0.35u ng=3
 XMp2v vcm pc pxv vdd sg13_lv_pmos w=12u l=0.35u ng=3
-XRcm vcm vss vss rppd w=3u l=229.7u b=0                      ; 20 kohm, 0.600 V at tt
+* The resistor is drawn 1.1 % long. That makes up the current the bench's 10 Mohm shunt takes at
+* the iref pin (0.6 to 0.7 V) and the rppd contact and width terms, and centres the corner spread.
+XRcm vcm vss vss rppd w=3u l=232.2u b=0                      ; 20.2 kohm
 
 * POWER-DOWN CLAMPS
 XMcb pb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u

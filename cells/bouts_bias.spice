@@ -36,8 +36,8 @@ XMnsc nsc pdb vss vss sg13_lv_nmos w=2u l=0.13u
 * The copies' lower devices turn on with their footers and draw channel charge from rg and iref,
 * which the reference then repays through its resistor for some 40 ns. These dummies are on in
 * power-down and hand the same charge back as pdb rises.
-XDlow pdb rg pdb vss sg13_lv_nmos w=3u l=4u                  ; sized in the bias scratch runs, tt to ss
-XDup pdb iref pdb vss sg13_lv_nmos w=5u l=1u
+XDlow pdb rg pdb vss sg13_lv_nmos w=3u l=4u                  ; half the copies' lower gate area
+XDup pdb iref pdb vss sg13_lv_nmos w=5u l=1u                  ; a sixth of the copy's cascode gate area
 
 * PMOS REFERENCE
 XMps0 ps0 pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2          ; rail switch, 10 mV drop, copied in every branch

@@ -65,3 +65,24 @@ Capacitor switch gates leaking into the outputs
    Their gate is now NOR(range, pd), so they open in power-down. The network then draws 0.031 uA in
    the same scratch run. C1b and C2b keep their active charge while open, which is close to what they
    need at wake.
+
+Wake after the receiver held the outputs
+   With the receiver holding the outputs during sleep, the charge left on C1 and C2 rings out
+   through the loop after pd falls. Each attempt below was run with the idle bench (schematic) at
+   tt, 85 C, and the figure is the worst of the three receiver cases, narrow and wide:
+
+   1. C1 shorted for 40 ns after pd falls: 1153 ns and 353 ns.
+   2. C1 and both C2 shorted for 40 ns: 953 ns narrow. The core is not biased yet when the pulse
+      ends in the narrow range, since its bias line charges in about 130 ns at 10 uA.
+   3. C1 and both C2 shorted for 110 ns in both ranges: 753 ns and 403 ns. The longer pulse holds the
+      op-amp inputs at the outputs' common mode, and with the receiver's level near vss the input
+      pair stays off for the whole pulse.
+   4. C1 and both C2 shorted for a time set by the range, 40 ns wide and 90 ns narrow: 703 ns and
+      353 ns. This is the cell as built.
+   5. C1 and the two outputs shorted instead of C2, 40 and 90 ns: 753 ns and 353 ns, undone.
+   6. As 4, with C2 shorted in the narrow range only: 353 ns wide at tt, and at ss 453 ns as with 4,
+      undone.
+
+   At ss the wide range reads 453 ns with the common mode left near vss (idle bench, ss, -40 and
+   85 C, schematic), against the 400 ns limit. The time goes into lifting the outputs from near vss
+   with the input pair off, which the bleeds of the first stage do alone.

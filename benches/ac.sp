@@ -26,6 +26,19 @@ set op_ok = 0
 if abs(vcm_error) lt 0.05 and abs(supply_error) lt 0.3
   set op_ok = 1
 end
+
+* SWITCH ON-RESISTANCE AT THE NODE VOLTAGES
+if v(range) gt v(vdd)/2
+  let ron_r1 = 1/@n.xdut.xmfb.xs1p.nsg13_lv_nmos[gds]
+  let ron_r2 = 1/@n.xdut.xmfb.xs2p.nsg13_lv_nmos[gds]
+  let ron_r3 = 1/@n.xdut.xmfb.xs3p.nsg13_lv_nmos[gds]
+  echo "range switches on: R1 $&ron_r1, R2 $&ron_r2, R3 $&ron_r3 ohm (limits 1000, 1000, 500)"
+else
+  let ron_c1 = 1/@n.xdut.xmfb.xt1p.nsg13_lv_nmos[gds]
+  let ron_c2 = 1/@n.xdut.xmfb.xt2p.nsg13_lv_nmos[gds]
+  echo "capacitor switches on: C1 $&ron_c1, C2 $&ron_c2 ohm"
+end
+
 ac dec 40 1k 100meg
 let gain_db = db(v(outp) - v(outn))
 meas ac gain_dc find gain_db at=1k

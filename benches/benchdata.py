@@ -70,7 +70,7 @@ SETTLED_DIFF = 0.05    # V from zero; the 1001 ripple at the sampling phase is u
 
 
 def settling_time(columns, release, end=None, tolerance=5e-3):
-    """From release to the ADC sample, before end, after which the differential output and the common mode both stay settled.
+    """From release to the ADC sample, before end, after which the differential output and the common mode stay settled.
 
     A run that ends away from the intended operating point (an output stuck at a rail, for one) has no settling time.
     """
@@ -88,5 +88,5 @@ def settling_time(columns, release, end=None, tolerance=5e-3):
     if abs(final_common - target) > SETTLED_CM or abs(final_differential) > SETTLED_DIFF:
         raise Unsettled(f"the run ends at {final_common:.3f} V common mode (intended {target:.3f} V) and "
                          f"{final_differential * 1e3:.1f} mV differential, so it never reached its operating point")
-    return max(wake.wake_time(instants, differential, release, tolerance),
-               wake.wake_time(instants, common, release, tolerance))
+    return (wake.wake_time(instants, differential, release, tolerance),
+            wake.wake_time(instants, common, release, tolerance))

@@ -27,11 +27,13 @@ def main():
     wakes, currents = [], []
     for index, (case, release) in enumerate(zip(RECEIVER_CASES, releases)):
         end = sleeps[index + 1] if index + 1 < len(sleeps) else time[-1]
-        wakes.append(benchdata.settling_time(columns, release, end))
+        differential, common = benchdata.settling_time(columns, release, end)
+        wakes.append(max(differential, common))
         window = (time >= release - SLEEP_WINDOW) & (time <= release)
         currents.append(-numpy.trapezoid(columns["i(vsup)"][window], time[window]) / SLEEP_WINDOW)
         vcm = numpy.interp(release + numpy.array([25e-9, 50e-9, 100e-9]), time, columns["v(xdut.xlowpass.vcm)"])
-        print(f"power-down {index}, {case}: wake {wakes[-1] * 1e9:.1f} ns, sleep {currents[-1] * 1e6:.3f} uA, "
+        print(f"power-down {index}, {case}: wake {differential * 1e9:.1f} ns differential, "
+              f"{common * 1e9:.1f} ns common mode, sleep {currents[-1] * 1e6:.3f} uA, "
               f"vcm {vcm[0]:.3f} / {vcm[1]:.3f} / {vcm[2]:.3f} V at 25 / 50 / 100 ns")
 
     for value in wakes:

@@ -3,8 +3,9 @@ import benchdata
 
 def main():
     columns = benchdata.read_columns(benchdata.run_file("startup.txt"))
-    settle = benchdata.settling_time(columns, 0.0)
-    print(f"settle_us = {settle * 1e6:.3f}")
+    differential, common = benchdata.settling_time(columns, 0.0)
+    print(f"differential {differential * 1e6:.3f} us, common mode {common * 1e6:.3f} us")
+    print(f"settle_us = {max(differential, common) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -28,6 +28,7 @@ if abs(vcm_error) lt 0.05 and abs(supply_error) lt 0.3
 end
 noise v(outp,outn) vdp dec 40 100 4meg 1
 setplot noise2
+print all > noise_sources.txt
 let noise_uv = onoise_total*1e6
 if $op_ok = 1
   print noise_uv

@@ -67,6 +67,41 @@ after pd falls. That gate is open during sleep, so the receiver sees no differen
 After pd falls the bias and vcm settle within about 50 ns, and the pattern player starts the idle
 pattern 1001 at the same bit boundary, so the filter sees no start-up step.
 
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Cell
+     - Ports
+     - Content
+   * - bouts_driver
+     - vdd vss bs bsb pd dp dn
+     - per side a NAND gate with pd and an output inverter behind a short-channel header and footer
+   * - bouts_mfb
+     - vdd vss dp dn inp inn outp outn range pd
+     - R1, R2, R3, floating C1, C2, range switches, and the wake clamp with its pulse logic
+   * - bouts_opamp
+     - vdd vss inp inn outp outn cmc ibias range pd
+     - two-stage Miller op-amp, NMOS input pair, nulling resistor, bias diode
+   * - bouts_cmfb
+     - vdd vss sensp sensn vcm cmc ibias pd
+     - resistive sense with parallel capacitors and an error pair driving cmc
+   * - bouts_ota
+     - vdd vss inp inn outp outn sensp sensn vcm ibias range pd
+     - op-amp and CMFB, the block to be drawn
+   * - bouts_bias
+     - vdd vss iref pd range ibias vcm
+     - reference diode, ibias (10 uA narrow, 40 uA wide), vcm, power-down switches
+   * - bouts
+     - vdd vss bs bsb range pd iref outp outn
+     - the blocks and the estimated wire loads between them
+
+The network takes pd as well, since its wake clamp starts when pd falls. The core has a single bias
+port, and the CMFB mirrors its tail from the op-amp's bias diode, so the bias block sends one current.
+
 Characteristics
 ---------------
 

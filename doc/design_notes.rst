@@ -31,6 +31,26 @@ Common-mode loop positive at DC
    turn the outputs up, which is the start-up case. The loop bench now refuses a loop gain that is
    not negative at its lowest frequency.
 
+
+Output noise over the limit
+   The first core gave 149.0, 153.6 and 141.8 uV at tt, ss and ff, 85 C (noise bench, schematic),
+   against 150 uV. Read per noise source, the op-amp gave 126 uV at ss, and in it the first-stage
+   loads, trims and bleeds outweighed the input pair, since together they carried more current than
+   the pair and the loads were short PMOS. Each attempt is given as noise at tt, ss and ff (uV):
+
+   1. Load mirror to the output PMOS from 1:15 to 1:30, half the bleed: 136.0, 139.8, 129.7.
+   2. As 1, input pair 80u wide and tail 1.5 times the bias diode: 115.2, 118.6, 109.7. Undone,
+      because the loop bench's operating-point check expects a tail of twice the diode current.
+   3. As 1, input pair 80u wide, tail kept: 122.8, 126.4, 116.9.
+   4. As 3, trims and CMFB diodes at L = 1u: 115.7, 119.5, 109.8. Undone, since the ac bench found no
+      operating point at ss, -40 C and the common-mode margin fell to 62.6 degrees.
+   5. As 3, trims 20u/0.5u: 123.3, 126.9, 117.3. Undone, as the common-mode error rose to +29 mV.
+   6. As 3, trims 34u/0.75u and CMFB diodes 30u/0.75u: 117.8, 121.6, 111.9. This is the cell as
+      built. The ratio also brought the output common-mode error from -27 to -4 mV at ss.
+
+   Note that the per-device noise totals that ngspice lists for the kit's OSDI devices do not equal
+   the sum of their sources. Only the per-source vectors add up to the total.
+
 Benches
 -------
 
@@ -86,3 +106,27 @@ Wake after the receiver held the outputs
    At ss the wide range reads 453 ns with the common mode left near vss (idle bench, ss, -40 and
    85 C, schematic), against the 400 ns limit. The time goes into lifting the outputs from near vss
    with the input pair off, which the bleeds of the first stage do alone.
+
+Bias
+----
+
+vcm off by 4 % at the corners
+   The startup and idle benches gave no figure at ss, because the output common mode ended 45 to
+   53 mV below the intended vcm. vcm itself was -4.3 % at ss, -40 C and +4.1 % at ff, 85 C (scratch
+   deck of the bias block loaded as in the circuit). The 1:2 NMOS mirror caused most of it: its
+   output and reference drains sat 0.1 to 0.3 V apart, and its self-cascode lower devices were in
+   triode at 80 to 130 mV. The reference is now a low-voltage cascode with 50 mV across a 5 kohm
+   rppd, the copy sinks at matched drains, the cascode bias of the PMOS mirrors has its own branch,
+   and two dummies on pdb hand back the charge that the mirror copies draw at wake. The vcm resistor
+   is 1.1 % longer to make up what the bench's 10 Mohm reference shunt takes at the new iref pin
+   voltage (0.55 to 0.69 V), so vcm depends on that source impedance. vcm now lies within -0.72 % to
+   +0.68 % of the intended value, ibias within 0.71 %, and both wake within 43 ns (scratch deck, tt,
+   ss and ff at -40 and 85 C). Twenty-three attempts led there.
+
+CPU time
+--------
+
+One tone run of the short pattern (2,464 bits, whole circuit) took 590 s at tt in the narrow range
+and 534 s in the wide range, on one thread with five runs sharing eight cores (sign-off run of the
+schematic). The six tone runs are the longest in CI, followed by the narrow idle runs at 440 to 480 s.
+The whole sign-off run took 150 CPU-minutes.

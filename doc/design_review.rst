@@ -30,8 +30,8 @@ column names the bench, test or run that covers each fault, or says that its cov
      - major
      - Mid-rail switches are long-channel NMOS or transmission gates sized at ss, -40 C, with Ron at
        most 10 % of the bypassed half.
-     - ``benches/ac.sp`` (``corner_narrow``, ``corner_wide`` at ss, -40 C). The printed Ron of each
-       switch: pending.
+     - ``benches/ac.sp`` (``corner_narrow``, ``corner_wide`` at ss, -40 C), which also prints the Ron
+       of each closed switch at its node voltage.
    * - 3
      - The loop bench had no ADC load. With 1 pF behind the switch the phase margin dropped from 65
        to about 47 degrees.
@@ -53,7 +53,7 @@ column names the bench, test or run that covers each fault, or says that its cov
      - vcm had no current during the bias start at wake and fell by up to 430 mV.
      - major
      - No signal node is parked at vcm in power-down. vcm is needed only awake and starts within 50 ns.
-     - Wake rows (``benches/idle.sp``). The printed vcm after pd falls: pending.
+     - Wake rows (``benches/idle.sp``), whose post script prints vcm 25, 50 and 100 ns after pd falls.
    * - 7
      - Power-up with pd low could latch with both outputs at vss and the input pair off.
      - major
@@ -100,7 +100,7 @@ column names the bench, test or run that covers each fault, or says that its cov
      - CI time was at or over the 30 minute aim.
      - major
      - Power rows read from the tone bench, long runs start from an operating point.
-     - CI log and the CPU time of one tone run in ``doc/design_notes.rst``.
+     - CI log, and the CPU time of one tone run in the design notes.
    * - 15
      - The wake line for the idle start-up and the C2 step were wrong.
      - minor
@@ -115,13 +115,15 @@ column names the bench, test or run that covers each fault, or says that its cov
      - The noise budget's total was 137 uV rss, not 130.
      - minor
      - Op-amp line set to 80 uV.
-     - ``noise_wide`` (``benches/noise.sp``). Printing each contributor: pending.
+     - ``noise_wide`` (``benches/noise.sp``), with ``benches/noise_post.py`` printing each group of
+       contributors.
    * - 18
      - Charge left across C1 by the receiver during sleep rings out after pd falls and breaks both wake
        limits at ss. The idle bench left the outputs undriven, so it did not show.
      - major
-     - A transmission gate shorts C1 for about 40 ns after pd falls. It is open in sleep, so the
-       receiver sees no differential load.
+     - Transmission gates short C1 and both C2 after pd falls, for about 40 ns in the wide range and
+       90 ns in the narrow range. They are open in sleep, so the receiver sees no load. The wide range
+       still reads 453 ns at ss, and that row is pending.
      - ``benches/idle.sp`` drives the outputs during sleep to both differential extremes and to a
        common mode near each rail and lets go at pd.
    * - 19

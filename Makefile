@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/bouts.toml
 PATTERNS = build/patterns
-RUNS = build/signoff/bouts/spec
+SIM = build/signoff/bouts.sim
 
 .PHONY: all patterns check test signoff tone-tt clean
 
@@ -16,7 +16,7 @@ $(PATTERNS)/patterns.json: $(wildcard bouts/*.py)
 # MAIN JOB
 tone-tt: patterns
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --at range=0
-	$(PYTHON) benches/tone_plot.py $(RUNS)/tone build/tone_tt_narrow.png
+	$(PYTHON) benches/tone_plot.py $(SIM).tone/spec/tone build/tone_tt_narrow.png
 
 # CI
 check: test signoff

@@ -16,7 +16,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchdata.BenchError, ValueError, KeyError) as error:
-        benchdata.fail(str(error))
+    benchdata.run(main)

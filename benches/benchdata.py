@@ -24,6 +24,16 @@ def fail(message):
     sys.exit(1)
 
 
+def run(main):
+    """Run a post script. A circuit that missed its operating point prints no figure; missing data fails."""
+    try:
+        main()
+    except Unsettled as error:
+        print(f"no figure: {error}")
+    except (BenchError, ValueError, KeyError) as error:
+        fail(str(error))
+
+
 def setting(name):
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
     if value is None or value == "":

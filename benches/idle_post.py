@@ -43,9 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except benchdata.Unsettled as error:
-        print(f"no figure: {error}")
-    except (benchdata.BenchError, ValueError, KeyError) as error:
-        benchdata.fail(str(error))
+    benchdata.run(main)

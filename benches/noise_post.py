@@ -36,7 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchdata.BenchError, ValueError) as error:
-        benchdata.fail(str(error))
+    benchdata.run(main)

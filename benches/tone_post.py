@@ -43,7 +43,4 @@ def short_name(vdd):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchdata.BenchError, ValueError, KeyError) as error:
-        benchdata.fail(str(error))
+    benchdata.run(main)

@@ -11,9 +11,9 @@ from matplotlib import pyplot  # noqa: E402
 
 
 def main(runs, target):
-    found = sorted(Path(runs).glob("*range*1*/idle.txt"))
+    found = sorted(Path(runs).glob("tt_range_1*temp_85*/idle.txt"))
     if not found:
-        benchdata.fail(f"no wide-range idle run under {runs}")
+        benchdata.fail(f"no wide-range idle run at tt, 85 C under {runs}")
     columns = benchdata.read_columns(found[0])
     time = columns["time"] * 1e6
     positive = columns["v(xadc.xadcp.hold)"]

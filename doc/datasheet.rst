@@ -105,7 +105,72 @@ port, and the CMFB mirrors its tail from the op-amp's bias diode, so the bias bl
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+All figures come from the sign-off run of 2026-12-20 (schematic, ``make check``). Typical is tt,
+1.2 V, 27 C. The range is the spread over tt, ss and ff at -40 and 85 C where the row asks for both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 24 22
+
+   * - Parameter
+     - Typical
+     - Over the corners
+     - Limit
+   * - -3 dB corner, narrow range
+     - 0.948 to 0.978 MHz
+     - 0.783 to 1.205 MHz
+     - 0.7 to 1.3 MHz
+   * - -3 dB corner, wide range
+     - 3.66 to 3.83 MHz
+     - 2.984 to 4.736 MHz
+     - 2.8 to 5.2 MHz
+   * - Tone amplitude against the ideal, short pattern
+     - -0.057 dB narrow, -0.134 dB wide
+     - -0.055 to -0.141 dB
+     - within 0.25 dB at tt
+   * - Largest of hd2 to hd5, short pattern
+     - -78.2 dBc narrow, -64.6 dBc wide
+     - -79.7 to -64.6 dBc
+     - at most -60 dBc
+   * - Differential loop phase margin
+     -
+     - 82.0 to 95.2 deg
+     - at least 55 deg
+   * - Common-mode loop phase margin
+     -
+     - 66.5 to 73.6 deg
+     - at least 55 deg
+   * - Output noise, 100 Hz to 4 MHz, wide, 85 C
+     - 118.2 uV
+     - 112.5 to 121.6 uV
+     - at most 150 uV
+   * - Driver pulse-area asymmetry, abs(mean) + 3 sigma
+     - 0.111 %
+     -
+     - at most 0.25 %
+   * - Power, short pattern
+     - 0.528 mW narrow, 1.575 mW wide
+     -
+     - 1 mW, 3 mW
+   * - Power-down current at 85 C
+     - 0.73 uA
+     - up to 1.34 uA
+     - at most 2 uA
+   * - Wake, narrow range
+     - up to 703 ns
+     - up to 1003 ns
+     - at most 1500 ns
+   * - Wake, wide range
+     - up to 353 ns
+     - up to 453 ns
+     - at most 400 ns (not met at ss)
+   * - Start-up from a 1 us supply ramp
+     - 0.80 to 1.05 us
+     - up to 1.10 us
+     - at most 3 us
+
+The wake figures are the worst of three receiver levels left on the outputs during sleep. The wide
+range misses its limit at ss, and that row is open.
 
 Figures
 -------
@@ -113,4 +178,9 @@ Figures
 .. figure:: tone_tt_narrow.png
 
    Output of the short pattern in the narrow range at tt and its spectrum over one pattern period
-   (schematic, ``make``).
+   (schematic, made by ``make``).
+
+.. figure:: wake_tt_wide.png
+
+   Held ADC samples through three power-downs in the wide range at tt, 85 C: the receiver leaves the
+   differential extreme, then a common mode near vdd, then one near vss (schematic, idle bench).

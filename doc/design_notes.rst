@@ -51,6 +51,13 @@ Output noise over the limit
    Note that the per-device noise totals that ngspice lists for the kit's OSDI devices do not equal
    the sum of their sources. Only the per-source vectors add up to the total.
 
+Second harmonic in the wide range
+   The tone bench reads hd2 at -64.6 dBc at tt and -65.2 dBc at ff in the wide range, against -86.9
+   to -100.4 dBc in the narrow range and -90.4 dBc in the wide range at ss (sign-off run, schematic).
+   The function row's -60 dBc holds. The linearity rows are set in the narrow range only, where no
+   switch carries signal current through a resistor, but an even harmonic in a differential path
+   points at an asymmetry between its halves, and its cause has not been found yet.
+
 Benches
 -------
 

@@ -124,8 +124,8 @@ column names the bench, test or run that covers each fault, or says that its cov
      - Transmission gates short C1 and both C2 after pd falls, for about 40 ns in the wide range and
        90 ns in the narrow range. They are open in sleep, so the receiver sees no load. The wide range
        still reads 453 ns at ss, and that row is pending.
-     - ``benches/idle.sp`` drives the outputs during sleep to both differential extremes and to a
-       common mode near each rail and lets go at pd.
+     - ``benches/idle.sp`` drives the outputs during sleep to the differential extreme (the reversed
+       one is the same case by symmetry) and to a common mode near each rail, and lets go at pd.
    * - 19
      - An amplifier stuck at a rail passes the start-up and wake rows, since settling is judged
        against the run's own final value.

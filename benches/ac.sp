@@ -21,7 +21,7 @@ if v(range) gt v(vdd)/2
   let design_ua = 1280
 end
 let supply_error = supply_ua/design_ua - 1
-print vcm_error supply_ua supply_error
+echo "operating point: common mode $&vcm_error V from vcm, supply $&supply_ua uA, $&supply_error from design"
 set op_ok = 0
 if abs(vcm_error) lt 0.05 and abs(supply_error) lt 0.3
   set op_ok = 1

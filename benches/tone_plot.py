@@ -16,7 +16,7 @@ POINTS = 8192
 
 
 def main(runs, target):
-    found = sorted(Path(runs).glob("*range=0*/tone.txt"))
+    found = sorted(Path(runs).glob("tt_range_0*/tone.txt"))
     if not found:
         benchdata.fail(f"no narrow-range tone run under {runs}")
     columns = benchdata.read_columns(found[-1])

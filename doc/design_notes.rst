@@ -31,7 +31,6 @@ Common-mode loop positive at DC
    turn the outputs up, which is the start-up case. The loop bench now refuses a loop gain that is
    not negative at its lowest frequency.
 
-
 Output noise over the limit
    The first core gave 149.0, 153.6 and 141.8 uV at tt, ss and ff, 85 C (noise bench, schematic),
    against 150 uV. Read per noise source, the op-amp gave 126 uV at ss, and in it the first-stage
@@ -128,12 +127,14 @@ vcm off by 4 % at the corners
    is 1.1 % longer to make up what the bench's 10 Mohm reference shunt takes at the new iref pin
    voltage (0.55 to 0.69 V), so vcm depends on that source impedance. vcm now lies within -0.72 % to
    +0.68 % of the intended value, ibias within 0.71 %, and both wake within 43 ns (scratch deck, tt,
-   ss and ff at -40 and 85 C). Twenty-three attempts led there.
+   ss and ff at -40 and 85 C). More than twenty attempts led there.
 
 CPU time
 --------
 
 One tone run of the short pattern (2,464 bits, whole circuit) took 590 s at tt in the narrow range
-and 534 s in the wide range, on one thread with five runs sharing eight cores (sign-off run of the
-schematic). The six tone runs are the longest in CI, followed by the narrow idle runs at 440 to 480 s.
-The whole sign-off run took 150 CPU-minutes.
+and 534 s in the wide range, on one thread with five runs sharing eight cores, in the first whole
+sign-off run of the schematic (before the noise and bias changes above). The six tone runs are the
+longest in CI, followed by the narrow idle runs at 440 to 480 s. That sign-off run took 150
+CPU-minutes. A whole ``.ci/run`` in a clean clone on eight cores, with the circuit as built, took
+29 minutes (1,731 s).

@@ -60,9 +60,10 @@ Power-down
 
 With pd = 1 every bias line is held at its off rail, the driver's last stage floats behind its
 short-channel header and footer, and every path from vdd to vss has a short-channel device off in
-series. No signal node is clamped, so the outputs follow whatever the receiver drives. C1 keeps the
-charge that the receiver's levels leave across it, so a transmission gate shorts C1 for about 40 ns
-after pd falls. That gate is open during sleep, so the receiver sees no differential load.
+series. No signal node is clamped, so the outputs follow whatever the receiver drives. C1 and C2
+keep the charge that the receiver's levels leave across them, so transmission gates short C1 and
+both C2 after pd falls, for about 40 ns in the wide range and 90 ns in the narrow range. The gates
+are open during sleep, so the receiver sees no load from them.
 
 After pd falls the bias and vcm settle within about 50 ns, and the pattern player starts the idle
 pattern 1001 at the same bit boundary, so the filter sees no start-up step.

@@ -1,7 +1,7 @@
 import numpy
 
 import benchdata
-from bouts import pattern, spectrum
+from bouts import pattern, spectrum, wake
 
 SETTLE_BITS = 416
 TONE_BIN = 3
@@ -28,7 +28,7 @@ def main():
 
     # ADC samples, one period at 20 MHz
     instants = benchdata.adc_instants(start, start + period)[: tone.length // benchdata.ADC_DECIMATION]
-    sampled = spectrum.tone(numpy.interp(instants, time, held), TONE_BIN)
+    sampled = spectrum.tone(wake.adc_samples(time, held, instants), TONE_BIN)
 
     print(f"amplitude_error_db = {20 * numpy.log10(amplitude / ideal):.4f}")
     print(f"harmonics_dbc = {worst:.2f}")

@@ -1,16 +1,29 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/bouts.toml
+CORE_CONFIG = signoff/bouts_ota.toml
 PATTERNS = build/patterns
 SIM = build/signoff/bouts.sim
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 
-.PHONY: all patterns check test signoff tone-tt clean
+# The benches' post scripts run as python3 from signoff, so the environment goes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv patterns check test signoff tone-tt clean
 
 all: tone-tt
 
+# ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
 patterns: $(PATTERNS)/patterns.json
 
-$(PATTERNS)/patterns.json: $(wildcard bouts/*.py)
+$(PATTERNS)/patterns.json: $(wildcard bouts/*.py) | venv
 	$(PYTHON) -m bouts.build $(PATTERNS)
 
 # MAIN JOB

@@ -86,4 +86,13 @@ XC1b2 c1n c1p cap_cmim w=43.3u l=43.3u
 XT1p xp narrow c1p vss sg13_lv_nmos w=100u l=1u          ; two in series with C1b, 100u keeps the zero far
 XT1n xn narrow c1n vss sg13_lv_nmos w=100u l=1u
 
+* PLATE TIES
+* In the wide range C1b and C2b are cut off by open switches and their free plates would float,
+* so the DC operating point had no solution at ss, -40 C. The ties hold those plates at vss, the
+* same on both halves, so a change of range steps only the common mode.
+XJ1p c1p range vss vss sg13_lv_nmos w=0.5u l=0.13u
+XJ1n c1n range vss vss sg13_lv_nmos w=0.5u l=0.13u
+XJ2p c2p range vss vss sg13_lv_nmos w=0.5u l=0.13u
+XJ2n c2n range vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 .ends bouts_mfb

@@ -11,9 +11,10 @@ Rref iref 0 10meg
 Cref iref 0 1p
 .ends bench_iref
 
-* Samples at (8k + 8.5) T, the middle of a bit, at the end of a 4-bit track phase
+* Samples at (8k + 8.5) T, the middle of a bit, at the end of a 4-bit track phase. The clock starts
+* high, so the hold capacitors track from t = 0 and have a DC path at the operating point.
 .subckt bench_adc outp outn vss
-Vclk clkdrv vss PULSE(0 1.65 {4.5*tbit - 0.1n} 200p 200p {4*tbit - 200p} {8*tbit})
+Vclk clkdrv vss PULSE(1.65 0 {8.5*tbit - 0.1n} 200p 200p {4*tbit - 200p} {8*tbit})
 Rclk clkdrv clk 100
 Xadcp outp clk vss adc_load
 Xadcn outn clk vss adc_load

@@ -17,6 +17,27 @@ Wake clamp stuck on
    at tt, 0.81 to 0.83 MHz and 3.14 to 3.23 MHz at ss, and 1.21 to 1.24 MHz and 4.75 to 4.90 MHz at
    ff (schematic network, ideal amplifier), which leaves room for the op-amp's own shift.
 
+DC operating point at ss, -40 C
+   At ss, -40 C the ac, loop, idle, tone and asym benches found their operating point only through
+   ngspice's transient fallback, after gmin and source stepping had failed. A run with 1 Gohm from
+   each free capacitor plate to vss converged by plain gmin stepping (ac and loop benches, ss, -40 C,
+   wide range, schematic), which points at nodes with no DC path rather than at a second solution.
+   Three such nodes were found:
+
+   - In the wide range C1b and C2b are cut off by open switches, so their free plates (c1p, c1n, c2p,
+     c2n) were held only by the leakage of those switches, which is smallest at ss, -40 C. Four
+     short NMOS ties, gated by range, now hold these plates at vss in the wide range, the same on both
+     halves.
+   - The bench ADC clock started low, so each hold capacitor sat behind an open switch at the
+     operating point. The clock now starts in its track phase. The sampling instants are unchanged.
+   - The loop bench fed the core from an ideal 40 uA source with 1 Mohm across it. With the real
+     bias block in its place the loop bench converges at every corner (scratch run of the loop bench
+     with bouts_bias, tt, ss and ff at -40 C, both ranges).
+
+   With these changes the ac, idle, tone and asym benches converge at ss, -40 C without the fallback
+   in both ranges (each deck cut to a 5 ns transient, schematic). The ac figures did not move:
+   0.808 and 3.117 MHz before, 0.808 and 3.119 MHz after (ac bench, ss, -40 C, schematic).
+
 Core
 ----
 

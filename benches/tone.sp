@@ -36,7 +36,9 @@ Xbits bit bitb bs bsb vsup bench_bits
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
-.tran 0.1n {tstop} 0 1n
+* A 1 ns maximum step left a -65 dBc second harmonic of numerical error in the wide range.
+* 0.5 ns and 0.25 ns agree within 0.3 dB on hd2 and hd3 in both ranges.
+.tran 0.1n {tstop} 0 0.5n
 
 .control
 save v(outp) v(outn) v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(vsup) i(vsup)

@@ -72,11 +72,59 @@ Output noise over the limit
    the sum of their sources. Only the per-source vectors add up to the total.
 
 Second harmonic in the wide range
-   The tone bench reads hd2 at -64.6 dBc at tt and -65.2 dBc at ff in the wide range, against -86.9
-   to -100.4 dBc in the narrow range and -90.4 dBc in the wide range at ss (sign-off run, schematic).
-   The function row's -60 dBc holds. The linearity rows are set in the narrow range only, where no
-   switch carries signal current through a resistor, but an even harmonic in a differential path
-   points at an asymmetry between its halves, and its cause has not been found yet.
+   The tone bench read hd2 at -64.6 dBc at tt and -65.2 dBc at ff in the wide range, against -86.9
+   to -100.4 dBc in the narrow range (sign-off run, schematic). In a netlist that is symmetric by
+   construction an even harmonic points at an asymmetry or at the simulation. The wide tone at tt
+   was run again with the maximum step halved to 0.5 ns and reltol at 1e-5 (tone bench, tt, wide,
+   schematic as of the first circuit): hd2 moved from -64.6 to -89.4 dBc and hd3 from -65.5 to
+   -80.5 dBc, so the term was the simulation's error. Per side, the 2nd harmonic of outn had been
+   13 times that of outp, which no symmetric circuit can give.
+
+   Each setting was then tried alone on the circuit with the plate ties (tone bench, tt, schematic).
+   Figures are hd2 and hd3 in dBc, with the wall time of one run while seven others shared the
+   machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Range
+        - Setting
+        - hd2
+        - hd3
+        - Wall time
+      * - wide
+        - reltol 1e-5, step 1 ns
+        - -89.06
+        - -80.99
+        - 28 min
+      * - wide
+        - reltol 1e-4, trtol 1, step 1 ns
+        - -89.00
+        - -80.97
+        - 20 min
+      * - wide
+        - reltol 1e-4, step 0.5 ns
+        - -89.69
+        - -80.53
+        - 13.5 min
+      * - wide
+        - reltol 1e-4, step 0.25 ns
+        - -89.39
+        - -80.68
+        - 16.4 min
+      * - narrow
+        - reltol 1e-4, step 0.5 ns
+        - -90.66
+        - -78.29
+        - 14.8 min
+      * - narrow
+        - reltol 1e-4, step 0.25 ns
+        - -90.46
+        - -78.31
+        - 15.8 min
+
+   The tone bench now runs with a 0.5 ns maximum step. Halving it again moves hd2 and hd3 by at most
+   0.3 dB in either range, within the 1 dB that the model's fit needs.
 
 Benches
 -------

@@ -9,7 +9,7 @@ PYTHON = $(VENV)/bin/python
 # The benches' post scripts run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv patterns check test signoff tone-tt clean
+.PHONY: all venv patterns check test signoff tone-tt layout layout-plot clean
 
 all: tone-tt
 
@@ -26,6 +26,24 @@ patterns: $(PATTERNS)/patterns.json
 $(PATTERNS)/patterns.json: $(wildcard bouts/*.py) | venv
 	$(PYTHON) -m bouts.build $(PATTERNS)
 
+# CORE LAYOUT
+LAYOUT = build/layout
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(LAYOUT)/bouts_ota.gds
+
+$(LAYOUT)/bouts_ota.gds: layout/bouts_ota.tcl layout/extblock.py
+	rm -rf $@ $(LAYOUT)/cells
+	mkdir -p $(LAYOUT)/cells
+	LAYOUT_GDS=$(CURDIR)/$@ LAYOUT_WORK=$(CURDIR)/$(LAYOUT)/cells \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/bouts_ota.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(LAYOUT)/magic.log; echo "magic wrote no GDS"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/bouts_ota.gds doc/bouts_ota_layout.png
+
 # MAIN JOB
 tone-tt: patterns
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --at range=0
@@ -37,8 +55,9 @@ check: test signoff
 test: patterns
 	$(PYTHON) -m pytest -q tests
 
-signoff: patterns
+signoff: patterns layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 
 clean:
 	rm -rf build

@@ -1,0 +1,613 @@
+# Run in Magic with the kit's magicrc: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/bouts_ota.tcl
+# The environment gives LAYOUT_GDS (the output) and LAYOUT_WORK (a scratch folder for device cells).
+
+drc off
+
+# DEVICES
+# Sizes follow cells/bouts_opamp.spice and cells/bouts_cmfb.spice. Fingers are the drawn ones: a
+# footer the schematic writes as one finger is split to keep it short, and parallel fingers merge in LVS.
+# MOS nets are drain gate source (bulk is the ring), rppd a b with fingers as series segments, cap_cmim top bottom.
+#   name          model  w     l     fingers nets
+set devices {
+    Mpdn          nmos   0.5   0.13  1   {pdb pd vss}
+    Mpdp          pmos   1     0.13  1   {pdb pd vdd}
+    Msleepn       nmos   2     0.13  1   {sleep pdb vss}
+    Msleepp       pmos   4     0.13  1   {sleep pdb vdd}
+    Mdiode        nmos   16    1     2   {ibias ibias diodefoot}
+    Fdiode        nmos   4     0.13  2   {diodefoot pdb vss}
+    Kbias         nmos   1     0.13  1   {ibias pd vss}
+    Mtail         nmos   32    1     4   {tail ibias tailfoot}
+    Ftail         nmos   8     0.13  2   {tailfoot pdb vss}
+    Minp          nmos   80    1     8   {gatep inp tail}
+    Minn          nmos   80    1     8   {gaten inn tail}
+    Mloadp        pmos   80    0.2   4   {gatep loadgate outsupply}
+    Mloadn        pmos   80    0.2   4   {gaten loadgate outsupply}
+    Ravgp         rppd   0.5   193   8   {gatep loadgate}
+    Ravgn         rppd   0.5   193   8   {gaten loadgate}
+    Cavgp         cmim   14.1  14.1  1   {gatep loadgate}
+    Cavgn         cmim   14.1  14.1  1   {gaten loadgate}
+    Mtrimp        pmos   34    0.75  2   {gatep cmc vdd}
+    Mtrimn        pmos   34    0.75  2   {gaten cmc vdd}
+    Mbleedp       nmos   6.5   1     1   {gatep ibias bleedfootp}
+    Fbleedp       nmos   1.6   0.13  1   {bleedfootp pdb vss}
+    Mbleedn       nmos   6.5   1     1   {gaten ibias bleedfootn}
+    Fbleedn       nmos   1.6   0.13  1   {bleedfootn pdb vss}
+    Kgatep        pmos   1     0.13  1   {gatep pdb vdd}
+    Kgaten        pmos   1     0.13  1   {gaten pdb vdd}
+    Hout          pmos   1000  0.13  50  {outsupply sleep vdd}
+    Moutp         pmos   2400  0.2   120 {outp gatep outsupply}
+    Moutn         pmos   2400  0.2   120 {outn gaten outsupply}
+    Msinkp        nmos   168   1     21  {outp ibias sinkfootp}
+    Fsinkp        nmos   42    0.13  6   {sinkfootp pdb vss}
+    Msinkn        nmos   168   1     21  {outn ibias sinkfootn}
+    Fsinkn        nmos   42    0.13  6   {sinkfootn pdb vss}
+    Rzp           rppd   2     12    1   {gatep millerp}
+    Ccp           cmim   25.8  25.8  1   {millerp outp}
+    Rzn           rppd   2     12    1   {gaten millern}
+    Ccn           cmim   25.8  25.8  1   {millern outn}
+    cmfb_Mpdn     nmos   0.5   0.13  1   {cmfb_pdb pd vss}
+    cmfb_Mpdp     pmos   1     0.13  1   {cmfb_pdb pd vdd}
+    Rsensep       rppd   0.5   385   14  {sensp sense}
+    Rsensen       rppd   0.5   385   14  {sensn sense}
+    Csensep       cmim   16.3  16.3  1   {sensp sense}
+    Csensen       cmim   16.3  16.3  1   {sensn sense}
+    cmfb_Mtail    nmos   32    1     4   {cmfb_tail ibias cmfb_tailfoot}
+    cmfb_Ftail    nmos   8     0.13  2   {cmfb_tailfoot cmfb_pdb vss}
+    Msense        nmos   40    1     4   {cmc sense cmfb_tail}
+    Mref          nmos   40    1     4   {ref vcm cmfb_tail}
+    cmfb_Mdiode   pmos   30    0.75  2   {cmc cmc vdd}
+    Mdioderef     pmos   30    0.75  2   {ref ref vdd}
+    Kcmc          pmos   1     0.13  1   {cmc cmfb_pdb vdd}
+}
+
+set ports {vdd vss inp inn outp outn sensp sensn vcm ibias range pd}
+
+# FLOORPLAN
+# Rows from the bottom up, each listed from the centre outwards as device:fingers. The right half is
+# the left half mirrored, with every device swapped for its partner below; a device with no partner
+# leaves its place empty on the right. "dummy:D" is one finger of D with every terminal on vss.
+set rows {
+    {Mdiode:1 Fdiode:1 Mbleedp:1 Fbleedp:1 Msinkp:21 Fsinkp:6 Kbias:1 Mpdn:1 Msleepn:1}
+    {dummy:Minp Minp:2 Minn:2 Minn:2 Minp:2 dummy:Minp Mtail:2 Ftail:1}
+    {dummy:Msense Msense:2 Mref:2 dummy:Msense cmfb_Mtail:2 cmfb_Ftail:1 cmfb_Mpdn:1}
+    {Hout:25 Mloadp:4 Mtrimp:2 Kgatep:1 Moutp:120}
+    {cmfb_Mdiode:2 Kcmc:1 Mpdp:1 Msleepp:1 cmfb_Mpdp:1}
+    {Rzp:1 Ravgp:8 Rsensep:14}
+    {Ccp:1 Cavgp:1 Csensep:1}
+}
+set partners {
+    Mloadp Mloadn Ravgp Ravgn Cavgp Cavgn Mtrimp Mtrimn Mbleedp Mbleedn Fbleedp Fbleedn
+    Kgatep Kgaten Moutp Moutn Msinkp Msinkn Fsinkp Fsinkn Rzp Rzn Ccp Ccn
+    Rsensep Rsensen Csensep Csensen cmfb_Mdiode Mdioderef
+    Minp Minp Minn Minn Mtail Mtail Ftail Ftail Mdiode Mdiode Fdiode Fdiode Hout Hout
+    Msense Msense Mref Mref cmfb_Mtail cmfb_Mtail cmfb_Ftail cmfb_Ftail
+}
+# Nets whose trunks run in the left gutter, mirrored by their partners in the right one
+set sided {gatep gaten inp inn outp outn millerp millern sensp sensn bleedfootp bleedfootn sinkfootp sinkfootn}
+set wide {vdd vss outsupply outp outn}
+
+# RULES (um)
+set grid 0.005
+set gap 1.5          ;# between device outlines
+set track_width 0.3
+set wide_width 1.0
+set track_space 0.4
+set trunk_pitch 0.8
+set trunk_width 0.3
+set drop_width 0.2
+set via 0.2
+set pad_length 0.75
+set gate_reach 0.6
+
+# HELPERS
+proc snap {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Read back a generated cell from its .mag: rectangles by layer and labels, in um
+proc read_cell {name} {
+    global env
+    set file [open [file join $env(LAYOUT_WORK) $name.mag]]
+    set scale 0.01
+    set layer ""
+    set shapes [dict create]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $file
+    return $shapes
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc layer_rects {shapes layers} {
+    set found {}
+    foreach layer $layers {
+        if {[dict exists $shapes $layer]} {lappend found {*}[dict get $shapes $layer]}
+    }
+    return $found
+}
+
+# Group rectangles into columns by their x centre
+proc columns {rects} {
+    set centres [dict create]
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        set key [format %.3f [expr {($x1 + $x2) / 2.0}]]
+        dict lappend centres $key $r
+    }
+    set result {}
+    foreach key [lsort -real [dict keys $centres]] {
+        lassign [bounds [dict get $centres $key]] x1 y1 x2 y2
+        lappend result [list $key $y1 $y2]
+    }
+    return $result
+}
+
+# CELL GENERATION
+# Each cell comes back as its outline and its pins {role x y layer}, in the cell's own frame.
+array set cell_cache {}
+
+proc make_cell {model w l fingers} {
+    global cell_cache env
+    set key "$model $w $l $fingers"
+    if {[info exists cell_cache($key)]} {return $cell_cache($key)}
+    switch $model {
+        nmos - pmos {
+            # Shorten the source and drain vias so that their Metal2 clears the gate contacts
+            set cover [expr {max(20, int(100 * (1 - 0.3 / ($w - 0.15))))}]
+            # A narrow lone finger leaves no room for Metal2 on its gate contacts
+            set viagate [expr {$fingers == 1 && $w < 1 ? 0 : 100}]
+            set name [magic::gencell_makecell sg13g2::sg13_lv_$model w $w l $l nf $fingers \
+                guard 1 conn_gates 1 viasrc $cover viadrn $cover viagate $viagate]
+        }
+        rppd {
+            set segment [expr {double($l) / $fingers}]
+            if {abs($segment - [snap $segment]) > 1e-6} {error "rppd segment $segment um is off the grid"}
+            set name [magic::gencell_makecell sg13g2::rppd w $w l [snap $segment] nx $fingers bar 0]
+        }
+        cmim {
+            set name [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+        }
+    }
+    set here [pwd]
+    cd $env(LAYOUT_WORK)
+    load $name
+    save $name
+    cd $here
+    set shapes [read_cell $name]
+    dict unset shapes checkpaint
+    set pins [${model}_pins $shapes $fingers $w]
+    set outline [concat {*}[dict values $shapes]]
+    foreach pin $pins {
+        foreach extra [lrange $pin 4 end] {lappend outline [lrange $extra 1 4]}
+    }
+    set outline [bounds $outline]
+    set cell_cache($key) [list $name $outline $pins]
+    return $cell_cache($key)
+}
+
+proc mos_pins {shapes fingers w} {
+    global gate_reach via
+    set strips [columns [layer_rects $shapes {ndiffc pdiffc}]]
+    set vias [columns [layer_rects $shapes via1]]
+    set pins {}
+    set index 0
+    set bottom 1e9
+    foreach strip $strips {
+        lassign $strip x ylo yhi
+        set bottom [expr {min($bottom, $ylo)}]
+        set via_low $ylo
+        set via_high $yhi
+        foreach column $vias {
+            if {abs([lindex $column 0] - $x) < 0.01} {lassign $column - via_low via_high}
+        }
+        set py [expr {min($via_low + 0.15, ($via_low + $via_high) / 2.0)}]
+        set role [expr {$index % 2 ? "s" : "d"}]
+        if {$fingers == 1} {
+            # A lone finger's strips are short: each grows outwards at its top for the Metal2 area
+            set outward [expr {$index ? 0.7 : -0.7}]
+            set ytop [expr {$via_high + 0.045}]
+            lappend pins [list $role $x $py m2 \
+                [list metal2 $x [expr {$ytop - 0.2}] [expr {$x + $outward}] $ytop]]
+        } else {
+            lappend pins [list $role $x $py m2]
+        }
+        incr index
+    }
+    # Gate rail: reach past the last strip, where no drop runs
+    set gates {}
+    set top_pads {}
+    foreach r [layer_rects $shapes polycont] {
+        if {[lindex $r 3] < $bottom} {lappend gates $r} else {lappend top_pads $r}
+    }
+    lassign [bounds $gates] gx1 gy1 gx2 gy2
+    set gy [expr {($gy1 + $gy2) / 2.0}]
+    set gx [expr {[lindex $strips end 0] + $gate_reach}]
+    set centre [expr {($gx1 + $gx2) / 2.0}]
+    set rail [list [list metal2 $centre [expr {$gy - 0.1}] [expr {$gx + 0.16}] [expr {$gy + 0.1}]] \
+        [list metal2 [expr {$gx - 0.1}] [expr {$gy - 0.4}] [expr {$gx + 0.1}] $gy]]
+    lassign [bounds $top_pads] tx1 ty1 tx2 ty2
+    set tx [expr {($tx1 + $tx2) / 2.0}]
+    if {$fingers == 1 && $w < 1} {
+        # Own via on the bottom contact, and a wider top contact for the Metal1 area
+        lappend rail [list via1 [expr {$centre - 0.11}] [expr {$gy - 0.11}] [expr {$centre + 0.11}] [expr {$gy + 0.11}]] \
+            [list metal1 [expr {$centre - 0.17}] [expr {$gy - 0.105}] [expr {$centre + 0.17}] [expr {$gy + 0.105}]] \
+            [list metal2 [expr {$centre - 0.17}] [expr {$gy - 0.11}] $centre [expr {$gy + 0.11}]] \
+            [list metal1 [expr {$tx - 0.4}] [expr {$ty1 - 0.025}] [expr {$tx + 0.4}] [expr {$ty2 + 0.025}]]
+    } elseif {$fingers == 1} {
+        # The top gate contact is too small on Metal2 by itself
+        lappend rail [list metal2 [expr {$tx - 0.1}] $ty1 [expr {$tx + 0.1}] [expr {$ty2 + 0.5}]]
+    }
+    lappend pins [list g $gx $gy m2 {*}$rail]
+    # Ring corner
+    lassign [bounds [layer_rects $shapes {psubdiffcont nsubdiffcont}]] rx1 ry1
+    lappend pins [list b [expr {$rx1 + 0.08}] [expr {$ry1 + 0.08}] m1]
+    return $pins
+}
+proc nmos_pins {shapes fingers w} {return [mos_pins $shapes $fingers $w]}
+proc pmos_pins {shapes fingers w} {return [mos_pins $shapes $fingers $w]}
+
+# Segments in series through Metal2 links, alternately at the bottom and the top
+proc rppd_pins {shapes fingers w} {
+    global gate_reach
+    set pads [columns [layer_rects $shapes polycont]]
+    set tops {}
+    set bottoms {}
+    foreach r [layer_rects $shapes polycont] {
+        lassign $r x1 y1 x2 y2
+        set pad [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {($x2 - $x1) / 2.0}]]
+        if {$y1 > 0} {lappend tops $pad} else {lappend bottoms $pad}
+    }
+    set tops [lsort -real -index 0 $tops]
+    set bottoms [lsort -real -index 0 $bottoms]
+    set links {}
+    for {set i 0} {$i < $fingers - 1} {incr i} {
+        set ends [expr {$i % 2 ? $tops : $bottoms}]
+        lassign [lindex $ends $i] xa y
+        lassign [lindex $ends [expr {$i + 1}]] xb
+        lappend links [list metal2 $xa [expr {$y - 0.185}] $xb [expr {$y + 0.185}]]
+    }
+    lassign [lindex $tops 0] ax ay ahalf
+    set last [expr {$fingers - 1}]
+    lassign [lindex [expr {$last % 2 ? $tops : $bottoms}] $last] bx by
+    set pins {}
+    lappend links [list metal2 [expr {$ax - 0.1}] [expr {$ay - 0.4}] [expr {$ax + 0.1}] $ay]
+    lappend b_pads [list metal2 [expr {$bx - 0.1}] [expr {$by > 0 ? $by - 0.4 : $by}] \
+        [expr {$bx + 0.1}] [expr {$by > 0 ? $by : $by + 0.4}]]
+    if {$fingers == 1} {
+        # Both ends in one column: the top end leaves sideways
+        set jx [expr {$ax + $ahalf + $gate_reach + 0.3}]
+        lappend pins [list a $jx $ay m2 [list metal2 $ax [expr {$ay - 0.185}] [expr {$jx + 0.1}] [expr {$ay + 0.185}]] {*}$links]
+    } else {
+        lappend pins [list a $ax $ay m2 {*}$links]
+    }
+    lappend pins [list b $bx $by m2 {*}$b_pads]
+    lassign [bounds [layer_rects $shapes psubdiffcont]] rx1 ry1
+    lappend pins [list bulk [expr {$rx1 + 0.08}] [expr {$ry1 + 0.08}] m1]
+    return $pins
+}
+
+# Bottom plate through a Metal5 tab, top plate through a TopMetal1 tab down to a Metal5 pad
+proc cmim_pins {shapes fingers w} {
+    lassign [bounds [layer_rects $shapes metal5]] x1 y1 x2 y2
+    set bx [expr {$x1 + 0.5}]
+    set by [expr {$y1 - 1.0}]
+    set tx [expr {($x1 + $x2) / 2.0}]
+    set ty [expr {$y1 - 4.0}]
+    return [list \
+        [list a $tx $ty m5 [list metal6 [expr {$tx - 1.0}] [expr {$ty - 0.6}] [expr {$tx + 1.0}] [expr {$y1 + 3.0}]] \
+            [list metal5 [expr {$tx - 0.6}] [expr {$ty - 0.6}] [expr {$tx + 0.6}] [expr {$ty + 1.6}]] \
+            [list via5 [expr {$tx - 0.45}] [expr {$ty + 0.25}] [expr {$tx + 0.45}] [expr {$ty + 1.15}]]] \
+        [list b $bx $by m5 [list metal5 $x1 [expr {$by - 0.5}] [expr {$x1 + 1.0}] [expr {$y1 + 0.3}]]]]
+}
+
+# PLACEMENT
+proc device {name} {
+    global devices
+    foreach {dname model w l fingers nets} $devices {
+        if {$dname eq $name} {return [list $model $w $l $fingers $nets]}
+    }
+    error "no device $name in the table"
+}
+
+proc partner {name} {
+    global partners
+    foreach {a b} $partners {
+        if {$a eq $name} {return $b}
+        if {$b eq $name} {return $a}
+    }
+    return ""
+}
+
+proc piece {spec} {
+    set parts [split $spec :]
+    if {[lindex $parts 0] eq "dummy"} {
+        lassign [device [lindex $parts 1]] model w l fingers
+        return [list dummy $model [expr {double($w) / $fingers}] $l 1 {vss vss vss}]
+    }
+    lassign $parts name count
+    lassign [device $name] model w l fingers nets
+    if {$model in {nmos pmos}} {
+        return [list $name $model [expr {double($w) / $fingers}] $l $count $nets]
+    }
+    return [list $name $model $w $l $fingers $nets]
+}
+
+proc terminal_net {model nets role} {
+    switch $model {
+        nmos {return [dict get [list d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b vss] $role]}
+        pmos {return [dict get [list d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b vdd] $role]}
+        rppd {return [dict get [list a [lindex $nets 0] b [lindex $nets 1] bulk vss] $role]}
+        cmim {return [dict get [list a [lindex $nets 0] b [lindex $nets 1]] $role]}
+    }
+}
+
+# Every pin drops on Metal4 to its net's track in the channel under its row
+proc pin_stack {x y layer} {
+    global via pad_length
+    set top [expr {$y + 0.17}]
+    if {$layer eq "m1"} {
+        square via1 $x $y 0.22
+        rect metal1 [expr {$x - 0.11}] [expr {$y - 0.17}] [expr {$x + 0.11}] $top
+        rect metal2 [expr {$x - 0.11}] [expr {$y - $pad_length}] [expr {$x + 0.11}] $top
+    }
+    if {$layer in {m1 m2}} {
+        square via2 $x $y $via
+        rect metal3 [expr {$x - $via / 2}] [expr {$y - $pad_length}] [expr {$x + $via / 2}] $top
+        square via3 $x $y $via
+    } else {
+        square via4 $x $y 0.3
+    }
+}
+
+set placed {}
+set pins {}
+set drawn [dict create]
+set gutter_nets {}
+set center_half 10.0
+set y 0.0
+set row_index 0
+set channel_tops {}
+
+# Channel heights are known only after the pins, so the rows are placed first and shifted later
+proc row_pieces {row} {
+    set left {}
+    set right {}
+    foreach spec $row {
+        set item [piece $spec]
+        lappend left $item
+        set name [lindex $item 0]
+        if {$name eq "dummy"} {
+            lappend right $item
+        } else {
+            set other [partner $name]
+            if {$other eq ""} {
+                lappend right [list empty {*}[lrange $item 1 end]]
+            } else {
+                set mirrored [piece [join [list $other {*}[lrange [split $spec :] 1 end]] :]]
+                lappend right $mirrored
+            }
+        }
+    }
+    return [list $left $right]
+}
+
+# PLACE ROWS
+set layout_rows {}
+foreach row $rows {
+    lassign [row_pieces $row] left right
+    set row_pins {}
+    set row_cells {}
+    set height 0
+    set x_left [expr {-$center_half}]
+    foreach a $left b $right {
+        lassign $a name model w l fingers nets
+        lassign [make_cell $model $w $l $fingers] cell outline cell_pins
+        if {[lindex $b 0] ni {empty dummy} && [lrange $b 1 4] ne [lrange $a 1 4]} {
+            error "[lindex $a 0] and [lindex $b 0] differ in size, so they cannot mirror each other"
+        }
+        lassign $outline ox1 oy1 ox2 oy2
+        set width [expr {$ox2 - $ox1}]
+        set height [expr {max($height, $oy2 - $oy1)}]
+        # Left copy as drawn, right copy mirrored about the centre line
+        set x_origin [snap [expr {$x_left - $ox2}]]
+        foreach item [list $a $b] side {1 -1} {
+            lassign $item iname imodel iw il ifingers inets
+            if {$iname eq "empty"} continue
+            set cx [expr {$side * $x_origin}]
+            lappend row_cells [list $cell $cx [expr {-$oy1}] [expr {$side > 0 ? 0 : "h"}]]
+            foreach pin $cell_pins {
+                set extras [lassign $pin role px py layer]
+                set net [terminal_net $imodel $inets $role]
+                set shifted {}
+                foreach extra $extras {
+                    lassign $extra elayer ex1 ey1 ex2 ey2
+                    lappend shifted [list $elayer [expr {$cx + $side * $ex1}] [expr {$ey1 - $oy1}] \
+                        [expr {$cx + $side * $ex2}] [expr {$ey2 - $oy1}]]
+                }
+                lappend row_pins [list $net [expr {$cx + $side * $px}] [expr {$py - $oy1}] $layer $shifted]
+            }
+        }
+        set x_left [expr {$x_left - $width - $::gap}]
+    }
+    lappend layout_rows [list $row_cells $row_pins $height [expr {-$x_left}]]
+}
+
+# TRACKS AND GUTTERS
+set half_width 0
+foreach row $layout_rows {set half_width [expr {max($half_width, [lindex $row 3])}]}
+
+proc net_width {net} {
+    global wide track_width wide_width
+    return [expr {$net in $wide ? $wide_width : $track_width}]
+}
+
+# Channels: one track a net, in order of the nets' first pins from the left
+set channels {}
+set channel_of [dict create]
+set index 0
+foreach row $layout_rows {
+    set nets {}
+    foreach pin [lsort -real -index 1 [lindex $row 1]] {
+        set net [lindex $pin 0]
+        if {$net ni $nets} {lappend nets $net}
+        dict lappend channel_of $net $index
+    }
+    lappend channels $nets
+    incr index
+}
+foreach net [dict keys $channel_of] {
+    dict set channel_of $net [lsort -unique -integer [dict get $channel_of $net]]
+}
+
+# Nets on more than one channel get a Metal4 trunk in a gutter
+set center_trunks {}
+set side_trunks {}
+foreach net [lsort [dict keys $channel_of]] {
+    if {[llength [dict get $channel_of $net]] < 2} continue
+    set position [lsearch $sided $net]
+    if {$position < 0} {
+        lappend center_trunks $net
+    } elseif {$position % 2 == 0} {
+        lappend side_trunks $net
+    }
+}
+set trunk_x [dict create]
+set count [llength $center_trunks]
+set i 0
+foreach net $center_trunks {
+    dict set trunk_x $net [snap [expr {($i - ($count - 1) / 2.0) * $trunk_pitch}]]
+    incr i
+}
+if {$count * $trunk_pitch / 2.0 + 2.0 > $center_half} {
+    error "centre gutter too narrow for $count trunks"
+}
+set i 0
+foreach net $side_trunks {
+    set x [snap [expr {$half_width + 2.0 + $i * $trunk_pitch}]]
+    dict set trunk_x $net [expr {-$x}]
+    dict set trunk_x [lindex $sided [expr {[lsearch $sided $net] + 1}]] $x
+    incr i
+}
+
+# STACK ROWS AND CHANNELS
+load bouts_ota
+set y 0.0
+set track_y [dict create]
+set rows_drawn {}
+set index 0
+foreach row $layout_rows nets $channels {
+    lassign $row row_cells row_pins height
+    set y [expr {$y + $track_space}]
+    foreach net $nets {
+        set width [net_width $net]
+        dict set track_y "$index $net" [snap [expr {$y + $width / 2.0}]]
+        set y [expr {$y + $width + $track_space}]
+    }
+    set y [snap [expr {$y + 2.0}]]
+    foreach c $row_cells {
+        lassign $c cell cx cy orient
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${cx}um [expr {$cy + $y}]um $orient
+    }
+    lappend rows_drawn [list $index $y $row_pins]
+    set y [expr {$y + $height + 2.0}]
+    incr index
+}
+
+# PINS AND DROPS
+set extent [dict create]
+foreach row $rows_drawn {
+    lassign $row index base row_pins
+    foreach pin $row_pins {
+        lassign $pin net x py layer extras
+        set py [expr {$py + $base}]
+        foreach extra $extras {
+            lassign $extra elayer ex1 ey1 ex2 ey2
+            rect $elayer $ex1 [expr {$ey1 + $base}] $ex2 [expr {$ey2 + $base}]
+        }
+        pin_stack $x $py $layer
+        set ty [dict get $track_y "$index $net"]
+        rect metal4 [expr {$x - $drop_width / 2}] [expr {$ty - 0.17}] [expr {$x + $drop_width / 2}] [expr {$py + 0.17}]
+        square via3 $x $ty $via
+        dict lappend extent "$index $net" $x
+    }
+}
+
+# Tracks, reaching the trunks where there are any
+dict for {key xs} $extent {
+    lassign $key index net
+    if {[dict exists $trunk_x $net]} {lappend xs [dict get $trunk_x $net]}
+    set ty [dict get $track_y $key]
+    set half [expr {[net_width $net] / 2.0}]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $half}]
+}
+dict for {net x} $trunk_x {
+    set ys {}
+    foreach index [dict get $channel_of $net] {
+        set ty [dict get $track_y "$index $net"]
+        lappend ys $ty
+        square via3 $x $ty $via
+    }
+    rect metal4 [expr {$x - $trunk_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] \
+        [expr {$x + $trunk_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
+}
+
+# PORTS
+set number 1
+foreach port $ports {
+    if {[dict exists $channel_of $port]} {
+        set index [lindex [dict get $channel_of $port] 0]
+        set ty [dict get $track_y "$index $port"]
+        set x [tcl::mathfunc::min {*}[dict get $extent "$index $port"]]
+        box values [snap $x]um [expr {$ty - 0.1}]um [snap [expr {$x + 0.2}]]um [expr {$ty + 0.1}]um
+    } else {
+        # No device uses this port: a lone stub carries its label
+        set x [snap [expr {-$half_width - 4.0 - [llength $side_trunks] * $trunk_pitch}]]
+        rect metal3 $x 0 [expr {$x + 0.6}] 0.6
+        box values [expr {$x + 0.2}]um 0.2um [expr {$x + 0.4}]um 0.4um
+    }
+    label $port c metal3
+    select area label
+    port make $number
+    select clear
+    incr number
+}
+
+# OUTPUT
+select top cell
+cd $env(LAYOUT_WORK)
+save bouts_ota
+gds write $env(LAYOUT_GDS)
+quit -noprompt

@@ -1,0 +1,40 @@
+import klayout.lay as lay
+import sys
+
+gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+view.max_hier()
+
+# LAYERS
+# GDS layer, colour and stipple of every layer shown, bottom up
+shown = [
+    (31, 0, "#b0e0b0", 0),   # NWell
+    (1, 0, "#30a030", 1),    # Activ
+    (5, 0, "#d03030", 1),    # GatPoly
+    (8, 0, "#3050d0", 5),    # Metal1
+    (10, 0, "#a040c0", 5),   # Metal2
+    (30, 0, "#30a0a0", 5),   # Metal3
+    (50, 0, "#d08020", 9),   # Metal4
+    (67, 0, "#808080", 9),   # Metal5
+    (36, 0, "#503010", 1),   # MIM
+    (126, 0, "#c0a000", 9),  # TopMetal1
+]
+view.clear_layers()
+for layer, datatype, colour, stipple in shown:
+    node = lay.LayerProperties()
+    node.source = f"{layer}/{datatype}"
+    node.fill_color = int(colour[1:], 16)
+    node.frame_color = int(colour[1:], 16)
+    node.dither_pattern = stipple
+    view.insert_layer(view.end_layers(), node)
+
+view.zoom_fit()
+box = view.box()
+height = int(width * box.height() / box.width())
+view.save_image(png, width, height)

@@ -58,13 +58,14 @@ Cwvcm vcm vss 20f
 set units=degrees
 
 * OPERATING POINT
+* The tail and the bias diode have footers in the ratio of their design currents, so the ratio of
+* the footers' drops is the tail current against its design. A device probe would not reach the
+* extracted core.
 op
-let tail = abs(@n.xota.xopamp.xmtail.nsg13_lv_nmos[ids])
-let tail_design = 2*@ibias[dc]
-let tail_error = tail/tail_design - 1
+let tail_error = v(xota.xopamp.tailfoot)/v(xota.xopamp.diodefoot) - 1
 let offset_p = v(outp) - v(vcm)
 let offset_n = v(outn) - v(vcm)
-echo "operating point: tail $&tail A, design $&tail_design A, outputs $&offset_p V and $&offset_n V from vcm"
+echo "operating point: tail current $&tail_error from design, outputs $&offset_p V and $&offset_n V from vcm"
 let op_good = abs(tail_error) lt 0.3 and abs(offset_p) lt 0.05 and abs(offset_n) lt 0.05
 if op_good = 0
   echo "operating point out of range, no figures"

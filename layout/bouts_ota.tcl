@@ -1,6 +1,3 @@
-# Run in Magic with the kit's magicrc: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/bouts_ota.tcl
-# The environment gives LAYOUT_GDS (the output) and LAYOUT_WORK (a scratch folder for device cells).
-
 drc off
 
 # DEVICES
@@ -72,8 +69,7 @@ set rows {
     {dummy:Msense Msense:2 Mref:2 dummy:Msense cmfb_Mtail:2 cmfb_Ftail:1 cmfb_Mpdn:1}
     {Hout:25 Mloadp:4 Mtrimp:2 Kgatep:1 Moutp:120}
     {cmfb_Mdiode:2 Kcmc:1 Mpdp:1 Msleepp:1 cmfb_Mpdp:1}
-    {Rzp:1 Ravgp:8 Rsensep:14}
-    {Ccp:1 Cavgp:1 Csensep:1}
+    {Rzp:1 Ccp:1 Ravgp:8 Cavgp:1 Rsensep:14 Csensep:1}
 }
 set partners {
     Mloadp Mloadn Ravgp Ravgn Cavgp Cavgn Mtrimp Mtrimn Mbleedp Mbleedn Fbleedp Fbleedn
@@ -280,7 +276,6 @@ proc pmos_pins {shapes fingers w} {return [mos_pins $shapes $fingers $w]}
 # Segments in series through Metal2 links, alternately at the bottom and the top
 proc rppd_pins {shapes fingers w} {
     global gate_reach
-    set pads [columns [layer_rects $shapes polycont]]
     set tops {}
     set bottoms {}
     foreach r [layer_rects $shapes polycont] {
@@ -390,16 +385,9 @@ proc pin_stack {x y layer} {
     }
 }
 
-set placed {}
-set pins {}
-set drawn [dict create]
-set gutter_nets {}
 set center_half 10.0
-set y 0.0
-set row_index 0
-set channel_tops {}
 
-# Channel heights are known only after the pins, so the rows are placed first and shifted later
+# Left and right pieces of a row; the right ones are mirrored when placed
 proc row_pieces {row} {
     set left {}
     set right {}
@@ -423,7 +411,9 @@ proc row_pieces {row} {
 }
 
 # PLACE ROWS
+# Channel heights are known only once every pin is, so rows are laid out at y = 0 first
 set layout_rows {}
+set used {}
 foreach row $rows {
     lassign [row_pieces $row] left right
     set row_pins {}
@@ -432,6 +422,7 @@ foreach row $rows {
     set x_left [expr {-$center_half}]
     foreach a $left b $right {
         lassign $a name model w l fingers nets
+        lappend used $name [lindex $b 0]
         lassign [make_cell $model $w $l $fingers] cell outline cell_pins
         if {[lindex $b 0] ni {empty dummy} && [lrange $b 1 4] ne [lrange $a 1 4]} {
             error "[lindex $a 0] and [lindex $b 0] differ in size, so they cannot mirror each other"
@@ -462,8 +453,11 @@ foreach row $rows {
     }
     lappend layout_rows [list $row_cells $row_pins $height [expr {-$x_left}]]
 }
+foreach {name model w l fingers nets} $devices {
+    if {$name ni $used} {error "$name is in no row of the floorplan"}
+}
 
-# TRACKS AND GUTTERS
+# CHANNELS AND GUTTERS
 set half_width 0
 foreach row $layout_rows {set half_width [expr {max($half_width, [lindex $row 3])}]}
 
@@ -472,23 +466,19 @@ proc net_width {net} {
     return [expr {$net in $wide ? $wide_width : $track_width}]
 }
 
-# Channels: one track a net, in order of the nets' first pins from the left
-set channels {}
+proc partner_net {net} {
+    global sided
+    set position [lsearch $sided $net]
+    return [expr {$position < 0 ? "" : [lindex $sided [expr {$position ^ 1}]]}]
+}
+
 set channel_of [dict create]
 set index 0
 foreach row $layout_rows {
-    set nets {}
-    foreach pin [lsort -real -index 1 [lindex $row 1]] {
-        set net [lindex $pin 0]
-        if {$net ni $nets} {lappend nets $net}
-        dict lappend channel_of $net $index
-    }
-    lappend channels $nets
+    foreach pin [lindex $row 1] {dict lappend channel_of [lindex $pin 0] $index}
     incr index
 }
-foreach net [dict keys $channel_of] {
-    dict set channel_of $net [lsort -unique -integer [dict get $channel_of $net]]
-}
+dict for {net found} $channel_of {dict set channel_of $net [lsort -unique -integer $found]}
 
 # Nets on more than one channel get a Metal4 trunk in a gutter
 set center_trunks {}
@@ -504,20 +494,60 @@ foreach net [lsort [dict keys $channel_of]] {
 }
 set trunk_x [dict create]
 set count [llength $center_trunks]
+if {$count * $trunk_pitch / 2.0 + 2.0 > $center_half} {
+    error "centre gutter too narrow for $count trunks"
+}
 set i 0
 foreach net $center_trunks {
     dict set trunk_x $net [snap [expr {($i - ($count - 1) / 2.0) * $trunk_pitch}]]
     incr i
 }
-if {$count * $trunk_pitch / 2.0 + 2.0 > $center_half} {
-    error "centre gutter too narrow for $count trunks"
-}
 set i 0
 foreach net $side_trunks {
     set x [snap [expr {$half_width + 2.0 + $i * $trunk_pitch}]]
     dict set trunk_x $net [expr {-$x}]
-    dict set trunk_x [lindex $sided [expr {[lsearch $sided $net] + 1}]] $x
+    dict set trunk_x [partner_net $net] $x
     incr i
+}
+
+# Track order: the nets with the most pins lie nearest the row, and a net shares its track with
+# its partner where their spans do not meet, so both halves see the same wiring
+set channels {}
+foreach row $layout_rows {
+    set pins_of [dict create]
+    set span [dict create]
+    foreach pin [lindex $row 1] {
+        lassign $pin net x
+        dict incr pins_of $net
+        dict lappend span $net $x
+    }
+    dict for {net xs} $span {
+        if {[dict exists $trunk_x $net]} {lappend xs [dict get $trunk_x $net]}
+        dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set order {}
+    foreach net [lsort [dict keys $pins_of]] {lappend order [list [dict get $pins_of $net] $net]}
+    set slots {}
+    set taken {}
+    foreach item [lsort -integer -decreasing -index 0 $order] {
+        set net [lindex $item 1]
+        if {$net in $taken} continue
+        lappend taken $net
+        set other [partner_net $net]
+        if {$other eq "" || ![dict exists $pins_of $other]} {
+            lappend slots [list $net]
+            continue
+        }
+        lappend taken $other
+        lassign [dict get $span $net] a1 a2
+        lassign [dict get $span $other] b1 b2
+        if {$a2 + 1.0 < $b1 || $b2 + 1.0 < $a1} {
+            lappend slots [list $net $other]
+        } else {
+            lappend slots [list $net] [list $other]
+        }
+    }
+    lappend channels $slots
 }
 
 # STACK ROWS AND CHANNELS
@@ -526,12 +556,12 @@ set y 0.0
 set track_y [dict create]
 set rows_drawn {}
 set index 0
-foreach row $layout_rows nets $channels {
+foreach row $layout_rows slots $channels {
     lassign $row row_cells row_pins height
     set y [expr {$y + $track_space}]
-    foreach net $nets {
-        set width [net_width $net]
-        dict set track_y "$index $net" [snap [expr {$y + $width / 2.0}]]
+    foreach slot [lreverse $slots] {
+        set width [tcl::mathfunc::max {*}[lmap net $slot {net_width $net}]]
+        foreach net $slot {dict set track_y "$index $net" [snap [expr {$y + $width / 2.0}]]}
         set y [expr {$y + $width + $track_space}]
     }
     set y [snap [expr {$y + 2.0}]]

@@ -129,6 +129,115 @@ vcm off by 4 % at the corners
    +0.68 % of the intended value, ibias within 0.71 %, and both wake within 43 ns (scratch deck, tt,
    ss and ff at -40 and 85 C). More than twenty attempts led there.
 
+Layout
+------
+
+Only the core is drawn. ``make layout`` runs a Magic script that places the kit's device generators
+from one size table and draws its own wires, and ``make layout-plot`` redraws the picture below.
+
+.. image:: bouts_ota_layout.png
+   :width: 100%
+
+Floorplan
+   The core has six rows, from the bottom up:
+
+   * bias diode, bias clamp, bleeds, output sinks with their footers, and the op-amp's power-down
+     NMOS
+   * input pair and tail
+   * CMFB pair and tail, and the CMFB's power-down NMOS
+   * output PMOS, shared output header, first-stage loads and trims
+   * CMFB diodes and the PMOS of the power-down logic
+   * nulling resistors beside the Miller capacitors, load-averaging resistors and capacitors, CMFB
+     sense resistors and capacitors
+
+   The p half of the circuit lies left of the centre line and the n half is its mirror image. A
+   device that serves both halves (tail, bias diode, output header and their footers) is split into
+   two mirrored halves of its fingers. A device with no partner (power-down logic, bias clamp)
+   leaves its mirror place empty. The input pair is eight units of two 10 um fingers, ordered
+   A B B A in each half (A is Minp, B is Minn) between dummy fingers, so both devices have their
+   centroid on the centre line. The CMFB pair is four two-finger units between dummies, with Msense
+   next to the centre line and Mref outside it in each half.
+
+Wiring
+   Every transistor and resistor has its own guard ring, tied to vss or, for an n-well, to vdd.
+   Each source and drain finger, gate rail and ring drops on Metal4 to its net's Metal3 track in the
+   channel under its row. The nets with the most drops lie nearest the row, and a p net shares its
+   track with its n partner where their spans do not meet. Nets found in more than one channel are
+   joined by Metal4 trunks: shared nets in a gutter on the centre line, the p and n nets in gutters
+   at the two outer edges. The ports are labelled on their tracks. range reaches no device of the
+   core and is labelled on a lone stub.
+
+   ====================  ============  ======================================================
+   Figure                Value         Run
+   ====================  ============  ======================================================
+   Area                  40,980 um2    lvs of the core configuration, 2026-12-20
+   Wiring capacitance    3,514 fF      pex of the core configuration, 2026-12-20
+   ====================  ============  ======================================================
+
+   Most of the wiring capacitance is between each output and outsupply (642 fF a side), along the
+   alternating source and drain strips of the 120-finger output PMOS. gatep and gaten carry 344
+   and 335 fF.
+
+Phase margin after extraction
+   The differential phase margin drops by 1.9 to 2.7 degrees on the extracted core (loop bench,
+   degrees). The schematic figures come from ``signoff sim`` with ``--schematic`` and the extracted
+   ones from the sign-off run of the core configuration, both on 2026-12-20.
+
+   ======  ======  ======  =========  =========  ======
+   Corner  Range   Temp    Schematic  Extracted  Change
+   ======  ======  ======  =========  =========  ======
+   tt      narrow  -40 C   83.9       81.3       -2.6
+   tt      narrow  85 C    84.5       82.0       -2.4
+   tt      wide    -40 C   93.1       91.0       -2.2
+   tt      wide    85 C    94.4       92.4       -2.0
+   ss      narrow  -40 C   85.8       83.4       -2.4
+   ss      narrow  85 C    85.7       83.4       -2.3
+   ss      wide    -40 C   94.6       92.3       -2.2
+   ss      wide    85 C    95.2       93.2       -2.0
+   ff      narrow  -40 C   82.0       79.3       -2.7
+   ff      narrow  85 C    83.5       81.0       -2.5
+   ff      wide    -40 C   91.8       89.6       -2.2
+   ff      wide    85 C    93.9       91.9       -1.9
+   ======  ======  ======  =========  =========  ======
+
+   The main configuration's loop bench reads the same extracted figures at tt (2026-12-20). Its
+   common-mode margin moves from 69.4 to 71.5 degrees on the schematic to 68.4 to 69.9 degrees.
+
+CPU time of the core
+   In the sign-off run of the core configuration (2026-12-20, two cores), DRC took 33 s, LVS 11 s
+   and extraction 10 s. Extraction alone (``signoff extract``) took 12 CPU-seconds. A loop run takes
+   about 22 CPU-seconds on the extracted core at tt against 3 s on the schematic, and the twelve
+   loop runs took 208 s of wall time on two cores. The whole run took 401 CPU-seconds.
+
+Generator Metal2 too close to the gate rails
+   DRC found Metal2 spaced 0.15 um (M2.b, 308 places) where the generator's source and drain strips
+   end under its gate contact rails, and 0.18 um at the corners of the gate contacts of the
+   0.5 um wide inverter devices. The source and drain vias are now drawn shorter, so their Metal2
+   ends further in. The 0.5 um devices get no generator via on their gate contacts, and the script
+   puts its own via there.
+
+Via enclosure
+   The script's first vias were 0.2 um squares with 5 nm of metal around their cuts, which failed
+   the endcap rules (M2.c1 to V3.c1, about 2,700 places) and the Metal1 enclosure of Via1 (V1.c).
+   Every via now has 0.05 um of metal or more on two opposite sides, and Via1 pads are 0.22 um.
+
+EXTBlock of the resistors
+   Magic writes rppd without EXTBlock. The first copy took the resistors' pSD, which merged with
+   their guard rings and put 1,076 ring contacts under EXTBlock (Rppd.c). EXTBlock is now the
+   resistor poly grown by 0.18 um, with gaps narrower than 0.31 um filled (EXTB.b).
+
+pd shorted to vss
+   LVS found pd on the substrate net. A Metal1 extension of the gate contact of the 0.5 um
+   inverter devices crossed their guard ring. The gate now leaves its contact through a via and
+   Metal2.
+
+Tail current probe
+   The loop bench read the tail current from a device probe, which does not reach an extracted
+   netlist. The tail and the bias diode have footers in the 2:1 ratio of their design currents, so
+   the bench now takes the ratio of the two footer drops as the tail current against its design.
+   At ff in the narrow range (schematic, 2026-12-20) the device probe read +9.7 % and +21.8 % at
+   -40 and 85 C, and the footer ratio +8.8 % and +20.6 %.
+
 CPU time
 --------
 

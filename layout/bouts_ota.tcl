@@ -1,8 +1,8 @@
 drc off
 
 # DEVICES
-# Sizes follow cells/bouts_opamp.spice and cells/bouts_cmfb.spice. Fingers are the drawn ones: a
-# footer the schematic writes as one finger is split to keep it short, and parallel fingers merge in LVS.
+# Sizes follow the op-amp and CMFB schematics. Fingers are the drawn ones: a footer that the
+# schematic writes as one finger is split to keep it short, and parallel fingers merge in LVS.
 # MOS nets are drain gate source (bulk is the ring), rppd a b with fingers as series segments, cap_cmim top bottom.
 #   name          model  w     l     fingers nets
 set devices {
@@ -115,7 +115,7 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Read back a generated cell from its .mag: rectangles by layer and labels, in um
+# Read back a generated cell from its .mag: rectangles by layer, in um
 proc read_cell {name} {
     global env
     set file [open [file join $env(LAYOUT_WORK) $name.mag]]
@@ -123,9 +123,9 @@ proc read_cell {name} {
     set layer ""
     set shapes [dict create]
     foreach line [split [read $file] \n] {
+        regexp {^<< (\S+) >>} $line -> layer
         if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
             set scale [expr {0.01 * $a / $b}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
         } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
             dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
                 [expr {$x2 * $scale}] [expr {$y2 * $scale}]]

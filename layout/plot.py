@@ -34,7 +34,7 @@ for layer, datatype, colour, stipple in shown:
     node.dither_pattern = stipple
     view.insert_layer(view.end_layers(), node)
 
-view.zoom_fit()
-box = view.box()
+box = view.cellview(0).layout().top_cell().dbbox()
 height = int(width * box.height() / box.width())
+view.zoom_box(box.enlarged(2.0, 2.0))
 view.save_image(png, width, height)

@@ -170,7 +170,8 @@ proc columns {rects} {
 }
 
 # CELL GENERATION
-# Each cell comes back as its outline and its pins {role x y layer}, in the cell's own frame.
+# Each cell comes back as its outline and its pins {role x y layer shapes...}, in the cell's own
+# frame. A pin's shapes are drawn with it in the top cell.
 array set cell_cache {}
 
 proc make_cell {model w l fingers} {
@@ -295,18 +296,19 @@ proc rppd_pins {shapes fingers w} {
     lassign [lindex $tops 0] ax ay ahalf
     set last [expr {$fingers - 1}]
     lassign [lindex [expr {$last % 2 ? $tops : $bottoms}] $last] bx by
-    set pins {}
-    lappend links [list metal2 [expr {$ax - 0.1}] [expr {$ay - 0.4}] [expr {$ax + 0.1}] $ay]
-    lappend b_pads [list metal2 [expr {$bx - 0.1}] [expr {$by > 0 ? $by - 0.4 : $by}] \
+    # A terminal pad alone is short of the Metal2 area, so it grows along its segment
+    set a_pad [list metal2 [expr {$ax - 0.1}] [expr {$ay - 0.4}] [expr {$ax + 0.1}] $ay]
+    set b_pad [list metal2 [expr {$bx - 0.1}] [expr {$by > 0 ? $by - 0.4 : $by}] \
         [expr {$bx + 0.1}] [expr {$by > 0 ? $by : $by + 0.4}]]
     if {$fingers == 1} {
         # Both ends in one column: the top end leaves sideways
         set jx [expr {$ax + $ahalf + $gate_reach + 0.3}]
-        lappend pins [list a $jx $ay m2 [list metal2 $ax [expr {$ay - 0.185}] [expr {$jx + 0.1}] [expr {$ay + 0.185}]] {*}$links]
+        set jog [list metal2 $ax [expr {$ay - 0.185}] [expr {$jx + 0.1}] [expr {$ay + 0.185}]]
+        set pins [list [list a $jx $ay m2 $jog $a_pad {*}$links]]
     } else {
-        lappend pins [list a $ax $ay m2 {*}$links]
+        set pins [list [list a $ax $ay m2 $a_pad {*}$links]]
     }
-    lappend pins [list b $bx $by m2 {*}$b_pads]
+    lappend pins [list b $bx $by m2 $b_pad]
     lassign [bounds [layer_rects $shapes psubdiffcont]] rx1 ry1
     lappend pins [list bulk [expr {$rx1 + 0.08}] [expr {$ry1 + 0.08}] m1]
     return $pins

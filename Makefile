@@ -55,9 +55,9 @@ check: test signoff
 test: patterns
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first one fails
 signoff: patterns layout
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(CONFIG); status=$$?; $(SIGNOFF) run $(CORE_CONFIG) && exit $$status
 
 clean:
 	rm -rf build

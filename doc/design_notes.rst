@@ -153,10 +153,11 @@ Floorplan
    The p half of the circuit lies left of the centre line and the n half is its mirror image. A
    device that serves both halves (tail, bias diode, output header and their footers) is split into
    two mirrored halves of its fingers. A device with no partner (power-down logic, bias clamp)
-   leaves its mirror place empty. The input pair is eight units of two 10 um fingers, ordered
-   A B B A in each half (A is Minp, B is Minn) between dummy fingers, so both devices have their
-   centroid on the centre line. The CMFB pair is four two-finger units between dummies, with Msense
-   next to the centre line and Mref outside it in each half.
+   leaves its mirror place empty. Each half of the input pair is one diffusion of ten 10 um
+   fingers on the common tail: a dummy finger at each end and pairs of fingers sharing a drain in
+   the order A B B A (A is Minp, B is Minn). Both devices have their centroid in the middle of each
+   half and, by the mirror, on the centre line. The CMFB pair is drawn the same way in the order
+   A B (A is Msense, B is Mref), so its two Mref finger pairs lie next to the centre line.
 
 Wiring
    Every transistor and resistor has its own guard ring, tied to vss or, for an n-well, to vdd.
@@ -225,6 +226,11 @@ EXTBlock of the resistors
    Magic writes rppd without EXTBlock. The first copy took the resistors' pSD, which merged with
    their guard rings and put 1,076 ring contacts under EXTBlock (Rppd.c). EXTBlock is now the
    resistor poly grown by 0.18 um, with gaps narrower than 0.31 um filled (EXTB.b).
+
+Dummy fingers of the pairs
+   LVS kept the dummy fingers at the ends of the pair diffusions as devices while their gates were
+   on vss and their sources and drains on the tail, and the tail nets did not match. The dummies
+   now have every terminal on the tail, so they are off and LVS drops them.
 
 pd shorted to vss
    LVS found pd on the substrate net. A Metal1 extension of the gate contact of the 0.5 um

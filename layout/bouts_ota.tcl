@@ -62,11 +62,13 @@ set ports {vdd vss inp inn outp outn sensp sensn vcm ibias range pd}
 # FLOORPLAN
 # Rows from the bottom up, each listed from the centre outwards as device:fingers. The right half is
 # the left half mirrored, with every device swapped for its partner below; a device with no partner
-# leaves its place empty on the right. "dummy:D" is one finger of D with every terminal on vss.
+# leaves its place empty on the right. "pair:A,B:ABBA" is one diffusion holding two devices with a
+# common source, two fingers a letter (sharing their drain), between dummy fingers; mirrored, it gives
+# both devices their centroid on the centre line.
 set rows {
     {Mdiode:1 Fdiode:1 Mbleedp:1 Fbleedp:1 Msinkp:21 Fsinkp:6 Kbias:1 Mpdn:1 Msleepn:1}
-    {dummy:Minp Minp:2 Minn:2 Minn:2 Minp:2 dummy:Minp Mtail:2 Ftail:1}
-    {dummy:Msense Msense:2 Mref:2 dummy:Msense cmfb_Mtail:2 cmfb_Ftail:1 cmfb_Mpdn:1}
+    {pair:Minp,Minn:ABBA Mtail:2 Ftail:1}
+    {pair:Msense,Mref:AB cmfb_Mtail:2 cmfb_Ftail:1 cmfb_Mpdn:1}
     {Hout:25 Mloadp:4 Mtrimp:2 Kgatep:1 Moutp:120}
     {cmfb_Mdiode:2 Kcmc:1 Mpdp:1 Msleepp:1 cmfb_Mpdp:1}
     {Rzp:1 Ccp:1 Ravgp:8 Cavgp:1 Rsensep:14 Csensep:1}
@@ -75,8 +77,8 @@ set partners {
     Mloadp Mloadn Ravgp Ravgn Cavgp Cavgn Mtrimp Mtrimn Mbleedp Mbleedn Fbleedp Fbleedn
     Kgatep Kgaten Moutp Moutn Msinkp Msinkn Fsinkp Fsinkn Rzp Rzn Ccp Ccn
     Rsensep Rsensen Csensep Csensen cmfb_Mdiode Mdioderef
-    Minp Minp Minn Minn Mtail Mtail Ftail Ftail Mdiode Mdiode Fdiode Fdiode Hout Hout
-    Msense Msense Mref Mref cmfb_Mtail cmfb_Mtail cmfb_Ftail cmfb_Ftail
+    Mtail Mtail Ftail Ftail Mdiode Mdiode Fdiode Fdiode Hout Hout
+    cmfb_Mtail cmfb_Mtail cmfb_Ftail cmfb_Ftail
 }
 # Nets whose trunks run in the left gutter, mirrored by their partners in the right one
 set sided {gatep gaten inp inn outp outn millerp millern sensp sensn bleedfootp bleedfootn sinkfootp sinkfootn}
@@ -179,13 +181,14 @@ proc make_cell {model w l fingers} {
     set key "$model $w $l $fingers"
     if {[info exists cell_cache($key)]} {return $cell_cache($key)}
     switch $model {
-        nmos - pmos {
+        nmos - pmos - nmos_array - pmos_array {
             # Shorten the source and drain vias so that their Metal2 clears the gate contacts
             set cover [expr {max(20, int(100 * (1 - 0.3 / ($w - 0.15))))}]
             # A narrow lone finger leaves no room for Metal2 on its gate contacts
             set viagate [expr {$fingers == 1 && $w < 1 ? 0 : 100}]
-            set name [magic::gencell_makecell sg13g2::sg13_lv_$model w $w l $l nf $fingers \
-                guard 1 conn_gates 1 viasrc $cover viadrn $cover viagate $viagate]
+            lassign [split $model _] type array
+            set name [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $fingers guard 1 \
+                conn_gates [expr {$array eq ""}] viasrc $cover viadrn $cover viagate $viagate]
         }
         rppd {
             set segment [expr {double($l) / $fingers}]
@@ -274,6 +277,37 @@ proc mos_pins {shapes fingers w} {
 proc nmos_pins {shapes fingers w} {return [mos_pins $shapes $fingers $w]}
 proc pmos_pins {shapes fingers w} {return [mos_pins $shapes $fingers $w]}
 
+# A pair array: strips and gates are numbered from the left and take their nets from the piece
+proc array_pins {shapes fingers w} {
+    set pins {}
+    set strip 0
+    set bottom 1e9
+    foreach pin [mos_pins $shapes $fingers $w] {
+        set role [lindex $pin 0]
+        if {$role in {d s}} {
+            lappend pins [lreplace $pin 0 0 s$strip]
+            incr strip
+        } elseif {$role eq "b"} {
+            lappend pins $pin
+        }
+    }
+    foreach r [layer_rects $shapes {ndiffc pdiffc}] {set bottom [expr {min($bottom, [lindex $r 1])}]}
+    set pads {}
+    foreach r [layer_rects $shapes polycont] {
+        if {[lindex $r 3] < $bottom} {lappend pads $r}
+    }
+    set gate 0
+    foreach column [columns $pads] {
+        lassign $column x ylo yhi
+        lappend pins [list g$gate $x [expr {($ylo + $yhi) / 2.0}] m2]
+        incr gate
+    }
+    if {$gate != $fingers} {error "pair array: $gate gate contacts for $fingers fingers"}
+    return $pins
+}
+proc nmos_array_pins {shapes fingers w} {return [array_pins $shapes $fingers $w]}
+proc pmos_array_pins {shapes fingers w} {return [array_pins $shapes $fingers $w]}
+
 # Segments in series through Metal2 links, alternately at the bottom and the top
 proc rppd_pins {shapes fingers w} {
     global gate_reach
@@ -348,9 +382,26 @@ proc partner {name} {
 
 proc piece {spec} {
     set parts [split $spec :]
-    if {[lindex $parts 0] eq "dummy"} {
-        lassign [device [lindex $parts 1]] model w l fingers
-        return [list dummy $model [expr {double($w) / $fingers}] $l 1 {vss vss vss}]
+    if {[lindex $parts 0] eq "pair"} {
+        lassign $parts - names pattern
+        lassign [split $names ,] first second
+        lassign [device $first] model w l fingers a
+        lassign [device $second] - - - - b
+        if {[lrange [device $first] 0 3] ne [lrange [device $second] 0 3] || [lindex $a 2] ne [lindex $b 2]} {
+            error "$first and $second differ in size or source, so they cannot share a diffusion"
+        }
+        # Dummy fingers at both ends have every terminal on the source, so they are off
+        set source [lindex $a 2]
+        set strips [list $source $source]
+        set gates [list $source]
+        foreach letter [split $pattern ""] {
+            set nets [expr {$letter eq "A" ? $a : $b}]
+            lappend strips [lindex $nets 0] $source
+            lappend gates [lindex $nets 1] [lindex $nets 1]
+        }
+        lappend strips $source
+        lappend gates $source
+        return [list $names ${model}_array [expr {double($w) / $fingers}] $l [llength $gates] [list $strips $gates]]
     }
     lassign $parts name count
     lassign [device $name] model w l fingers nets
@@ -361,7 +412,12 @@ proc piece {spec} {
 }
 
 proc terminal_net {model nets role} {
+    if {[regexp {^([sg])(\d+)$} $role -> kind number]} {
+        return [lindex $nets [expr {$kind eq "s" ? 0 : 1}] $number]
+    }
     switch $model {
+        nmos_array {return vss}
+        pmos_array {return vdd}
         nmos {return [dict get [list d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b vss] $role]}
         pmos {return [dict get [list d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b vdd] $role]}
         rppd {return [dict get [list a [lindex $nets 0] b [lindex $nets 1] bulk vss] $role]}
@@ -397,7 +453,7 @@ proc row_pieces {row} {
         set item [piece $spec]
         lappend left $item
         set name [lindex $item 0]
-        if {$name eq "dummy"} {
+        if {[string match pair:* $spec]} {
             lappend right $item
         } else {
             set other [partner $name]
@@ -424,9 +480,9 @@ foreach row $rows {
     set x_left [expr {-$center_half}]
     foreach a $left b $right {
         lassign $a name model w l fingers nets
-        lappend used $name [lindex $b 0]
+        lappend used {*}[split $name ,] {*}[split [lindex $b 0] ,]
         lassign [make_cell $model $w $l $fingers] cell outline cell_pins
-        if {[lindex $b 0] ni {empty dummy} && [lrange $b 1 4] ne [lrange $a 1 4]} {
+        if {[lindex $b 0] ne "empty" && [lrange $b 1 4] ne [lrange $a 1 4]} {
             error "[lindex $a 0] and [lindex $b 0] differ in size, so they cannot mirror each other"
         }
         lassign $outline ox1 oy1 ox2 oy2

@@ -161,8 +161,8 @@ Floorplan
 
 Wiring
    Every transistor and resistor has its own guard ring, tied to vss or, for an n-well, to vdd.
-   Each source and drain finger, gate rail and ring drops on Metal4 to its net's Metal3 track in the
-   channel under its row. The nets with the most drops lie nearest the row, and a p net shares its
+   Each source and drain strip, each gate rail (each gate in the pairs) and each ring drops on
+   Metal4 to its net's Metal3 track in the channel under its row. The nets with the most drops lie nearest the row, and a p net shares its
    track with its n partner where their spans do not meet. Nets found in more than one channel are
    joined by Metal4 trunks: shared nets in a gutter on the centre line, the p and n nets in gutters
    at the two outer edges. The ports are labelled on their tracks. range reaches no device of the
@@ -172,43 +172,44 @@ Wiring
    Figure                Value         Run
    ====================  ============  ======================================================
    Area                  40,980 um2    lvs of the core configuration, 2026-12-20
-   Wiring capacitance    3,514 fF      pex of the core configuration, 2026-12-20
+   Wiring capacitance    3,457 fF      pex of the core configuration, 2026-12-20
    ====================  ============  ======================================================
 
    Most of the wiring capacitance is between each output and outsupply (642 fF a side), along the
-   alternating source and drain strips of the 120-finger output PMOS. gatep and gaten carry 344
-   and 335 fF.
+   alternating source and drain strips of the 120-finger output PMOS. gatep and gaten carry 323
+   and 313 fF, inp and inn 39 and 37 fF.
 
 Phase margin after extraction
-   The differential phase margin drops by 1.9 to 2.7 degrees on the extracted core (loop bench,
-   degrees). The schematic figures come from ``signoff sim`` with ``--schematic`` and the extracted
+   The differential phase margin drops by 1.9 to 2.6 degrees on the extracted core (loop bench,
+   in degrees). The schematic figures come from ``signoff sim`` with ``--schematic`` and the extracted
    ones from the sign-off run of the core configuration, both on 2026-12-20.
 
    ======  ======  ======  =========  =========  ======
    Corner  Range   Temp    Schematic  Extracted  Change
    ======  ======  ======  =========  =========  ======
-   tt      narrow  -40 C   83.9       81.3       -2.6
-   tt      narrow  85 C    84.5       82.0       -2.4
-   tt      wide    -40 C   93.1       91.0       -2.2
-   tt      wide    85 C    94.4       92.4       -2.0
-   ss      narrow  -40 C   85.8       83.4       -2.4
+   tt      narrow  -40 C   83.9       81.4       -2.5
+   tt      narrow  85 C    84.5       82.1       -2.4
+   tt      wide    -40 C   93.1       91.0       -2.1
+   tt      wide    85 C    94.4       92.5       -1.9
+   ss      narrow  -40 C   85.8       83.5       -2.3
    ss      narrow  85 C    85.7       83.4       -2.3
-   ss      wide    -40 C   94.6       92.3       -2.2
-   ss      wide    85 C    95.2       93.2       -2.0
-   ff      narrow  -40 C   82.0       79.3       -2.7
-   ff      narrow  85 C    83.5       81.0       -2.5
-   ff      wide    -40 C   91.8       89.6       -2.2
-   ff      wide    85 C    93.9       91.9       -1.9
+   ss      wide    -40 C   94.6       92.4       -2.2
+   ss      wide    85 C    95.2       93.3       -2.0
+   ff      narrow  -40 C   82.0       79.4       -2.6
+   ff      narrow  85 C    83.5       81.0       -2.4
+   ff      wide    -40 C   91.8       89.6       -2.1
+   ff      wide    85 C    93.9       92.0       -1.9
    ======  ======  ======  =========  =========  ======
 
    The main configuration's loop bench reads the same extracted figures at tt (2026-12-20). Its
-   common-mode margin moves from 69.4 to 71.5 degrees on the schematic to 68.4 to 69.9 degrees.
+   common-mode margin moves from 69.4 to 71.5 degrees on the schematic to 68.9 to 70.4 degrees.
 
 CPU time of the core
-   In the sign-off run of the core configuration (2026-12-20, two cores), DRC took 33 s, LVS 11 s
-   and extraction 10 s. Extraction alone (``signoff extract``) took 12 CPU-seconds. A loop run takes
-   about 22 CPU-seconds on the extracted core at tt against 3 s on the schematic, and the twelve
-   loop runs took 208 s of wall time on two cores. The whole run took 401 CPU-seconds.
+   In the sign-off run of the core configuration (2026-12-20, two cores), DRC took 54 s, LVS 12 s
+   and extraction 11 s. Extraction alone (``signoff extract``) took 10 CPU-seconds. The twelve loop
+   runs took 276 s of wall time on two cores, and the whole run 526 CPU-seconds. A loop run on the
+   extracted core at tt took 22 to 46 CPU-seconds in two runs of that day on the shared machine,
+   against 3 s on the schematic.
 
 Generator Metal2 too close to the gate rails
    DRC found Metal2 spaced 0.15 um (M2.b, 308 places) where the generator's source and drain strips

@@ -3,7 +3,8 @@ drc off
 # DEVICES
 # Sizes follow the op-amp and CMFB schematics. Fingers are the drawn ones: a footer that the
 # schematic writes as one finger is split to keep it short, and parallel fingers merge in LVS.
-# MOS nets are drain gate source (bulk is the ring), rppd a b with fingers as series segments, cap_cmim top bottom.
+# MOS nets are drain gate source (the ring is the bulk), rppd nets a b with its fingers as series
+# segments, cap_cmim nets top bottom.
 #   name          model  w     l     fingers nets
 set devices {
     Mpdn          nmos   0.5   0.13  1   {pdb pd vss}
@@ -87,6 +88,7 @@ set wide {vdd vss outsupply outp outn}
 # RULES (um)
 set grid 0.005
 set gap 1.5          ;# between device outlines
+set centre_half 10.0 ;# half width of the centre gutter
 set track_width 0.3
 set wide_width 1.0
 set track_space 0.4
@@ -443,8 +445,6 @@ proc pin_stack {x y layer} {
     }
 }
 
-set center_half 10.0
-
 # Left and right pieces of a row; the right ones are mirrored when placed
 proc row_pieces {row} {
     set left {}
@@ -477,7 +477,7 @@ foreach row $rows {
     set row_pins {}
     set row_cells {}
     set height 0
-    set x_left [expr {-$center_half}]
+    set x_left [expr {-$centre_half}]
     foreach a $left b $right {
         lassign $a name model w l fingers nets
         lappend used {*}[split $name ,] {*}[split [lindex $b 0] ,]
@@ -539,24 +539,24 @@ foreach row $layout_rows {
 dict for {net found} $channel_of {dict set channel_of $net [lsort -unique -integer $found]}
 
 # Nets on more than one channel get a Metal4 trunk in a gutter
-set center_trunks {}
+set centre_trunks {}
 set side_trunks {}
 foreach net [lsort [dict keys $channel_of]] {
     if {[llength [dict get $channel_of $net]] < 2} continue
     set position [lsearch $sided $net]
     if {$position < 0} {
-        lappend center_trunks $net
+        lappend centre_trunks $net
     } elseif {$position % 2 == 0} {
         lappend side_trunks $net
     }
 }
 set trunk_x [dict create]
-set count [llength $center_trunks]
-if {$count * $trunk_pitch / 2.0 + 2.0 > $center_half} {
+set count [llength $centre_trunks]
+if {$count * $trunk_pitch / 2.0 + 2.0 > $centre_half} {
     error "centre gutter too narrow for $count trunks"
 }
 set i 0
-foreach net $center_trunks {
+foreach net $centre_trunks {
     dict set trunk_x $net [snap [expr {($i - ($count - 1) / 2.0) * $trunk_pitch}]]
     incr i
 }

@@ -166,7 +166,9 @@ Wiring
    track with its n partner where their spans do not meet. Nets found in more than one channel are
    joined by Metal4 trunks: shared nets in a gutter on the centre line, the p and n nets in gutters
    at the two outer edges. The ports are labelled on their tracks. range reaches no device of the
-   core and is labelled on a lone stub.
+   core and is labelled on a lone stub. Every inner net carries a label with its name in the
+   flattened schematic (xopamp_tailfoot, for example), so that a bench can still probe it when a
+   planted fault keeps the layout from matching.
 
    ====================  ============  ======================================================
    Figure                Value         Run
@@ -197,18 +199,18 @@ Phase margin after extraction
    ss      wide    85 C    95.2       93.3       -2.0
    ff      narrow  -40 C   82.0       79.4       -2.6
    ff      narrow  85 C    83.5       81.0       -2.4
-   ff      wide    -40 C   91.8       89.6       -2.1
+   ff      wide    -40 C   91.8       89.7       -2.1
    ff      wide    85 C    93.9       92.0       -1.9
    ======  ======  ======  =========  =========  ======
 
    The main configuration's loop bench reads the same extracted figures at tt (2026-12-20). Its
-   common-mode margin moves from 69.4 to 71.5 degrees on the schematic to 68.9 to 70.4 degrees.
+   common-mode margin moves from 69.4 to 71.5 degrees on the schematic to 69.0 to 70.5 degrees.
 
 CPU time of the core
-   In the sign-off run of the core configuration (2026-12-20, two cores), DRC took 54 s, LVS 12 s
-   and extraction 11 s. Extraction alone (``signoff extract``) took 10 CPU-seconds. The twelve loop
-   runs took 276 s of wall time on two cores, and the whole run 526 CPU-seconds. A loop run on the
-   extracted core at tt took 22 to 46 CPU-seconds in two runs of that day on the shared machine,
+   In the sign-off run of the core configuration (2026-12-20, two cores), DRC took 27 s, LVS 10 s
+   and extraction 9 s. Extraction alone (``signoff extract``) took 10 CPU-seconds. The twelve loop
+   runs took 162 s of wall time on two cores, and the whole run 315 CPU-seconds. A loop run on the
+   extracted core at tt took 17 to 46 CPU-seconds in three runs of that day on the shared machine,
    against 3 s on the schematic.
 
 Generator Metal2 too close to the gate rails

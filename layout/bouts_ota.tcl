@@ -45,20 +45,22 @@ set devices {
     Ccn           cmim   25.8  25.8  1   {millern outn}
     cmfb_Mpdn     nmos   0.5   0.13  1   {cmfb_pdb pd vss}
     cmfb_Mpdp     pmos   1     0.13  1   {cmfb_pdb pd vdd}
-    Rsensep       rppd   0.5   385   14  {sensp sense}
-    Rsensen       rppd   0.5   385   14  {sensn sense}
-    Csensep       cmim   16.3  16.3  1   {sensp sense}
-    Csensen       cmim   16.3  16.3  1   {sensn sense}
+    Rsensep       rppd   0.5   385   14  {sensp cmfb_sense}
+    Rsensen       rppd   0.5   385   14  {sensn cmfb_sense}
+    Csensep       cmim   16.3  16.3  1   {sensp cmfb_sense}
+    Csensen       cmim   16.3  16.3  1   {sensn cmfb_sense}
     cmfb_Mtail    nmos   32    1     4   {cmfb_tail ibias cmfb_tailfoot}
     cmfb_Ftail    nmos   8     0.13  2   {cmfb_tailfoot cmfb_pdb vss}
-    Msense        nmos   40    1     4   {cmc sense cmfb_tail}
-    Mref          nmos   40    1     4   {ref vcm cmfb_tail}
+    Msense        nmos   40    1     4   {cmc cmfb_sense cmfb_tail}
+    Mref          nmos   40    1     4   {cmfb_ref vcm cmfb_tail}
     cmfb_Mdiode   pmos   30    0.75  2   {cmc cmc vdd}
-    Mdioderef     pmos   30    0.75  2   {ref ref vdd}
+    Mdioderef     pmos   30    0.75  2   {cmfb_ref cmfb_ref vdd}
     Kcmc          pmos   1     0.13  1   {cmc cmfb_pdb vdd}
 }
 
 set ports {vdd vss inp inn outp outn sensp sensn vcm ibias range pd}
+# Nets between the op-amp and the CMFB; the other inner nets are the op-amp's, or the CMFB's with cmfb_
+set core_nets {cmc}
 
 # FLOORPLAN
 # Rows from the bottom up, each listed from the centre outwards as device:fingers. The right half is
@@ -691,6 +693,23 @@ foreach port $ports {
     port make $number
     select clear
     incr number
+}
+
+# INNER NETS
+# Every other net is labelled with its name in the flattened schematic, so that a bench can still
+# probe it on a layout that no longer matches the schematic (a planted fault)
+foreach net [lsort [dict keys $channel_of]] {
+    if {$net in $ports} continue
+    if {$net in $core_nets} {
+        set name $net
+    } elseif {![regsub {^cmfb_} $net xcmfb_ name]} {
+        set name xopamp_$net
+    }
+    set index [lindex [dict get $channel_of $net] 0]
+    set ty [dict get $track_y "$index $net"]
+    set x [tcl::mathfunc::min {*}[dict get $extent "$index $net"]]
+    box values [snap $x]um [expr {$ty - 0.1}]um [snap [expr {$x + 0.2}]]um [expr {$ty + 0.1}]um
+    label $name c metal3
 }
 
 # OUTPUT

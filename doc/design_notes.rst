@@ -198,6 +198,124 @@ vcm off by 4 % at the corners
    +0.68 % of the intended value, ibias within 0.71 %, and both wake within 43 ns (scratch deck, tt,
    ss and ff at -40 and 85 C). More than twenty attempts led there.
 
+Layout
+------
+
+Only the core is drawn. ``make layout`` runs a Magic script that places the kit's device generators
+from one size table and draws its own wires, and ``make layout-plot`` redraws the picture below.
+
+.. image:: bouts_ota_layout.png
+   :width: 100%
+
+Floorplan
+   The core has six rows, from the bottom up:
+
+   * bias diode, bias clamp, bleeds, output sinks with their footers, and the op-amp's power-down
+     NMOS
+   * input pair and tail
+   * CMFB pair and tail, and the CMFB's power-down NMOS
+   * output PMOS, shared output header, first-stage loads and trims
+   * CMFB diodes and the PMOS of the power-down logic
+   * nulling resistors beside the Miller capacitors, load-averaging resistors and capacitors, CMFB
+     sense resistors and capacitors
+
+   The p half of the circuit lies left of the centre line and the n half is its mirror image. A
+   device that serves both halves (tail, bias diode, output header and their footers) is split into
+   two mirrored halves of its fingers. A device with no partner (power-down logic, bias clamp)
+   leaves its mirror place empty. Each half of the input pair is one diffusion of ten 10 um
+   fingers on the common tail: a dummy finger at each end and pairs of fingers sharing a drain in
+   the order A B B A (A is Minp, B is Minn). Both devices have their centroid in the middle of each
+   half and, by the mirror, on the centre line. The CMFB pair is drawn the same way in the order
+   A B (A is Msense, B is Mref), so its two Mref finger pairs lie next to the centre line.
+
+Wiring
+   Every transistor and resistor has its own guard ring, tied to vss or, for an n-well, to vdd.
+   Each source and drain strip, each gate rail (each gate in the pairs) and each ring drops on
+   Metal4 to its net's Metal3 track in the channel under its row. The nets with the most drops lie nearest the row, and a p net shares its
+   track with its n partner where their spans do not meet. Nets found in more than one channel are
+   joined by Metal4 trunks: shared nets in a gutter on the centre line, the p and n nets in gutters
+   at the two outer edges. The ports are labelled on their tracks. range reaches no device of the
+   core and is labelled on a lone stub. Every inner net carries a label with its name in the
+   flattened schematic (xopamp_tailfoot, for example), so that a bench can still probe it when a
+   planted fault keeps the layout from matching.
+
+   ====================  ============  ======================================================
+   Figure                Value         Run
+   ====================  ============  ======================================================
+   Area                  40,980 um2    lvs of the core configuration, 2026-12-20
+   Wiring capacitance    3,457 fF      pex of the core configuration, 2026-12-20
+   ====================  ============  ======================================================
+
+   Most of the wiring capacitance is between each output and outsupply (642 fF a side), along the
+   alternating source and drain strips of the 120-finger output PMOS. gatep and gaten carry 323
+   and 313 fF, inp and inn 39 and 37 fF.
+
+Phase margin after extraction
+   The differential phase margin drops by 1.9 to 2.6 degrees on the extracted core (loop bench,
+   in degrees). The schematic figures come from ``signoff sim`` with ``--schematic`` and the extracted
+   ones from the sign-off run of the core configuration, both on 2026-12-20.
+
+   ======  ======  ======  =========  =========  ======
+   Corner  Range   Temp    Schematic  Extracted  Change
+   ======  ======  ======  =========  =========  ======
+   tt      narrow  -40 C   83.9       81.4       -2.5
+   tt      narrow  85 C    84.5       82.1       -2.4
+   tt      wide    -40 C   93.1       91.0       -2.1
+   tt      wide    85 C    94.4       92.5       -1.9
+   ss      narrow  -40 C   85.8       83.5       -2.3
+   ss      narrow  85 C    85.7       83.4       -2.3
+   ss      wide    -40 C   94.6       92.4       -2.2
+   ss      wide    85 C    95.2       93.3       -2.0
+   ff      narrow  -40 C   82.0       79.4       -2.6
+   ff      narrow  85 C    83.5       81.0       -2.4
+   ff      wide    -40 C   91.8       89.7       -2.1
+   ff      wide    85 C    93.9       92.0       -1.9
+   ======  ======  ======  =========  =========  ======
+
+   The main configuration's loop bench reads the same extracted figures at tt (2026-12-20). Its
+   common-mode margin moves from 69.4 to 71.5 degrees on the schematic to 69.0 to 70.5 degrees.
+
+CPU time of the core
+   In the sign-off run of the core configuration (2026-12-20, two cores), DRC took 27 s, LVS 10 s
+   and extraction 9 s. Extraction alone (``signoff extract``) took 10 CPU-seconds. The twelve loop
+   runs took 162 s of wall time on two cores, and the whole run 315 CPU-seconds. A loop run on the
+   extracted core at tt took 17 to 46 CPU-seconds in three runs of that day on the shared machine,
+   against 3 s on the schematic.
+
+Generator Metal2 too close to the gate rails
+   DRC found Metal2 spaced 0.15 um (M2.b, 308 places) where the generator's source and drain strips
+   end under its gate contact rails, and 0.18 um at the corners of the gate contacts of the
+   0.5 um wide inverter devices. The source and drain vias are now drawn shorter, so their Metal2
+   ends further in. The 0.5 um devices get no generator via on their gate contacts, and the script
+   puts its own via there.
+
+Via enclosure
+   The script's first vias were 0.2 um squares with 5 nm of metal around their cuts, which failed
+   the endcap rules (M2.c1 to V3.c1, about 2,700 places) and the Metal1 enclosure of Via1 (V1.c).
+   Every via now has 0.05 um of metal or more on two opposite sides, and Via1 pads are 0.22 um.
+
+EXTBlock of the resistors
+   Magic writes rppd without EXTBlock. The first copy took the resistors' pSD, which merged with
+   their guard rings and put 1,076 ring contacts under EXTBlock (Rppd.c). EXTBlock is now the
+   resistor poly grown by 0.18 um, with gaps narrower than 0.31 um filled (EXTB.b).
+
+Dummy fingers of the pairs
+   LVS kept the dummy fingers at the ends of the pair diffusions as devices while their gates were
+   on vss and their sources and drains on the tail, and the tail nets did not match. The dummies
+   now have every terminal on the tail, so they are off and LVS drops them.
+
+pd shorted to vss
+   LVS found pd on the substrate net. A Metal1 extension of the gate contact of the 0.5 um
+   inverter devices crossed their guard ring. The gate now leaves its contact through a via and
+   Metal2.
+
+Tail current probe
+   The loop bench read the tail current from a device probe, which does not reach an extracted
+   netlist. The tail and the bias diode have footers in the 2:1 ratio of their design currents, so
+   the bench now takes the ratio of the two footer drops as the tail current against its design.
+   At ff in the narrow range (schematic, 2026-12-20) the device probe read +9.7 % and +21.8 % at
+   -40 and 85 C, and the footer ratio +8.8 % and +20.6 %.
+
 CPU time
 --------
 

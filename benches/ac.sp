@@ -8,7 +8,15 @@ BOUTS filter corner: network, core and bias with the ADC load, driven through th
 .param range=0
 
 .control
-save v(outp) v(outn) v(xdut.vcm) v(range) v(vdd) i(vsup)
+save v(outp) v(outn) v(xdut.vcm) v(range) v(vdd) i(vsup) v(testsup) v(testp) v(testn)
+op
+
+* DRIVER RESISTANCE
+* High side and low side in series with R1 for half the time each
+let drive_ohm = (v(testsup) - v(testp) + v(testn))/120u
+alter rdp = $&drive_ohm
+alter rdn = $&drive_ohm
+echo "driver output resistance $&drive_ohm ohm"
 op
 
 * OPERATING POINT

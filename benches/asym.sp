@@ -15,7 +15,7 @@ Vrange rangedrv 0 {range*vdd}
 Rrange rangedrv range 1k
 Vpd pddrv 0 0
 Rpd pddrv pd 1k
-Xiref iref bench_iref
+Xiref iref vsup bench_reference
 
 * BITSTREAM
 * Two periods of 130 bits; the second is measured, where both pulses follow the same history

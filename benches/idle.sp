@@ -24,15 +24,16 @@ BOUTS idle: active, then three power-downs with the receiver on the outputs, eac
 .param high={vdd - 0.05}
 
 * SUPPLY AND CONTROLS
+* Every pin is driven from the bench supply, so i(vsup) holds the current of every pin but iref
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
-Vrange rangedrv 0 {range*vdd}
-Rrange rangedrv range 1k
-Vpd pddrv 0 PWL(0 0 {ts0 - 0.5n} 0 {ts0 + 0.5n} {vdd} {tr0 - 0.5n} {vdd} {tr0 + 0.5n} 0
-+ {ts1 - 0.5n} 0 {ts1 + 0.5n} {vdd} {tr1 - 0.5n} {vdd} {tr1 + 0.5n} 0
-+ {ts2 - 0.5n} 0 {ts2 + 0.5n} {vdd} {tr2 - 0.5n} {vdd} {tr2 + 0.5n} 0)
-Rpd pddrv pd 1k
-Xiref iref bench_iref
+Vrange rangelevel 0 {range}
+Xrange rangelevel range vsup bench_pin
+Vpd pdlevel 0 PWL(0 0 {ts0 - 0.5n} 0 {ts0 + 0.5n} 1 {tr0 - 0.5n} 1 {tr0 + 0.5n} 0
++ {ts1 - 0.5n} 0 {ts1 + 0.5n} 1 {tr1 - 0.5n} 1 {tr1 + 0.5n} 0
++ {ts2 - 0.5n} 0 {ts2 + 0.5n} 1 {tr2 - 0.5n} 1 {tr2 + 0.5n} 0)
+Xpd pdlevel pd vsup bench_pin
+Xiref iref vsup bench_reference
 
 * BITSTREAM
 .if (range > 0.5)
@@ -40,7 +41,8 @@ Xpattern bit bitb pattern_idle_wide
 .else
 Xpattern bit bitb pattern_idle_narrow
 .endif
-Xbits bit bitb bs bsb vsup bench_bits
+Xbs bit bs vsup bench_pin r=500
+Xbsb bitb bsb vsup bench_pin r=500
 
 * RECEIVER
 * The receiver owns the ADC input while BOUTS sleeps and leaves it anywhere. It lets go when pd
@@ -62,8 +64,10 @@ Xadc outp outn 0 bench_adc
 
 .control
 save v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(pd) v(xdut.xlowpass.vcm) i(vsup)
+save @b.xrange.bhigh[i] @b.xpd.bhigh[i] @b.xbs.bhigh[i] @b.xbsb.bhigh[i]
 run
 set wr_singlescale
 set wr_vecnames
 wrdata idle.txt v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(pd) v(xdut.xlowpass.vcm) i(vsup)
++ @b.xrange.bhigh[i] @b.xpd.bhigh[i] @b.xbs.bhigh[i] @b.xbsb.bhigh[i]
 .endc

@@ -4,6 +4,8 @@ import benchdata
 
 RECEIVER_CASES = ("differential extreme", "common mode near vdd", "common mode near vss")
 SLEEP_WINDOW = 200e-9
+RELEASE_EDGE = 1e-9
+PINS = ("range", "pd", "bs", "bsb")
 
 
 def crossings(time, values, level, rising):
@@ -29,12 +31,16 @@ def main():
         end = sleeps[index + 1] if index + 1 < len(sleeps) else time[-1]
         differential, common = benchdata.settling_time(columns, release, end)
         wakes.append(max(differential, common))
-        window = (time >= release - SLEEP_WINDOW) & (time <= release)
+        # The window ends before pd starts to fall, so that no pin's edge current enters it
+        window = (time >= release - RELEASE_EDGE - SLEEP_WINDOW) & (time <= release - RELEASE_EDGE)
         currents.append(-numpy.trapezoid(columns["i(vsup)"][window], time[window]) / SLEEP_WINDOW)
+        pins = {pin: numpy.trapezoid(columns[f"@b.x{pin}.bhigh[i]"][window], time[window]) / SLEEP_WINDOW
+                for pin in PINS}
         vcm = numpy.interp(release + numpy.array([25e-9, 50e-9, 100e-9]), time, columns["v(xdut.xlowpass.vcm)"])
         print(f"power-down {index}, {case}: wake {differential * 1e9:.1f} ns differential, "
               f"{common * 1e9:.1f} ns common mode, sleep {currents[-1] * 1e6:.3f} uA, "
               f"vcm {vcm[0]:.3f} / {vcm[1]:.3f} / {vcm[2]:.3f} V at 25 / 50 / 100 ns")
+        print("    of the sleep current, pins " + ", ".join(f"{pin} {value * 1e6:.4f} uA" for pin, value in pins.items()))
 
     for value in wakes:
         print(f"wake_ns = {value * 1e9:.2f}")

@@ -2,33 +2,12 @@ BOUTS filter loop stability with Tian probes
 
 .include ../cells/bouts_mfb.spice
 .include ../cells/bouts_ota.spice
+.include ../cells/bouts_bias.spice
 .include lib/adc_load.spice
+.include lib/bench_sources.spice
+.include lib/core_surroundings.spice
 
 .param range=0
-
-* SUPPLY AND CONTROLS
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vpd pdsource 0 0
-Rpd pdsource pd 1k
-Vrange rangesource 0 {range*vdd}
-Rrange rangesource range 1k
-Vclock clock 0 1.65                                  ; ADC switches held closed
-
-* DRIVER OUTPUT RESISTANCE
-Vdrive drivemid 0 {vdd/2} ac 0
-Rdp drivemid dp 100
-Rdn drivemid dn 100
-
-* BIAS STAND-INS
-Vvcm vcmsource 0 0.6
-Rvcm vcmsource vcm 10k
-Ibias vdd ibias {10u + 30u*range}
-Rbias ibias vss 1Meg                                 ; mirror output resistance
-
-* FILTER AND CORE
-xmfb vdd vss dp dn inp inn outp outn range pd bouts_mfb
-xota vdd vss inp inn corep coren sensp sensn vcm ibias range pd bouts_ota
 
 * DIFFERENTIAL PROBE AT THE CORE OUTPUTS
 Vdmp outp corep dc 0 ac 0
@@ -42,25 +21,16 @@ Vcmn sensn outn dc 0 ac 0
 Icmp 0 outp dc 0 ac 0
 Icmn 0 outn dc 0 ac 0
 
-* ADC LOAD AND WIRES
-xadcp outp clock vss adc_load
-xadcn outn clock vss adc_load
-Cwdp dp vss 30f
-Cwdn dn vss 30f
-Cwinp inp vss 10f
-Cwinn inn vss 10f
-Cwoutp outp vss 60f
-Cwoutn outn vss 60f
-Cwibias ibias vss 20f
-Cwvcm vcm vss 20f
-
 .control
 set units=degrees
 
 * OPERATING POINT
 op
 let tail = abs(@n.xota.xopamp.xmtail.nsg13_lv_nmos[ids])
-let tail_design = 2*@ibias[dc]
+let tail_design = 20u
+if v(range) gt v(vdd)/2
+  let tail_design = 80u
+end
 let tail_error = tail/tail_design - 1
 let offset_p = v(outp) - v(vcm)
 let offset_n = v(outn) - v(vcm)
@@ -70,6 +40,10 @@ if op_good = 0
   echo "operating point out of range, no figures"
   quit 1
 end
+let offset_mv = (v(outp) - v(outn))*1e3
+let cm_error_mv = (offset_p + offset_n)*500
+echo "offset_mv = $&offset_mv"
+echo "cm_error_mv = $&cm_error_mv"
 
 * DIFFERENTIAL LOOP
 alter @vdmp[acmag] = 1

@@ -1,4 +1,4 @@
-BOUTS output noise: network, core and bias with the ADC load, .noise from 100 Hz to 4 MHz
+BOUTS output noise: network, core and bias with the ADC load, driven through the driver's output resistance, .noise from 100 Hz to 4 MHz
 .include ../cells/bouts.spice
 .include lib/adc_load.spice
 .include lib/bench_sources.spice
@@ -9,6 +9,14 @@ BOUTS output noise: network, core and bias with the ADC load, .noise from 100 Hz
 
 .control
 save all
+op
+
+* DRIVER RESISTANCE
+* High side and low side in series with R1 for half the time each
+let drive_ohm = (v(testsup) - v(testp) + v(testn))/120u
+alter rdp = $&drive_ohm
+alter rdn = $&drive_ohm
+echo "driver output resistance $&drive_ohm ohm"
 op
 
 * OPERATING POINT
@@ -27,7 +35,6 @@ if abs(vcm_error) lt 0.05 and abs(supply_error) lt 0.3
   set op_ok = 1
 end
 noise v(outp,outn) vdp dec 40 100 4meg 1
-setplot noise2
 print all > noise_sources.txt
 let noise_uv = onoise_total*1e6
 if $op_ok = 1

@@ -22,7 +22,7 @@ Vrange rangedrv 0 PWL(0 0 1u {range*vdd})
 Rrange rangedrv range 1k
 Vpd pddrv 0 0
 Rpd pddrv pd 1k
-Xiref iref bench_iref
+Xiref iref vsup bench_reference
 
 * BITSTREAM
 Xpattern bit bitb pattern_1001
@@ -35,9 +35,9 @@ Xadc outp outn 0 bench_adc
 .tran 0.1n {tstop} 0 1n
 
 .control
-save v(xadc.xadcp.hold) v(xadc.xadcn.hold)
+save v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(iref) v(vdd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xadc.xadcp.hold) v(xadc.xadcn.hold)
+wrdata startup.txt v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(iref) v(vdd)
 .endc

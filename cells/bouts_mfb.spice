@@ -13,6 +13,17 @@ XMrbn2 narrow pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMrbp1 narrowpu range vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMrbp2 narrow pd narrowpu vdd sg13_lv_pmos w=2u l=0.13u
 
+* RANGE SWITCH DRIVE
+* The range switches open in power-down as well. With their gates at range the receiver's low
+* level on their channels would draw about 0.8 uA of gate current from the range pin (ff, 1.32 V,
+* 85 C). wide = NOR(rangelow, pd).
+XMwi rangelow range vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMwip rangelow range vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMwn1 wide rangelow vss vss sg13_lv_nmos w=2u l=0.13u
+XMwn2 wide pd vss vss sg13_lv_nmos w=2u l=0.13u
+XMwp1 widepu pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2   ; 240 um2 of switch gate on in about 10 ns at ss
+XMwp2 wide rangelow widepu vdd sg13_lv_pmos w=16u l=0.13u ng=2
+
 * WAKE CLAMP PULSE
 * C1 and C2 keep whatever the receiver left across them during sleep, and that charge would ring
 * out through the loop for longer than the wake limit. clamp is high after pd falls and shorts C1
@@ -52,13 +63,13 @@ XMk2np outp clampb inn vdd sg13_lv_pmos w=20u l=0.5u
 * P HALF
 XR1pa dp r1p vss rppd w=2u l=77.1u b=0                   ; 10k, w = 2u for matching
 XR1pb r1p xp vss rppd w=2u l=77.1u b=0                   ; 10k, bypassed in wide
-XS1p r1p range xp vss sg13_lv_nmos w=30u l=1u            ; Ron < 1k at ss, 1.08 V, -40 C
+XS1p r1p wide xp vss sg13_lv_nmos w=30u l=1u             ; Ron < 1k at ss, 1.08 V, -40 C
 XR2pa outn r2p vss rppd w=2u l=77.1u b=0
 XR2pb r2p xp vss rppd w=2u l=77.1u b=0
-XS2p r2p range xp vss sg13_lv_nmos w=30u l=1u
+XS2p r2p wide xp vss sg13_lv_nmos w=30u l=1u
 XR3pa xp r3p vss rppd w=2u l=38.4u b=0                   ; 5k
 XR3pb r3p inp vss rppd w=2u l=38.4u b=0
-XS3p r3p range inp vss sg13_lv_nmos w=60u l=1u           ; Ron < 500 at ss, 1.08 V, -40 C
+XS3p r3p wide inp vss sg13_lv_nmos w=60u l=1u            ; Ron < 500 at ss, 1.08 V, -40 C
 XC2pa inp outn cap_cmim w=43.3u l=43.3u                  ; 2.81p, bottom plate on the output
 XC2pb c2p outn cap_cmim w=43.3u l=43.3u
 XT2p inp narrow c2p vss sg13_lv_nmos w=40u l=1u          ; on the virtual-ground side, so its Ron barely moves
@@ -66,13 +77,13 @@ XT2p inp narrow c2p vss sg13_lv_nmos w=40u l=1u          ; on the virtual-ground
 * N HALF
 XR1na dn r1n vss rppd w=2u l=77.1u b=0
 XR1nb r1n xn vss rppd w=2u l=77.1u b=0
-XS1n r1n range xn vss sg13_lv_nmos w=30u l=1u
+XS1n r1n wide xn vss sg13_lv_nmos w=30u l=1u
 XR2na outp r2n vss rppd w=2u l=77.1u b=0
 XR2nb r2n xn vss rppd w=2u l=77.1u b=0
-XS2n r2n range xn vss sg13_lv_nmos w=30u l=1u
+XS2n r2n wide xn vss sg13_lv_nmos w=30u l=1u
 XR3na xn r3n vss rppd w=2u l=38.4u b=0
 XR3nb r3n inn vss rppd w=2u l=38.4u b=0
-XS3n r3n range inn vss sg13_lv_nmos w=60u l=1u
+XS3n r3n wide inn vss sg13_lv_nmos w=60u l=1u
 XC2na inn outp cap_cmim w=43.3u l=43.3u
 XC2nb c2n outp cap_cmim w=43.3u l=43.3u
 XT2n inn narrow c2n vss sg13_lv_nmos w=40u l=1u

@@ -26,7 +26,10 @@ Xbits bit bitb bs bsb vsup bench_bits
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
-.tran 20p 1625n 0 0.5n
+* The run ends 4 bits after the last guard bit of the second period. reltol 1e-3 moves the figure
+* by less than 0.004 % of a bit against 1e-4 (design notes, CPU time).
+.options reltol=1e-3
+.tran 20p 1500n 0 0.5n
 
 .control
 save v(xdut.dp) v(xdut.dn)

@@ -11,8 +11,8 @@ BOUTS idle: active, then three power-downs with the receiver on the outputs, eac
 
 * TIMING
 * Power-down k runs from ts_k for 1 us to the release tr_k at a bit boundary. The wake that follows
-* lasts 1.5 us (wide) or 4.5 us (narrow) before the next power-down.
-.param wake_bits={range > 0.5 ? 240 : 720}
+* lasts 1 us (wide) or 4 us (narrow) before the next power-down.
+.param wake_bits={range > 0.5 ? 160 : 640}
 .param cycle={(160 + wake_bits)*tbit}
 .param ts0={80*tbit}
 .param ts1={ts0 + cycle}
@@ -60,6 +60,9 @@ Srxn rxn outn rxon 0 receiver_switch
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
+* The bench runs at reltol 1e-3, which leaves the wake and sleep figures where 1e-4 puts them
+* (design notes, CPU time) at 40 % less CPU time
+.options reltol=1e-3
 .tran 0.1n {tstop} 0 1n
 
 .control

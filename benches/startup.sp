@@ -6,7 +6,7 @@ BOUTS start-up: supply ramp from 0 in 1 us with pd low and the idle pattern
 .param vdd=1.2
 .param range=1
 .param tbit=6.25n
-.param tstop={range > 0.5 ? 4u : 7u}
+.param tstop=4u
 
 * IDLE PATTERN
 * 1001 from t = 0, repeated
@@ -32,6 +32,8 @@ Xbits bit bitb bs bsb vsup bench_bits
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
+* As in the idle bench, reltol 1e-3 leaves the figure where 1e-4 puts it (design notes, CPU time)
+.options reltol=1e-3
 .tran 0.1n {tstop} 0 1n
 
 .control

@@ -14,7 +14,7 @@ LONE_HIGH_BIT = 32
 LONE_LOW_BIT = 97
 ACTIVE_BITS = 80
 SLEEP_BITS = 160
-WAKE_BITS = {"wide": 240, "narrow": 720}   # 1.5 us and 4.5 us after each release
+WAKE_BITS = {"wide": 160, "narrow": 640}   # 1 us and 4 us after each release
 RECEIVER_CASES = 3
 
 

@@ -80,6 +80,55 @@ Idle cases in a control loop
    three power-downs in one transient, which is also how the block meets bursts in use. The
    reversed differential extreme was dropped, since the circuit is symmetric.
 
+Bias stand-ins in the loop bench
+   The loop bench fed the core from an ideal bias current and an ideal 0.6 V behind 10 kohm. It now
+   contains the bias block, fed from the bench reference as in the other benches. The common-mode
+   margin fell by 0.9 to 3.0 degrees, to 64.6 degrees at worst (ff, wide, -40 C, against 66.5 degrees
+   with the stand-ins), and the differential margin moved by less than 0.5 degrees (loop bench, tt,
+   ss and ff, both ranges, -40 and 85 C, 2026-12-20, schematic).
+
+Driver resistance in the AC benches
+   The ac and noise benches drove the network through 60 ohm, while the driver is sized to 100 ohm.
+   The harness now holds a copy of the driver on its own supply with bs high and 60 uA out of each
+   output, and the control block sets the source resistance to the mean of its high-side and
+   low-side resistance at the corner. A DC run of the driver alone under the same load gave 101 and
+   100 ohm at tt, 126 and 118 ohm at ss and 78 and 102 ohm at ff (scratch deck, each corner at its
+   own temperature). In the benches the mean is:
+
+   ======  ==========  ==========
+   Corner  -40 C       85 C
+   ======  ==========  ==========
+   tt      92 ohm      110 ohm
+   ss      122 ohm     142 ohm
+   ff      74 ohm      90 ohm
+   ======  ==========  ==========
+
+   The corners then read 0.784 to 1.205 MHz narrow and 2.989 to 4.737 MHz wide (ac bench, tt, ss
+   and ff, 2026-12-20, schematic), and noise_wide reads 118.1, 121.5 and 112.4 uV at tt, ss and ff
+   (noise bench, same date, schematic). The noise bench read its total from the plot named noise2,
+   which is the spectral density once the bench runs a second operating point, so it now reads the
+   current plot, the integrated noise.
+
+Reference pin before vdd
+   The bench reference was an ideal 10 uA with a 10 Mohm shunt. With vdd off the iref pin is high
+   impedance (1 nA at 0.1 V, 7 nA at 0.6 V and 92 nA at 1.2 V, scratch deck of the bias block with
+   vdd at 0, ff, 85 C), so in the startup bench the reference drove it to 1.5 to 2.5 V before vdd
+   was up, beyond what the thin oxide takes. The bench reference now gives 10 uA x tanh((supply -
+   v(iref)) / 50 mV) from the bench supply and keeps the shunt, so it is unchanged at the operating
+   point and never lifts the pin above the supply. The startup bench prints the peak of the pin
+   against vdd: it stays at or below vdd and reaches 0.629 V (startup bench, tt, 2026-12-20,
+   schematic). The tone bench keeps the ideal reference, whose supply is up from its operating
+   point.
+
+Sleep current read on the release edge
+   The idle bench read the sleep current over the 200 ns that end where pd crosses vdd/2 at the
+   release, so the first half of pd's 1 ns fall was inside the window, and the internal power-down
+   inverters had started to switch. That edge added about 0.6 uA to the vdd current (0.77 to 0.85 uA
+   against 0.15 to 0.23 uA, idle bench, tt, wide, 85 C, 2026-12-20, schematic). The window now ends
+   1 ns before the crossing. Every pin is driven from the bench supply, so the figure holds the range,
+   pd, bs and bsb currents as well as vdd, and the bench prints each pin's share. About 0.09 uA of it
+   at tt, 85 C is the wake-clamp delay capacitor still charging from pd 0.8 us into the power-down.
+
 Power-down
 ----------
 
@@ -91,6 +140,16 @@ Capacitor switch gates leaking into the outputs
    Their gate is now NOR(range, pd), so they open in power-down. The network then draws 0.031 uA in
    the same scratch run. C1b and C2b keep their active charge while open, which is close to what they
    need at wake.
+
+Range switch gates leaking into the range pin
+   Once the idle bench drove every pin from the bench supply, the wide range read 0.96, 0.42 and
+   1.49 uA asleep for the three receiver cases at ff, 85 C (idle bench, ff, 2026-12-20, schematic),
+   and 0.41, 0.00 and 0.85 uA of it came from the range pin. S1, S2 and S3 kept their gates at range
+   in power-down, so with the receiver holding their channels low, their 240 um2 of thin oxide drew
+   gate current from that pin. Their gate is now ``wide`` = NOR(NOT range, pd), as the capacitor
+   switches have NOR(range, pd). The same run then reads 0.60, 0.47 and 0.70 uA, of which 0.0007 uA
+   comes from the range pin. The wake figures did not move (302.9, 202.9 and 302.9 ns at ff, 85 C,
+   and 252.9, 252.9 and 352.9 ns at tt, 85 C, wide range).
 
 Wake after the receiver held the outputs
    With the receiver holding the outputs during sleep, the charge left on C1 and C2 rings out

@@ -46,5 +46,5 @@ def test_build_writes_every_file(tmp_path, monkeypatch):
     assert not (tmp_path / "long_1v20.inc").exists()
     assert (tmp_path / "asym.inc").read_text().splitlines()[1] == ".subckt pattern_asym bit bitb"
     assert (tmp_path / "idle_narrow.inc").read_text().splitlines()[1] == ".subckt pattern_idle_narrow bit bitb"
-    assert contents["idle_wide"]["release_bits"] == [240, 640, 1040]
+    assert contents["idle_wide"]["release_bits"] == [240, 560, 880]
     assert contents["asym"]["lone_high_bit"] == 32 and contents["asym"]["lone_low_bit"] == 97

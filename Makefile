@@ -3,13 +3,16 @@ CONFIG = signoff/bouts.toml
 CORE_CONFIG = signoff/bouts_ota.toml
 PATTERNS = build/patterns
 SIM = build/signoff/bouts.sim
+CROSSED = benches/crossed.toml
+MISMATCH = benches/mismatch.toml
+JOBS ?= 2
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
 # The benches' post scripts run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv patterns check test signoff tone-tt clean
+.PHONY: all venv patterns check test signoff tone-tt crossed mismatch cm_step_check clean
 
 all: tone-tt
 
@@ -30,6 +33,22 @@ $(PATTERNS)/patterns.json: $(wildcard bouts/*.py) | venv
 tone-tt: patterns
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --at range=0
 	$(PYTHON) benches/tone_plot.py $(SIM).tone/spec/tone build/tone_tt_narrow.png
+
+# RECORDED RUNS
+# Outside CI: each block's shortest bench at the crossed corners, ten mismatch samples at tt and a
+# common-mode step on the core at every corner
+crossed: patterns
+	$(SIGNOFF) sim $(CROSSED) loop ac asym startup -j $(JOBS) --corner ff_low_supply,ss_bcs,ff_wcs --samples 0 \
+		--at temp=-40,85 --out build/signoff/crossed
+
+mismatch: patterns
+	$(SIGNOFF) sim $(MISMATCH) loop ac -j $(JOBS) --corner tt --samples 10 --out build/signoff/mismatch
+	$(PYTHON) benches/mismatch_report.py build/signoff/mismatch
+	$(SIGNOFF) sim $(MISMATCH) tone -j $(JOBS) --corner tt --samples 10 --at range=0 --out build/signoff/mismatch_tone
+	$(PYTHON) benches/mismatch_report.py build/signoff/mismatch_tone
+
+cm_step_check: patterns
+	$(SIGNOFF) sim $(CONFIG) cm_step -j $(JOBS) --corner tt,ss,ff --at range=0,1 --at temp=-40,85 --out build/signoff/cm_step
 
 # CI
 check: test signoff

@@ -21,7 +21,7 @@ XMwi rangelow range vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMwip rangelow range vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMwn1 wide rangelow vss vss sg13_lv_nmos w=2u l=0.13u
 XMwn2 wide pd vss vss sg13_lv_nmos w=2u l=0.13u
-XMwp1 widepu pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2   ; 240 um2 of switch gate on in about 10 ns at ss
+XMwp1 widepu pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2   ; 240 um2 of switch gate on within 1 ns at ss
 XMwp2 wide rangelow widepu vdd sg13_lv_pmos w=16u l=0.13u ng=2
 
 * WAKE CLAMP PULSE

@@ -188,12 +188,177 @@ vcm off by 4 % at the corners
    +0.68 % of the intended value, ibias within 0.71 %, and both wake within 43 ns (scratch deck, tt,
    ss and ff at -40 and 85 C). More than twenty attempts led there.
 
+Recorded runs
+-------------
+
+These runs sit outside CI and ``make check``. Each has its make target, and its results, failures
+included, are kept here.
+
+Crossed corners (``make crossed``)
+   The locked corners pair ff transistors with 1.32 V and bcs passives, and ss ones with 1.08 V and
+   wcs passives. The specification's ranges also allow the crossings below, which are kept in a
+   configuration of their own so that CI does not run them. Each block's shortest bench ran once at
+   -40 and 85 C at each (2026-12-20, schematic): loop and ac for the core and network, asym with no
+   mismatch for the driver, startup for the bias and start-up. Every block works and meets its rows
+   at every crossing.
+
+   ===============================  ============  ============  ============  ===============
+   Corner                           PM (deg)      CM PM (deg)   Corner (MHz)  Start-up (us)
+   ===============================  ============  ============  ============  ===============
+   ff, 1.08 V, bcs                  83.2 to 94.5  64.8 to 68.8  1.16 to 1.20  0.80 to 1.05
+                                                                4.47 to 4.69
+   ss, 1.08 V, bcs                  85.6 to 95.7  66.3 to 69.9  1.16 to 1.20  1.05
+                                                                4.41 to 4.64
+   ff, 1.32 V, wcs                  82.8 to 93.8  67.4 to 70.8  0.79 to 0.81  0.75 to 1.05
+                                                                3.08 to 3.20
+   ===============================  ============  ============  ============  ===============
+
+   The corner column gives the narrow range over the wide one. The lowest common-mode margin is
+   64.8 degrees (ff, 1.08 V, bcs, wide, -40 C), the narrow corner comes closest to its limit at
+   0.790 MHz (ff, 1.32 V, wcs, 85 C), and the asym figure lies between -0.025 and +0.009 % of a bit.
+   The run took 1,115 CPU-s.
+
+Mismatch (``make mismatch``)
+   Ten fixed-seed mismatch samples of the loop and ac benches at tt, 27 C (2026-12-20, schematic).
+   The output offset is outp - outn and the common-mode error is the output common mode less vcm,
+   both at the operating point of the loop bench.
+
+   =======  ======  =================  ===============  ==============  ==============  ==========
+   Range    Sample  Offset (mV)        CM error (mV)    PM (deg)        CM PM (deg)     f3db (MHz)
+   =======  ======  =================  ===============  ==============  ==============  ==========
+   narrow   1       0.57               6.43             84.11           70.43           0.961
+   narrow   2       -1.76              5.08             84.11           69.94           0.962
+   narrow   3       -3.02              7.19             83.91           70.15           0.963
+   narrow   4       1.56               7.52             84.24           70.26           0.962
+   narrow   5       0.98               6.63             84.01           70.23           0.963
+   narrow   6       0.39               6.29             83.91           70.27           0.961
+   narrow   7       3.03               6.45             84.18           70.45           0.963
+   narrow   8       1.99               9.98             83.80           70.44           0.962
+   narrow   9       -1.81              7.21             83.83           70.07           0.963
+   narrow   10      0.92               6.03             84.22           70.08           0.961
+   wide     1       0.48               3.93             93.78           67.68           3.741
+   wide     2       -1.79              2.85             93.77           67.41           3.746
+   wide     3       -3.08              4.94             93.65           67.57           3.743
+   wide     4       1.90               5.35             93.88           67.68           3.745
+   wide     5       0.96               4.33             93.69           67.60           3.747
+   wide     6       -0.09              3.65             93.65           67.61           3.739
+   wide     7       2.46               3.33             93.93           67.77           3.743
+   wide     8       1.77               7.37             93.68           67.75           3.744
+   wide     9       -1.43              4.96             93.68           67.50           3.744
+   wide     10      1.15               3.42             93.87           67.52           3.738
+   =======  ======  =================  ===============  ==============  ==============  ==========
+
+   The offset spreads by 1.9 mV (sigma, narrow) and 1.8 mV (wide), and the common-mode error lies
+   between 2.8 and 10.0 mV. The phase margins move by less than 0.7 degrees over the samples. The
+   tone part of the target (hd2 and hd3 of the narrow range for each sample) has not been run yet,
+   since its eleven tone runs take about 130 CPU-minutes.
+
+Common-mode step (``make cm_step_check``)
+   The cm_step bench has the loop bench's surroundings and steps the common mode seen at the core's
+   sense ports by 10 mV, where the loop bench breaks the common-mode loop, so the outputs move by
+   -10 mV. It prints the overshoot and the settling time to 1 % of the step. A second-order loop with
+   the same overshoot would have the phase margin given beside it, next to cm_phase_margin from the
+   loop bench at the same point (2026-12-20, schematic). No row uses the bench, so CI does not run it.
+
+   ======  ======  =====  =============  ===========  ==================  ======================
+   Corner  Range   Temp   Overshoot (%)  Settle (ns)  PM from step (deg)  Loop bench CM PM (deg)
+   ======  ======  =====  =============  ===========  ==================  ======================
+   tt      narrow  -40 C  3.8            156          66.3                70.0
+   tt      narrow  85 C   3.9            186          66.1                70.4
+   tt      wide    -40 C  5.8            54           63.6                66.9
+   tt      wide    85 C   4.6            75           65.1                68.4
+   ss      narrow  -40 C  3.2            181          67.1                72.0
+   ss      narrow  85 C   3.4            216          66.9                72.1
+   ss      wide    -40 C  4.8            61           64.9                69.3
+   ss      wide    85 C   3.9            82           66.1                70.4
+   ff      narrow  -40 C  4.6            135          65.2                68.1
+   ff      narrow  85 C   4.6            160          65.2                68.6
+   ff      wide    -40 C  6.9            50           62.2                64.6
+   ff      wide    85 C   5.4            70           64.0                66.6
+   ======  ======  =====  =============  ===========  ==================  ======================
+
+   Both put the lowest margin at ff, wide, -40 C. The step reads 2.4 to 5.2 degrees below the loop
+   bench, as a loop with more than two poles will. The narrow range takes 135 to 216 ns to settle to
+   1 %, the wide range 50 to 82 ns.
+
 CPU time
 --------
 
-One tone run of the short pattern (2,464 bits, whole circuit) took 590 s at tt in the narrow range
-and 534 s in the wide range, on one thread with five runs sharing eight cores, in the first whole
-sign-off run of the schematic (before the noise and bias changes above). The six tone runs are the
-longest in CI, followed by the narrow idle runs at 440 to 480 s. That sign-off run took 150
-CPU-minutes. A whole ``.ci/run`` in a clean clone on eight cores, with the circuit as built, took
-29 minutes (1,731 s).
+The whole sign-off must stay within 180 CPU-minutes of simulation, since CI may have two cores and a
+120-minute limit, and we aim at about 120 to leave room for the drawn core and the model. A
+clean-clone CI run of the first circuit summed 191 CPU-minutes over its run folders: idle 90, tone
+61, startup 23, asym 16 and every other bench under 2. A whole ``.ci/run`` of that circuit on eight
+cores took 29 minutes (1,731 s).
+
+Each figure below is the user CPU time of one ``signoff sim`` run of one point, which includes
+about 1 s of signoff's own work, measured on 2026-12-20 on the schematic with up to eight
+simulations sharing the eight cores. The sum for a whole sign-off takes the mean of the tt and ss
+runs for every run of the bench.
+
+=========  ==============  =====  ==============  =====  ====================  =========
+Bench      Run at tt       CPU s  Run at ss       CPU s  Runs in a sign-off    CPU-min
+=========  ==============  =====  ==============  =====  ====================  =========
+loop       wide, -40 C     9      wide, -40 C     24     12                    3.3
+ac         wide, -40 C     6      wide, -40 C     21     12                    2.7
+noise      wide, 85 C      5      wide, 85 C      5      3                     0.2
+asym       nominal         22     nominal         22     30 samples at tt      10.8
+idle       wide, 85 C      87     wide, -40 C     101    6                     9.4
+idle       narrow, 85 C    283    narrow, -40 C   301    6                     29.2
+startup    wide            72     wide            79     3                     3.8
+startup    narrow          69     narrow          79     3                     3.7
+tone       narrow          701    narrow          756    6                     72.9
+cm_step    wide, -40 C     8      wide, -40 C     12     none, no row uses it  0
+=========  ==============  =====  ==============  =====  ====================  =========
+
+The benches other than tone add up to 63 CPU-minutes on this machine, against 125 for the same runs
+before the changes below (idle 82.5, startup 20.2, asym 16.5, the rest 6.2). With the tone bench
+the whole sign-off comes to 136 CPU-minutes here, against 198 for the same runs before. CI summed
+191 where this machine gives 198, so CI should see about 131, still above the aim of 120. The
+narrow idle runs are the largest share left, and nearly all of their time points lie on the edges
+of the bitstream.
+
+We shortened the idle, startup and asym runs without dropping a row, corner, case or measurement
+rule:
+
+- The idle bench wakes for 1 us (wide) or 4 us (narrow) after each release instead of 1.5 or 4.5 us.
+  It keeps its three receiver cases and its 1 us of sleep.
+- The startup bench runs for 4 us in both ranges instead of 7 us in the narrow range. Both ranges
+  settle within 1.2 us, and the final value is still the mean of the ten ADC samples that end the
+  run.
+- The asym run ends at 1,500 ns, 4 bits after the last guard bit of the second period, instead of
+  1,625 ns.
+- These three decks run at reltol 1e-3 instead of 1e-4.
+
+Each change was checked by running the same point before and after (schematic, 2026-12-20):
+
+========================  ======================================  ======================================
+Run                       Before                                  After
+========================  ======================================  ======================================
+idle, tt, wide, 85 C      218 s; wake 252.9, 252.9, 352.9 ns;     87 s; wake 252.9, 252.9, 352.9 ns;
+                          sleep 0.287, 0.246, 0.323 uA            sleep 0.288, 0.238, 0.339 uA
+idle, tt, narrow, 85 C    619 s; wake 302.9, 252.9, 702.9 ns      283 s; wake 302.9, 252.9, 702.9 ns
+idle, ss, wide, -40 C     241 s; wake 353.0, 303.0, 453.0 ns;     101 s; wake 302.9, 252.9, 452.9 ns;
+                          sleep 0.197, 0.241, 0.214 uA            sleep 0.194, 0.232, 0.223 uA
+idle, ss, narrow, -40 C   573 s; wake 1003.0, 253.0, 803.0 ns;    301 s; wake 1002.9, 252.9, 802.9 ns;
+                          sleep 0.207, 0.240, 0.220 uA            sleep 0.205, 0.233, 0.230 uA
+startup, tt, wide         144 s; settle 1.053 us                  72 s; settle 1.053 us
+startup, tt, narrow       265 s; settle 1.053 us                  69 s; settle 1.053 us
+startup, ss, narrow       255 s; settle 1.103 us                  79 s; settle 1.103 us
+asym, tt, nominal         35 s; -0.0125 %                         22 s; -0.0130 %
+asym, tt, samples 1 to 3  33 s each; 0.0169, 0.0046, -0.0349 %    22 s each; 0.0175, 0.0030, -0.0385 %
+========================  ======================================  ======================================
+
+The wake figures are given for the three receiver cases in order, each the later of the differential
+and the common-mode settling. The narrow idle run at tt before the change predates the pin drivers of
+the bench, so its sleep current is not comparable. The asym figures move by 0.004 % of a bit at
+most, against a limit of 0.25 %.
+
+The reltol change alone, on the wide idle run at tt, 85 C with the long wakes, left every wake
+figure where it was, moved the sleep currents by 0.016 uA at most, and moved no ADC sample after a
+release by more than 0.95 mV, the largest differences lying in the first 110 ns of the wake. At ss,
+-40 C the first wake's samples differ by up to 0.42 mV until 300 ns after the release and by less
+than 0.05 mV from 350 ns on. Two wake figures of single receiver cases at ss, -40 C moved by one ADC
+sample (50 ns) all the same. Their samples at 253 ns (differential) and 303 ns (common mode) lay
+0.02 and 0.04 mV outside the 5 mV band, and the shorter wake moves the final value, the mean of the
+last ten samples before the next power-down, by 0.03 and 0.13 mV. The worst case of each run, which
+is the row's figure, did not move.

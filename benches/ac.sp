@@ -17,6 +17,10 @@ let drive_ohm = (v(testsup) - v(testp) + v(testn))/120u
 alter rdp = $&drive_ohm
 alter rdn = $&drive_ohm
 echo "driver output resistance $&drive_ohm ohm"
+if drive_ohm lt 30 or drive_ohm gt 300
+  echo "driver copy out of range, no figure"
+  quit 1
+end
 op
 
 * OPERATING POINT

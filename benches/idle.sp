@@ -60,8 +60,8 @@ Srxn rxn outn rxon 0 receiver_switch
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
-* The bench runs at reltol 1e-3, which leaves the wake and sleep figures where 1e-4 puts them
-* (design notes, CPU time) at 40 % less CPU time
+* reltol 1e-3 leaves the wake and sleep figures where 1e-4 puts them and takes 40 % less CPU time
+* (design notes, CPU time)
 .options reltol=1e-3
 .tran 0.1n {tstop} 0 1n
 

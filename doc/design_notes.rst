@@ -149,7 +149,8 @@ Range switch gates leaking into the range pin
    gate current from that pin. Their gate is now ``wide`` = NOR(NOT range, pd), as the capacitor
    switches have NOR(range, pd). The same run then reads 0.60, 0.47 and 0.70 uA, of which 0.0007 uA
    comes from the range pin. The wake figures did not move (302.9, 202.9 and 302.9 ns at ff, 85 C,
-   and 252.9, 252.9 and 352.9 ns at tt, 85 C, wide range).
+   and 252.9, 252.9 and 352.9 ns at tt, 85 C, wide range). The narrow range at ff, 85 C reads 0.58,
+   0.44 and 0.69 uA with every pin counted (idle bench, same date, schematic).
 
 Wake after the receiver held the outputs
    With the receiver holding the outputs during sleep, the charge left on C1 and C2 rings out
@@ -328,6 +329,10 @@ rule:
 - The asym run ends at 1,500 ns, 4 bits after the last guard bit of the second period, instead of
   1,625 ns.
 - These three decks run at reltol 1e-3 instead of 1e-4.
+
+A maximum time step of 2 ns instead of 1 ns in the idle bench was tried as well. It saved 6 % of
+the narrow run at tt, 85 C and 13 % of the wide run at ss, -40 C and moved no wake figure, but we
+left it out, since nearly all time points lie on the bit edges, where the step is far shorter.
 
 Each change was checked by running the same point before and after (schematic, 2026-12-20):
 

@@ -6,7 +6,7 @@ BOUTS start-up: supply ramp from 0 in 1 us with pd low and the idle pattern
 .param vdd=1.2
 .param range=1
 .param tbit=6.25n
-.param tstop={range > 0.5 ? 4u : 7u}
+.param tstop=4u
 
 * IDLE PATTERN
 * 1001 from t = 0, repeated
@@ -22,7 +22,7 @@ Vrange rangedrv 0 PWL(0 0 1u {range*vdd})
 Rrange rangedrv range 1k
 Vpd pddrv 0 0
 Rpd pddrv pd 1k
-Xiref iref bench_iref
+Xiref iref vsup bench_reference
 
 * BITSTREAM
 Xpattern bit bitb pattern_1001
@@ -32,12 +32,14 @@ Xbits bit bitb bs bsb vsup bench_bits
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
+* As in the idle bench, reltol 1e-3 leaves the figure where 1e-4 puts it (design notes, CPU time)
+.options reltol=1e-3
 .tran 0.1n {tstop} 0 1n
 
 .control
-save v(xadc.xadcp.hold) v(xadc.xadcn.hold)
+save v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(iref) v(vdd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xadc.xadcp.hold) v(xadc.xadcn.hold)
+wrdata startup.txt v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(iref) v(vdd)
 .endc

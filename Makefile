@@ -12,7 +12,7 @@ PYTHON = $(VENV)/bin/python
 # The benches' post scripts run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv patterns check test signoff tone-tt layout layout-plot crossed mismatch cm_step_check clean
+.PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot crossed mismatch cm_step_check clean
 
 all: tone-tt
 
@@ -44,28 +44,37 @@ $(LAYOUT)/bouts_ota.gds: layout/bouts_ota.tcl layout/extblock.py
 	@test -s $@ || { tail -20 $(LAYOUT)/magic.log; echo "magic wrote no GDS"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+# The rows of the main configuration simulate Magic's extraction with the fingers of each device
+# merged into one multi-finger device, as in the schematic. ngspice then runs the long transients
+# about four times faster than with a device a finger.
+extracted: $(LAYOUT)/bouts_ota_merged.spice
+
+$(LAYOUT)/bouts_ota_merged.spice: $(LAYOUT)/bouts_ota.gds layout/merge_fingers.py
+	$(SIGNOFF) extract $(CORE_CONFIG) bouts_ota
+	python3 layout/merge_fingers.py build/extracted/bouts_ota.spice $@
+
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/bouts_ota.gds doc/bouts_ota_layout.png
 
 # MAIN JOB
-tone-tt: patterns
+tone-tt: patterns extracted
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --at range=0
 	$(PYTHON) benches/tone_plot.py $(SIM).tone/spec/tone build/tone_tt_narrow.png
 
 # RECORDED RUNS
 # Outside CI: each block's shortest bench at the crossed corners, ten mismatch samples at tt and a
 # common-mode step on the core at every corner
-crossed: patterns
+crossed: patterns extracted
 	$(SIGNOFF) sim $(CROSSED) loop ac asym startup -j $(JOBS) --corner ff_low_supply,ss_bcs,ff_wcs --samples 0 \
 		--at temp=-40,85 --out build/signoff/crossed
 
-mismatch: patterns
+mismatch: patterns extracted
 	$(SIGNOFF) sim $(MISMATCH) loop ac -j $(JOBS) --corner tt --samples 10 --out build/signoff/mismatch
 	$(PYTHON) benches/mismatch_report.py build/signoff/mismatch
 	$(SIGNOFF) sim $(MISMATCH) tone -j $(JOBS) --corner tt --samples 10 --at range=0 --out build/signoff/mismatch_tone
 	$(PYTHON) benches/mismatch_report.py build/signoff/mismatch_tone
 
-cm_step_check: patterns
+cm_step_check: patterns extracted
 	$(SIGNOFF) sim $(CONFIG) cm_step -j $(JOBS) --corner tt,ss,ff --at range=0,1 --at temp=-40,85 --out build/signoff/cm_step
 
 # CI
@@ -75,7 +84,7 @@ test: patterns
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first one fails
-signoff: patterns layout
+signoff: patterns layout extracted
 	$(SIGNOFF) run $(CONFIG); status=$$?; $(SIGNOFF) run $(CORE_CONFIG) && exit $$status
 
 clean:

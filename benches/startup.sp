@@ -32,9 +32,11 @@ Xbits bit bitb bs bsb vsup bench_bits
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
-* As in the idle bench, reltol 1e-3 leaves the figure where 1e-4 puts it (design notes, CPU time)
+* As in the idle bench, reltol 1e-3 leaves the figure where 1e-4 puts it (design notes, CPU time).
+* The run starts from every node at 0 V, the state before the supply comes up, so it needs no
+* operating point.
 .options reltol=1e-3
-.tran 0.1n {tstop} 0 1n
+.tran 0.1n {tstop} 0 1n uic
 
 .control
 save v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(iref) v(vdd)

@@ -1,0 +1,88 @@
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+0-9.eE]+?)([fpnum]?)$")
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"cannot read the number {text!r}")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def parameters(text):
+    found = {}
+    for word in text.split():
+        key, _, number = word.partition("=")
+        found[key.lower()] = number
+    for key in ("w", "l", "ad", "as", "pd", "ps"):
+        if key not in found:
+            raise ValueError(f"a transistor has no {key}: {text}")
+    return found
+
+
+def merge(lines):
+    """One multi-finger device for every group of fingers that share model, gate, bulk, channel nodes, w and l."""
+    groups = defaultdict(list)
+    kept = []
+    for line in lines:
+        match = MOS.match(line)
+        if not match:
+            kept.append(line)
+            continue
+        _, drain, gate, source, bulk, model, rest = match.groups()
+        found = parameters(rest)
+        key = (model.lower(), gate, bulk, frozenset((drain, source)), found["w"], found["l"])
+        groups[key].append((drain, source, found))
+        if len(groups[key]) == 1:
+            kept.append(key)
+
+    merged = []
+    for index, item in enumerate(kept):
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        model, gate, bulk, _, width, length = item
+        fingers = groups[item]
+        drain, source = fingers[0][0], fingers[0][1]
+
+        # Junctions are summed on each node, whichever way round a finger was drawn
+        area = defaultdict(float)
+        perimeter = defaultdict(float)
+        for finger_drain, finger_source, found in fingers:
+            area[finger_drain] += value(found["ad"])
+            perimeter[finger_drain] += value(found["pd"])
+            area[finger_source] += value(found["as"])
+            perimeter[finger_source] += value(found["ps"])
+        if drain == source:
+            area[drain] /= 2
+            perimeter[drain] /= 2
+        total = value(width) * len(fingers)
+        extra = " ".join(f"{key}={number}" for key, number in fingers[0][2].items()
+                         if key not in ("w", "l", "ad", "as", "pd", "ps", "ng"))
+        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={total:.6g} l={length} ng={len(fingers)} "
+                      f"ad={area[drain]:.6g} pd={perimeter[drain]:.6g} as={area[source]:.6g} ps={perimeter[source]:.6g}"
+                      + (f" {extra}" if extra else ""))
+    return merged
+
+
+def main(source, target):
+    lines = Path(source).read_text().splitlines()
+    if not any(MOS.match(line) for line in lines):
+        sys.exit(f"error: {source} holds no sg13_lv transistor")
+    merged = merge(lines)
+    Path(target).write_text("\n".join(merged) + "\n")
+    before = sum(1 for line in lines if MOS.match(line))
+    after = sum(1 for line in merged if MOS.match(line))
+    print(f"{target}: {before} transistor fingers merged into {after} devices")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED MERGED")
+    main(*sys.argv[1:])

@@ -112,13 +112,15 @@ Driver resistance in the AC benches
 Reference pin before vdd
    The bench reference was an ideal 10 uA with a 10 Mohm shunt. With vdd off the iref pin is high
    impedance (1 nA at 0.1 V, 7 nA at 0.6 V and 92 nA at 1.2 V, scratch deck of the bias block with
-   vdd at 0, ff, 85 C), so in the startup bench the reference drove it to 1.5 to 2.5 V before vdd
-   was up, beyond what the thin oxide takes. The bench reference now gives 10 uA x tanh((supply -
-   v(iref)) / 50 mV) from the bench supply and keeps the shunt, so it is unchanged at the operating
-   point and never lifts the pin above the supply. The startup bench prints the peak of the pin
-   against vdd: it stays at or below vdd and reaches 0.629 V (startup bench, tt, 2026-12-20,
-   schematic). The tone bench keeps the ideal reference, whose supply is up from its operating
-   point.
+   vdd at 0, ff, 85 C), so in the startup bench the reference drove it to 6.61 V at tt and 3.02 V
+   at ff before vdd was up (startup bench with the ideal reference, wide range, 2026-12-20,
+   schematic), far beyond what the thin oxide takes. The bench reference now gives 10 uA x
+   tanh((supply - v(iref)) / 50 mV) from the bench supply and keeps the shunt, so it is unchanged at
+   the operating point and never lifts the pin above the supply. The startup bench prints the peak
+   of the pin against vdd: it stays at or below vdd and reaches 0.629 V (startup bench, tt,
+   2026-12-20, schematic). The bias now starts with the supply instead of from a charged pin, and the
+   start-up figure at tt in the wide range went from 0.803 to 1.053 us. The tone bench keeps the
+   ideal reference, whose supply is up from its operating point.
 
 Sleep current read on the release edge
    The idle bench read the sleep current over the 200 ns that end where pd crosses vdd/2 at the
@@ -250,9 +252,22 @@ Mismatch (``make mismatch``)
    =======  ======  =================  ===============  ==============  ==============  ==========
 
    The offset spreads by 1.9 mV (sigma, narrow) and 1.8 mV (wide), and the common-mode error lies
-   between 2.8 and 10.0 mV. The phase margins move by less than 0.7 degrees over the samples. The
-   tone part of the target (hd2 and hd3 of the narrow range for each sample) has not been run yet,
-   since its eleven tone runs take about 130 CPU-minutes.
+   between 2.8 and 10.0 mV. The phase margins move by less than 0.7 degrees over the samples.
+
+   The tone part of the target (hd2 and hd3 of the narrow range) takes about 12 CPU-minutes a
+   sample, so only its first four samples have run so far, with the target's deck and seeds (tone
+   bench, tt, narrow, 2026-12-20, schematic). The nominal run reads -90.4 dBc hd2 and -78.2 dBc hd3.
+
+   ======  ==========  ==========
+   Sample  hd2 (dBc)   hd3 (dBc)
+   ======  ==========  ==========
+   1       -87.4       -78.2
+   2       -86.3       -78.2
+   3       -86.7       -78.5
+   4       -80.6       -77.9
+   ======  ==========  ==========
+
+   Mismatch raises hd2 by 3 to 10 dB and leaves hd3, which sets the function row, where it was.
 
 Common-mode step (``make cm_step_check``)
    The cm_step bench has the loop bench's surroundings and steps the common mode seen at the core's

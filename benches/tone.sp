@@ -11,6 +11,8 @@ BOUTS tone: whole circuit, short pattern, one period after settling
 .param tbit=6.25n
 .param tstart={416*tbit}
 .param tstop={tstart + 2048*tbit}
+.param headroom=0
+.csparam headroom={headroom}
 
 * SUPPLY AND CONTROLS
 Vsup vsup 0 {vdd}
@@ -40,6 +42,11 @@ Xadc outp outn 0 bench_adc
 
 .control
 save v(outp) v(outn) v(xadc.xadcp.hold) v(xadc.xadcn.hold) v(vsup) i(vsup)
+* Output PMOS operating point, only when the headroom run asks for it
+if headroom gt 0.5
+  save @n.xdut.xlowpass.xota.xopamp.xmoutp.nsg13_lv_pmos[vds] @n.xdut.xlowpass.xota.xopamp.xmoutp.nsg13_lv_pmos[vdss]
+  save @n.xdut.xlowpass.xota.xopamp.xmoutn.nsg13_lv_pmos[vds] @n.xdut.xlowpass.xota.xopamp.xmoutn.nsg13_lv_pmos[vdss]
+end
 run
 let tstart = 416*6.25e-9
 let tstop = tstart + 2048*6.25e-9
@@ -50,4 +57,7 @@ print power_mw
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(outp) v(outn) v(xadc.xadcp.hold) v(xadc.xadcn.hold)
+if headroom gt 0.5
+  wrdata headroom.txt v(outp) v(outn) @n.xdut.xlowpass.xota.xopamp.xmoutp.nsg13_lv_pmos[vds] @n.xdut.xlowpass.xota.xopamp.xmoutp.nsg13_lv_pmos[vdss] @n.xdut.xlowpass.xota.xopamp.xmoutn.nsg13_lv_pmos[vds] @n.xdut.xlowpass.xota.xopamp.xmoutn.nsg13_lv_pmos[vdss]
+end
 .endc

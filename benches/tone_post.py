@@ -1,3 +1,5 @@
+import os
+
 import numpy
 
 import benchdata
@@ -36,6 +38,28 @@ def main():
         print(f"hd{order}: {level:.2f} dBc")
     print(f"tone amplitude {amplitude:.5f} V, ideal {ideal:.5f} V, ADC samples {sampled:.5f} V "
           f"({20 * numpy.log10(sampled / amplitude):+.3f} dB against the continuous output)")
+
+    if os.environ.get("SIGNOFF_HEADROOM", "0") != "0":
+        output_headroom(start, period)
+
+
+def output_headroom(start, period):
+    """Source-drain voltage of each output PMOS against its saturation voltage over one period."""
+    columns = benchdata.read_columns(benchdata.run_file("headroom.txt"))
+    time = columns["time"]
+    window = (time >= start) & (time <= start + period)
+    margins = []
+    for side in ("p", "n"):
+        device = f"@n.xdut.xlowpass.xota.xopamp.xmout{side}.nsg13_lv_pmos"
+        output = columns[f"v(out{side})"][window]
+        drop = columns[f"{device}[vds]"][window]
+        saturation = columns[f"{device}[vdss]"][window]
+        peak = numpy.argmax(output)
+        least = numpy.argmin(drop - saturation)
+        margins.append(drop[least] - saturation[least])
+        print(f"out{side} peak {output[peak]:.4f} V: output PMOS vsd {drop[peak] * 1e3:.1f} mV, vdsat {saturation[peak] * 1e3:.1f} mV; "
+              f"least margin {margins[-1] * 1e3:.1f} mV at {output[least]:.4f} V")
+    print(f"headroom_mv = {min(margins) * 1e3:.2f}")
 
 
 def short_name(vdd):

@@ -5,8 +5,8 @@ XMpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * COMMON-MODE SENSE
-XRsensep sensp sense vss rppd w=0.5u l=385u b=0                      ; 200 kohm, light load on the outputs
-XRsensen sensn sense vss rppd w=0.5u l=385u b=0
+XRsensep sensp sense vss rppd w=0.5u l=96u b=0                       ; 50 kohm, sense settles within 35 ns of an output step
+XRsensen sensn sense vss rppd w=0.5u l=96u b=0
 XCsensep sensp sense cap_cmim w=16.3u l=16.3u                        ; 0.4 pF, swamps the error amplifier's gate
 XCsensen sensn sense cap_cmim w=16.3u l=16.3u
 

@@ -18,6 +18,11 @@ XMtail tail ibias tailfoot vss sg13_lv_nmos w=32u l=1u ng=4          ; 2 x diode
 XFtail tailfoot pdb vss vss sg13_lv_nmos w=8u l=0.13u
 XMinp gatep inp tail vss sg13_lv_nmos w=80u l=1u ng=8                ; 0.5 uA/um, weak inversion for the most gm per noise current
 XMinn gaten inn tail vss sg13_lv_nmos w=80u l=1u ng=8
+* The catch pair takes the tail current when the inputs fall below ibias, as at wake with the outputs
+* left near vss, so the first stage still turns the output PMOS on. Awake the inputs sit about 0.2 V
+* above ibias and the pair carries under 0.1 % of the tail.
+XMcatchp gatep ibias tail vss sg13_lv_nmos w=40u l=1u ng=4           ; 29 uA a side at ss, -40 C with the tail in triode
+XMcatchn gaten ibias tail vss sg13_lv_nmos w=40u l=1u ng=4
 
 * FIRST-STAGE LOADS
 * The loads take their gate from the average of the two first-stage outputs, so they are diodes to the

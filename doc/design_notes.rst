@@ -113,6 +113,45 @@ Wake after the receiver held the outputs
    85 C, schematic), against the 400 ns limit. The time goes into lifting the outputs from near vss
    with the input pair off, which the bleeds of the first stage do alone.
 
+   A scratch copy of the idle bench with only that power-down (wide, ss, -40 C, schematic, run on
+   2026-12-20) reads the same 453 ns and shows where it goes. The output PMOS gates are parked at vdd
+   in power-down and carry about 6 pF each with the Miller capacitor. With the inputs near vss, the
+   16 uA bleed alone pulls each gate down, which takes 130 ns before the output PMOS conducts. The
+   outputs then overshoot vcm by 80 mV and creep back. The attempts below give the wake time of that
+   scratch run, differential and common mode, unless they say otherwise:
+
+   7. A wake boost in the CMFB: half the reference-side current, less a fixed current from ibias,
+      into an NMOS diode mirrored tenfold onto both first-stage nodes (six devices and a new net in
+      the core). With the fixed current at 0.9 x ibias the boost never turned on (453 ns). At
+      0.7 x ibias it read 253 ns and 353 ns. The gates fell within 20 ns, but the boost ended only
+      after the outputs had passed vcm, and they overshot to 0.88 V. Undone.
+   8. A catch pair on the input pair's tail, gates on ibias, drains on the first-stage nodes: 103 ns
+      and 403 ns. It carries 29 uA a side while the inputs sit below ibias, and the output PMOS
+      conducted after 60 ns. The outputs overshot to 0.76 V and came back with a time constant near
+      60 ns.
+   9. As 8, with the load-average capacitors raised from 0.3 to 1 pF: 103 ns and 403 ns. Undone.
+   10. As 8, with the CMFB sense resistors cut from 200 to 50 kohm: 103 ns and 203 ns. This is the
+       cell as built. The sense node (100 kohm against 1.3 pF of capacitors and gate) followed an
+       output step by only 60 % at once and the rest with a 130 ns time constant, so the CMFB
+       under-read the overshoot and let it decay slowly. At 25 kohm the same node settles within
+       35 ns.
+
+   With 10, the idle bench (schematic, 2026-12-20) reads the following worst of the three receiver
+   cases. In every wide run the differential settling of the differential extreme or of the common
+   mode near vdd now sets the figure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Range
+        - tt, -40 / 85 C
+        - ss, -40 / 85 C
+        - ff, -40 / 85 C
+      * - Wide
+        - 253 / 253 ns
+        - 303 / 303 ns
+        - 303 / 303 ns
+
 Bias
 ----
 

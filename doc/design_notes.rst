@@ -50,6 +50,61 @@ Output noise over the limit
    Note that the per-device noise totals that ngspice lists for the kit's OSDI devices do not equal
    the sum of their sources. Only the per-source vectors add up to the total.
 
+Output headroom at ss, 85 C
+   The plan's headroom rule (vcm + 0.27 V per side) puts the output at 0.94 V at ss, 85 C, where vcm
+   follows the rppd corner to 0.674 V, which would leave the output PMOS about 5 mV above
+   saturation. ``make headroom`` runs the tone bench at ss, 85 C in both ranges and prints the
+   harmonics with the output PMOS's source-drain voltage against the model's saturation voltage
+   (vdss) over one period. The tone bench saves those two vectors only in this run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (ss, 85 C)
+        - Peak
+        - VSD
+        - vdss
+        - Margin
+        - hd2
+        - hd3
+      * - Narrow, 1.08 V
+        - 0.913 V
+        - 166 mV
+        - 131 mV
+        - 35 mV
+        - -86.1 dBc
+        - -71.7 dBc
+      * - Wide, 1.08 V
+        - 0.915 V
+        - 162 mV
+        - 135 mV
+        - 26 mV
+        - -61.4 dBc
+        - -62.5 dBc
+      * - Wide, 1.2 V
+        - 0.924 V
+        - 273 mV
+        - 135 mV
+        - 138 mV
+        - -61.7 dBc
+        - -63.3 dBc
+
+   These come from the tone bench on the schematic with the core of attempt 10 above, run on
+   2026-12-20 (the 1.2 V line with ``--at vdd=1.2`` as a check). The short pattern peaks 0.247 V
+   above the output common mode, not 0.27 V, so the output stays near 0.914 V.
+
+   The model's vdss does not fall below about 4.2 UT in weak inversion, 129 mV at 85 C at any width
+   (DC sweep of the 2400u/0.2u output PMOS alone, ss, 85 C). The wide range sits 6 mV above that
+   floor at 0.23 uA/um, so a wider output PMOS or a smaller output-stage current could add at most
+   those 6 mV, while the gate capacitance that the wake and the second pole see grows with the
+   width. The second stage was therefore left as built. A margin of 26 mV is enough because:
+
+   - at 5.2 UT across it, the output PMOS carries 99.4 % of its saturated current;
+   - vcm is within 0.7 % of its intended value (5 mV), and the CMFB keeps the output common mode a
+     few millivolts below vcm;
+   - with 112 mV more headroom (1.2 V) the wide-range harmonics move by less than 1 dB, so the
+     second stage's headroom is not what sets them there.
+
 Second harmonic in the wide range
    The tone bench reads hd2 at -64.6 dBc at tt and -65.2 dBc at ff in the wide range, against -86.9
    to -100.4 dBc in the narrow range and -90.4 dBc in the wide range at ss (sign-off run, schematic).

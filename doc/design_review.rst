@@ -48,7 +48,8 @@ column names the bench, test or run that covers each fault, or says that its cov
        locked tone run covered that case.
      - minor
      - Headroom rule set at ss, 1.08 V, 85 C, 0.27 V per side.
-     - Recorded make target for the tone at ss, 85 C: pending.
+     - ``make headroom``: the tone bench at ss, 85 C in both ranges, printing the harmonics and the
+       output PMOS's source-drain voltage against its saturation voltage.
    * - 6
      - vcm had no current during the bias start at wake and fell by up to 430 mV.
      - major
@@ -122,8 +123,8 @@ column names the bench, test or run that covers each fault, or says that its cov
        limits at ss. The idle bench left the outputs undriven, so it did not show.
      - major
      - Transmission gates short C1 and both C2 after pd falls, for about 40 ns in the wide range and
-       90 ns in the narrow range. They are open in sleep, so the receiver sees no load. The wide range
-       still reads 453 ns at ss, and that row is pending.
+       90 ns in the narrow range. They are open in sleep, so the receiver sees no load. The remaining
+       wide-range miss at ss is case a below.
      - ``benches/idle.sp`` drives the outputs during sleep to the differential extreme (the reversed
        one is the same case by symmetry) and to a common mode near each rail, and lets go at pd.
    * - 19
@@ -141,3 +142,36 @@ column names the bench, test or run that covers each fault, or says that its cov
      - The model takes the loaded op-amp's gain against output voltage from a DC sweep at each corner
        and sample. Its harmonics are checked against the tone bench.
      - Pending: the model is not built yet.
+
+First circuit
+-------------
+
+The first whole circuit was reviewed the same way from its netlists, benches and sign-off report.
+Its cases are lettered to keep them apart from the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - a
+     - wake_wide read 453 ns at ss against 400 ns with the common mode left near vss, since the output
+       PMOS gates were lifted by the first-stage bleeds alone while the input pair was off.
+     - major
+     - A catch pair on the input pair's tail, gated by ibias, takes the tail current while the inputs
+       sit below ibias. The CMFB sense resistors went from 200 to 50 kohm, so the sense node follows
+       the outputs' overshoot. Worst wide wake 303 ns (design notes, Wake after the receiver held the
+       outputs).
+     - ``wake_wide`` and ``wake_narrow`` (``benches/idle.sp``), three receiver cases, every corner,
+       -40 and 85 C.
+   * - i
+     - The output PMOS was estimated at about 5 mV above saturation at the tone's peaks at ss, 85 C.
+     - major
+     - Measured instead: 26 mV in the wide range and 35 mV in the narrow range above the model's
+       saturation voltage, whose weak-inversion floor leaves the second stage at most 6 mV more to
+       win. The second stage is unchanged (design notes, Output headroom at ss, 85 C).
+     - ``make headroom``.

@@ -39,7 +39,7 @@ def main():
     print(f"tone amplitude {amplitude:.5f} V, ideal {ideal:.5f} V, ADC samples {sampled:.5f} V "
           f"({20 * numpy.log10(sampled / amplitude):+.3f} dB against the continuous output)")
 
-    if os.environ.get("SIGNOFF_HEADROOM", "0") != "0":
+    if float(os.environ.get("SIGNOFF_HEADROOM", "0")) > 0.5:
         output_headroom(start, period)
 
 

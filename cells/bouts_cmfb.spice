@@ -7,7 +7,7 @@ XMpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 * COMMON-MODE SENSE
 XRsensep sensp sense vss rppd w=0.5u l=96u b=0                       ; 50 kohm, sense settles within 35 ns of an output step
 XRsensen sensn sense vss rppd w=0.5u l=96u b=0
-XCsensep sensp sense cap_cmim w=16.3u l=16.3u                        ; 0.4 pF, swamps the error amplifier's gate
+XCsensep sensp sense cap_cmim w=16.3u l=16.3u                        ; 0.4 pF, passes fast output steps to the error pair
 XCsensen sensn sense cap_cmim w=16.3u l=16.3u
 
 * ERROR AMPLIFIER

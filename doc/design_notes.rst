@@ -93,8 +93,8 @@ Output headroom at ss, 85 C
    2026-12-20 (the 1.2 V line with ``--at vdd=1.2`` as a check). The short pattern peaks 0.247 V
    above the output common mode, not 0.27 V, so the output stays near 0.914 V.
 
-   The model's vdss does not fall below about 4.2 UT in weak inversion, 129 mV at 85 C at any width
-   (DC sweep of the 2400u/0.2u output PMOS alone, ss, 85 C). The wide range sits 6 mV above that
+   The model's vdss does not fall below about 4.2 UT in weak inversion, 129 mV at 85 C, whatever the
+   width (DC sweep of the output PMOS alone at 2400u and 4800u, L = 0.2u, ss, 85 C). The wide range sits 6 mV above that
    floor at 0.23 uA/um, so a wider output PMOS or a smaller output-stage current could add at most
    those 6 mV, while the gate capacitance that the wake and the second pole see grows with the
    width. The second stage was therefore left as built. A margin of 26 mV is enough because:
@@ -190,10 +190,11 @@ Wake after the receiver held the outputs
        output step by only 60 % at once and the rest with a 130 ns time constant, so the CMFB
        under-read the overshoot and let it decay slowly. At 25 kohm the same node settles within
        35 ns.
+   11. As 10, with the catch pair halved to 20u: 103 ns and 203 ns as well. The cell keeps 40u,
+       which gives 29 uA a side against 24 uA where the tail is deepest in triode.
 
    With 10, the idle bench (schematic, 2026-12-20) reads the following worst of the three receiver
-   cases. In every wide run the differential settling of the differential extreme or of the common
-   mode near vdd now sets the figure.
+   cases. In every run the differential settling of the network now sets the figure.
 
    .. list-table::
       :header-rows: 1
@@ -206,6 +207,20 @@ Wake after the receiver held the outputs
         - 253 / 253 ns
         - 303 / 303 ns
         - 303 / 303 ns
+      * - Narrow
+        - 753 / 653 ns
+        - 1003 / 703 ns
+        - 653 / 603 ns
+
+   The other rows with the same core (schematic, 2026-12-20):
+
+   - loop bench at tt, ss and ff: phase margin at least 82.3 degrees (ff, narrow, -40 C) and
+     common-mode margin at least 63.2 degrees (ff, wide, -40 C, 66.5 degrees before);
+   - noise bench: noise_wide 121.6 uV at ss, 85 C, as before;
+   - ac bench: -3 dB corners 0.78 to 1.20 MHz narrow and 2.98 to 4.73 MHz wide;
+   - idle bench: at most 1.32 uA asleep (ff, 85 C, narrow);
+   - startup bench: every corner and range settles at 1.053 us;
+   - tone bench at tt: 0.528 mW and 1.575 mW, harmonics at -76.6 dBc narrow and -64.6 dBc wide.
 
 Bias
 ----

@@ -12,7 +12,7 @@ PYTHON = $(VENV)/bin/python
 # The benches' post scripts run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot crossed mismatch cm_step_check clean
+.PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot headroom crossed mismatch cm_step_check clean
 
 all: tone-tt
 
@@ -76,6 +76,20 @@ mismatch: patterns extracted
 
 cm_step_check: patterns extracted
 	$(SIGNOFF) sim $(CONFIG) cm_step -j $(JOBS) --corner tt,ss,ff --at range=0,1 --at temp=-40,85 --out build/signoff/cm_step
+
+# OUTPUT HEADROOM
+# Tone at ss, 85 C, where vcm is highest against the lowest supply. signoff judges every locked tone
+# row against both ranges here, so its verdict is ignored and each run's own log must hold the figures.
+# The output PMOS is probed by its device name, which only the schematic core keeps.
+HEADROOM = build/signoff/headroom/spec/tone
+
+headroom: patterns extracted
+	-$(SIGNOFF) sim $(CONFIG) tone --corner ss --at range=0,1 --at temp=85 --at headroom=1 --schematic -j 2 --out build/signoff/headroom
+	@for range in 0 1; do \
+		log=$$(ls $(HEADROOM)/ss_*_range_$$range.0_temp_85.0/post.log) || exit 1; \
+		echo "$$log"; \
+		grep -E "^(hd[0-9]|outp|outn)" "$$log" && grep "^headroom_mv" "$$log" || exit 1; \
+	done
 
 # CI
 check: test signoff

@@ -71,6 +71,61 @@ Output noise over the limit
    Note that the per-device noise totals that ngspice lists for the kit's OSDI devices do not equal
    the sum of their sources. Only the per-source vectors add up to the total.
 
+Output headroom at ss, 85 C
+   The plan's headroom rule (vcm + 0.27 V per side) puts the output at 0.94 V at ss, 85 C, where vcm
+   follows the rppd corner to 0.674 V, which would leave the output PMOS about 5 mV above
+   saturation. ``make headroom`` runs the tone bench at ss, 85 C in both ranges and prints the
+   harmonics with the output PMOS's source-drain voltage against the model's saturation voltage
+   (vdss) over one period. The tone bench saves those two vectors only in this run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (ss, 85 C)
+        - Peak
+        - VSD
+        - vdss
+        - Margin
+        - hd2
+        - hd3
+      * - Narrow, 1.08 V
+        - 0.913 V
+        - 166 mV
+        - 131 mV
+        - 35 mV
+        - -86.1 dBc
+        - -71.7 dBc
+      * - Wide, 1.08 V
+        - 0.915 V
+        - 162 mV
+        - 135 mV
+        - 26 mV
+        - -61.4 dBc
+        - -62.5 dBc
+      * - Wide, 1.2 V
+        - 0.924 V
+        - 273 mV
+        - 135 mV
+        - 138 mV
+        - -61.7 dBc
+        - -63.3 dBc
+
+   These come from the tone bench on the schematic with the core of attempt 10 above, run on
+   2026-12-20 (the 1.2 V line with ``--at vdd=1.2`` as a check). The short pattern peaks 0.247 V
+   above the output common mode, not 0.27 V, so the output stays near 0.914 V.
+
+   The model's vdss does not fall below about 4.2 UT in weak inversion, 129 mV at 85 C, whatever the
+   width (DC sweep of the output PMOS alone at 2400u and 4800u, L = 0.2u, ss, 85 C). The wide range sits 6 mV above that
+   floor at 0.23 uA/um, so a wider output PMOS or a smaller output-stage current could add at most
+   those 6 mV, while the gate capacitance that the wake and the second pole see grows with the
+   width. The second stage was therefore left as built. A margin of 26 mV is enough because:
+
+   - at 5.2 UT across it, the output PMOS carries 99.4 % of its saturated current;
+   - vcm is within 0.7 % of its intended value (5 mV), and the CMFB keeps the output common mode a
+     few millivolts below vcm;
+   - with 112 mV more headroom (1.2 V) the wide-range harmonics move by less than 1 dB, so the
+     second stage's headroom is not what sets them there.
+
 Second harmonic in the wide range
    The tone bench read hd2 at -64.6 dBc at tt and -65.2 dBc at ff in the wide range, against -86.9
    to -100.4 dBc in the narrow range (sign-off run, schematic). In a netlist that is symmetric by
@@ -243,6 +298,60 @@ Wake after the receiver held the outputs
    At ss the wide range reads 453 ns with the common mode left near vss (idle bench, ss, -40 and
    85 C, schematic), against the 400 ns limit. The time goes into lifting the outputs from near vss
    with the input pair off, which the bleeds of the first stage do alone.
+
+   A scratch copy of the idle bench with only that power-down (wide, ss, -40 C, schematic, run on
+   2026-12-20) reads the same 453 ns and shows where it goes. The output PMOS gates are parked at vdd
+   in power-down and carry about 6 pF each with the Miller capacitor. With the inputs near vss, the
+   16 uA bleed alone pulls each gate down, which takes 130 ns before the output PMOS conducts. The
+   outputs then overshoot vcm by 80 mV and creep back. The attempts below give the wake time of that
+   scratch run, differential and common mode, unless they say otherwise:
+
+   7. A wake boost in the CMFB: half the reference-side current, less a fixed current from ibias,
+      into an NMOS diode mirrored tenfold onto both first-stage nodes (six devices and a new net in
+      the core). With the fixed current at 0.9 x ibias the boost never turned on (453 ns). At
+      0.7 x ibias it read 253 ns and 353 ns. The gates fell within 20 ns, but the boost ended only
+      after the outputs had passed vcm, and they overshot to 0.88 V. Undone.
+   8. A catch pair on the input pair's tail, gates on ibias, drains on the first-stage nodes: 103 ns
+      and 403 ns. It carries 29 uA a side while the inputs sit below ibias, and the output PMOS
+      conducted after 60 ns. The outputs overshot to 0.76 V and came back with a time constant near
+      60 ns.
+   9. As 8, with the load-average capacitors raised from 0.3 to 1 pF: 103 ns and 403 ns. Undone.
+   10. As 8, with the CMFB sense resistors cut from 200 to 50 kohm: 103 ns and 203 ns. This is the
+       cell as built. The sense node (100 kohm against 1.3 pF of capacitors and gate) followed an
+       output step by only 60 % at once and the rest with a 130 ns time constant, so the CMFB
+       under-read the overshoot and let it decay slowly. At 25 kohm the same node settles within
+       35 ns.
+   11. As 10, with the catch pair halved to 20u: 103 ns and 203 ns as well. The cell keeps 40u,
+       which gives 29 uA a side against 24 uA where the tail is deepest in triode.
+
+   With 10, the idle bench (schematic, 2026-12-20) reads the following worst of the three receiver
+   cases. In every run the differential settling of the network now sets the figure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Range
+        - tt, -40 / 85 C
+        - ss, -40 / 85 C
+        - ff, -40 / 85 C
+      * - Wide
+        - 253 / 253 ns
+        - 303 / 303 ns
+        - 303 / 303 ns
+      * - Narrow
+        - 753 / 653 ns
+        - 1003 / 703 ns
+        - 653 / 603 ns
+
+   The other rows with the same core (schematic, 2026-12-20):
+
+   - loop bench at tt, ss and ff: phase margin at least 82.3 degrees (ff, narrow, -40 C) and
+     common-mode margin at least 63.2 degrees (ff, wide, -40 C, 66.5 degrees before);
+   - noise bench: noise_wide 121.6 uV at ss, 85 C, as before;
+   - ac bench: -3 dB corners 0.78 to 1.20 MHz narrow and 2.98 to 4.73 MHz wide;
+   - idle bench: at most 1.32 uA asleep (ff, 85 C, narrow);
+   - startup bench: every corner and range settles at 1.053 us;
+   - tone bench at tt: 0.528 mW and 1.575 mW, harmonics at -76.6 dBc narrow and -64.6 dBc wide.
 
 Bias
 ----

@@ -18,6 +18,8 @@ set devices {
     Ftail         nmos   8     0.13  2   {tailfoot pdb vss}
     Minp          nmos   80    1     8   {gatep inp tail}
     Minn          nmos   80    1     8   {gaten inn tail}
+    Mcatchp       nmos   40    1     4   {gatep ibias tail}
+    Mcatchn       nmos   40    1     4   {gaten ibias tail}
     Mloadp        pmos   80    0.2   4   {gatep loadgate outsupply}
     Mloadn        pmos   80    0.2   4   {gaten loadgate outsupply}
     Ravgp         rppd   0.5   193   8   {gatep loadgate}
@@ -45,8 +47,8 @@ set devices {
     Ccn           cmim   25.8  25.8  1   {millern outn}
     cmfb_Mpdn     nmos   0.5   0.13  1   {cmfb_pdb pd vss}
     cmfb_Mpdp     pmos   1     0.13  1   {cmfb_pdb pd vdd}
-    Rsensep       rppd   0.5   385   14  {sensp cmfb_sense}
-    Rsensen       rppd   0.5   385   14  {sensn cmfb_sense}
+    Rsensep       rppd   0.5   96    4   {sensp cmfb_sense}
+    Rsensen       rppd   0.5   96    4   {sensn cmfb_sense}
     Csensep       cmim   16.3  16.3  1   {sensp cmfb_sense}
     Csensen       cmim   16.3  16.3  1   {sensn cmfb_sense}
     cmfb_Mtail    nmos   32    1     4   {cmfb_tail ibias cmfb_tailfoot}
@@ -70,14 +72,14 @@ set core_nets {cmc}
 # both devices their centroid on the centre line.
 set rows {
     {Mdiode:1 Fdiode:1 Mbleedp:1 Fbleedp:1 Msinkp:21 Fsinkp:6 Kbias:1 Mpdn:1 Msleepn:1}
-    {pair:Minp,Minn:ABBA Mtail:2 Ftail:1}
+    {pair:Minp,Minn:ABBA Mtail:2 Ftail:1 Mcatchp:4}
     {pair:Msense,Mref:AB cmfb_Mtail:2 cmfb_Ftail:1 cmfb_Mpdn:1}
     {Hout:25 Mloadp:4 Mtrimp:2 Kgatep:1 Moutp:120}
     {cmfb_Mdiode:2 Kcmc:1 Mpdp:1 Msleepp:1 cmfb_Mpdp:1}
-    {Rzp:1 Ccp:1 Ravgp:8 Cavgp:1 Rsensep:14 Csensep:1}
+    {Rzp:1 Ccp:1 Ravgp:8 Cavgp:1 Rsensep:4 Csensep:1}
 }
 set partners {
-    Mloadp Mloadn Ravgp Ravgn Cavgp Cavgn Mtrimp Mtrimn Mbleedp Mbleedn Fbleedp Fbleedn
+    Mcatchp Mcatchn Mloadp Mloadn Ravgp Ravgn Cavgp Cavgn Mtrimp Mtrimn Mbleedp Mbleedn Fbleedp Fbleedn
     Kgatep Kgaten Moutp Moutn Msinkp Msinkn Fsinkp Fsinkn Rzp Rzn Ccp Ccn
     Rsensep Rsensen Csensep Csensen cmfb_Mdiode Mdioderef
     Mtail Mtail Ftail Ftail Mdiode Mdiode Fdiode Fdiode Hout Hout

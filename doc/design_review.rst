@@ -22,8 +22,8 @@ column names the bench, test or run that covers each fault, or says that its cov
        netlist.
      - blocker
      - ``bouts_ota`` brings out ``sensp`` and ``sensn``. The top level joins them to the outputs.
-     - ``benches/loop.sp`` (``cm_phase_margin``, both ranges, every corner, -40 and 85 C). On the
-       extracted core and with a CM step cross-check: pending.
+     - ``benches/loop.sp`` (``cm_phase_margin`` on the extracted core, both ranges, every corner, -40
+       and 85 C), and ``make cm_step_check`` on the same netlist as a cross-check.
    * - 2
      - Mid-rail range switches and clamps fell in a dead band at ss, 1.08 V, -40 C (wide corner near
        2.1 MHz).
@@ -84,7 +84,8 @@ column names the bench, test or run that covers each fault, or says that its cov
      - Kind models runs no DRC or LVS, so a drawn short would land green.
      - blocker
      - The drawn core gets a configuration of kind analog.
-     - Pending: the core is not drawn yet.
+     - ``signoff/bouts_ota.toml`` (DRC, LVS, extraction and ``phase_margin`` on the drawn core). Its
+       planted fault, one unit of the input pair on the wrong input, fails LVS.
    * - 12
      - The SFDR floor at ff is about -68 dBc at the worst ADC phase, not -73 dBc.
      - major
@@ -168,6 +169,55 @@ Its cases are lettered to keep them apart from the plan's.
        outputs).
      - ``wake_wide`` and ``wake_narrow`` (``benches/idle.sp``), three receiver cases, every corner,
        -40 and 85 C.
+   * - b
+     - The tone bench read hd2 at -64.6 dBc in the wide range at tt, against below -86 dBc in the
+       narrow range, on a netlist symmetric by construction.
+     - major
+     - The simulation's error: with the maximum step halved to 0.5 ns and reltol at 1e-5, hd2 fell
+       to -89.4 dBc. The tone bench now runs with a 0.5 ns step, and 0.25 ns moves hd2 and hd3 by at
+       most 0.3 dB in either range (design notes, Second harmonic in the wide range).
+     - ``function`` and ``function_tt`` (``benches/tone.sp``), every corner, both ranges.
+   * - c
+     - The loop bench stood in for the bias block with an ideal current and an ideal vcm source.
+     - minor
+     - The loop bench contains bouts_bias, fed from the bench reference. The common-mode margin fell
+       by up to 3 degrees.
+     - ``phase_margin``, ``cm_phase_margin`` (``benches/loop.sp``).
+   * - d
+     - The DC operating point at ss, -40 C converged only through ngspice's transient fallback.
+     - major
+     - Three nodes had no DC path: the free plates of C1b and C2b in the wide range, now tied to vss
+       by four switches, the bench's ADC hold capacitors behind an open switch at t = 0, now tracking
+       from the start, and the loop bench's ideal bias. The startup run starts from every node at
+       0 V and needs no operating point.
+     - The sign-off report, which notes every fallback: none remain.
+   * - e
+     - The ac and noise benches drove the network through 60 ohm, while the driver is sized to 100 ohm.
+     - minor
+     - The harness holds a copy of the driver under load and sets the source resistance to its value
+       at the corner, 74 to 142 ohm.
+     - ``corner_narrow``, ``corner_wide``, ``noise_wide``.
+   * - f
+     - In the wide range S1, S2 and S3 kept their gates high in power-down, and about 0.8 uA of gate
+       current flowed from the range pin into the receiver's node, unseen by sleep_current.
+     - major
+     - The range switches are gated by NOR(NOT range, pd). The idle bench drives every pin from the
+       bench supply and counts each pin's current in ``sleep_current``. The range pin now carries
+       0.0007 uA at ff, 85 C.
+     - ``sleep_current`` (``benches/idle.sp``), both ranges, every corner at 85 C.
+   * - g
+     - The bench's ideal 10 uA reference drove its pin beyond the thin oxide's limit before vdd was up
+       (6.6 V at tt in the startup bench).
+     - minor
+     - The bench reference falls to zero current as its pin nears the bench supply. The datasheet
+       gives what the pin may see with vdd off.
+     - ``benches/startup.sp``, which prints the peak of the pin against vdd.
+   * - h
+     - On a fresh machine ``make`` failed, since numpy and scipy existed only in CI's environment.
+     - major
+     - ``make`` and ``make check`` create build/venv with the package before they run, and CI calls
+       ``make check``.
+     - ``.ci/run`` in a clean clone with an empty HOME.
    * - i
      - The output PMOS was estimated at about 5 mV above saturation at the tone's peaks at ss, 85 C.
      - major

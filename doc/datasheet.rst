@@ -32,6 +32,8 @@ Pins
    * - iref
      - input
      - 10 uA sourced into the pin, also in power-down. It flows to vss through the reference diode.
+       The source must have compliance to vdd. With vdd off the pin is high impedance (1 nA at 0.1 V,
+       7 nA at 0.6 V and 92 nA at 1.2 V, ff, 85 C), so it must never be driven above 1.32 V.
    * - outp, outn
      - output
      - differential tone at 0.6 V common mode, wired to the ADC input with no series switch.
@@ -49,8 +51,9 @@ The low-pass is a fully differential multiple-feedback (Rauch) network with R1 =
 0.707 around a two-stage Miller op-amp with an NMOS input pair. In the narrow range every resistor
 and capacitor is doubled. The added resistor halves are bypassed by long-channel NMOS switches in the
 wide range, and the added capacitors are connected by series switches in the narrow range, so in the
-narrow range no switch carries signal current through a resistor. The op-amp and CMFB bias is four
-times higher in the wide range.
+narrow range no switch carries signal current through a resistor. In the wide range the free plates
+of the switched-out capacitors are tied to vss. The op-amp and CMFB bias is four times higher in the
+wide range.
 
 The output common mode is set by a resistive-sense CMFB against vcm, which the bias block makes as a
 mirrored current into an rppd resistor. vcm therefore follows the resistor corner by about 10 %.
@@ -63,7 +66,14 @@ short-channel header and footer, and every path from vdd to vss has a short-chan
 series. No signal node is clamped, so the outputs follow whatever the receiver drives. C1 and C2
 keep the charge that the receiver's levels leave across them, so transmission gates short C1 and
 both C2 after pd falls, for about 40 ns in the wide range and 90 ns in the narrow range. The gates
-are open during sleep, so the receiver sees no load from them.
+are open during sleep, so the receiver sees no load from them. The range switches and the capacitor
+switches are open in power-down as well, so no switch gate sits high over a channel that the
+receiver holds low.
+
+When the receiver leaves the outputs near vss, the op-amp inputs sit below its bias line at wake and
+the input pair is off. A catch pair on the input pair's tail, gated by the bias line, then takes the
+tail current from the first-stage nodes and turns the output PMOS on. Awake it carries under 0.1 %
+of the tail.
 
 After pd falls the bias and vcm settle within about 50 ns, and the pattern player starts the idle
 pattern 1001 at the same bit boundary, so the filter sees no start-up step.
@@ -92,7 +102,7 @@ Cells
      - resistive sense with parallel capacitors and an error pair driving cmc
    * - bouts_ota
      - vdd vss inp inn outp outn sensp sensn vcm ibias range pd
-     - op-amp and CMFB, the block to be drawn
+     - op-amp and CMFB, drawn in Magic (layout/bouts_ota.tcl)
    * - bouts_bias
      - vdd vss iref pd range ibias vcm
      - reference diode, ibias (10 uA narrow, 40 uA wide), vcm, power-down switches

@@ -90,8 +90,9 @@ Output headroom at ss, 85 C
         - -63.3 dBc
 
    These come from the tone bench on the schematic with the core of attempt 10 above, run on
-   2026-12-20 (the 1.2 V line with ``--at vdd=1.2`` as a check). The short pattern peaks 0.247 V
-   above the output common mode, not 0.27 V, so the output stays near 0.914 V.
+   2026-12-20 (the 1.2 V line with ``--at vdd=1.2`` as a check). The core before the wake change
+   reads the same in the wide range (26.1 mV, -61.4 dBc). The short pattern peaks 0.247 V above the
+   output common mode, not 0.27 V, so the output stays near 0.914 V.
 
    The model's vdss does not fall below about 4.2 UT in weak inversion, 129 mV at 85 C, whatever the
    width (DC sweep of the output PMOS alone at 2400u and 4800u, L = 0.2u, ss, 85 C). The wide range sits 6 mV above that
@@ -192,6 +193,8 @@ Wake after the receiver held the outputs
        35 ns.
    11. As 10, with the catch pair halved to 20u: 103 ns and 203 ns as well. The cell keeps 40u,
        which gives 29 uA a side against 24 uA where the tail is deepest in triode.
+   12. As 10, with 100 kohm sense resistors: 103 ns and 253 ns. Not taken, but see the linearity
+       cost of the sense load below.
 
    With 10, the idle bench (schematic, 2026-12-20) reads the following worst of the three receiver
    cases. In every run the differential settling of the network now sets the figure.
@@ -221,6 +224,13 @@ Wake after the receiver held the outputs
    - idle bench: at most 1.32 uA asleep (ff, 85 C, narrow);
    - startup bench: every corner and range settles at 1.053 us;
    - tone bench at tt: 0.528 mW and 1.575 mW, harmonics at -76.6 dBc narrow and -64.6 dBc wide.
+
+   The sense resistors load the outputs, and that costs linearity in the narrow range. The tone
+   bench at tt, narrow (schematic, 2026-12-20) reads hd3 at -78.2 dBc with the core before the
+   change, -78.2 dBc with the catch pair alone, -77.7 dBc with 100 kohm sense resistors and
+   -76.6 dBc with 50 kohm (amplitude error -0.057, -0.059 and -0.064 dB). The function row keeps
+   16 dB, but 100 kohm (attempt 12) is the fallback should the SFDR model need that 1 dB back; it
+   has not been run at the other corners.
 
 Bias
 ----

@@ -227,10 +227,10 @@ Wake after the receiver held the outputs
 
    The sense resistors load the outputs, and that costs linearity in the narrow range. The tone
    bench at tt, narrow (schematic, 2026-12-20) reads hd3 at -78.2 dBc with the core before the
-   change, -78.2 dBc with the catch pair alone, -77.7 dBc with 100 kohm sense resistors and
-   -76.6 dBc with 50 kohm (amplitude error -0.057, -0.059 and -0.064 dB). The narrow tone stays 16 dB inside
-   the function row, but 100 kohm (attempt 12) is the fallback should the SFDR model need that 1 dB back; it
-   has not been run at the other corners.
+   change and with the catch pair alone, -77.7 dBc with 100 kohm sense resistors and -76.6 dBc with
+   50 kohm. The amplitude error moves from -0.057 to -0.059 and -0.064 dB. The narrow tone stays
+   16 dB inside the function row, but 100 kohm (attempt 12) is the fallback should the SFDR model
+   need that 1 dB back. It has not been run at the other corners.
 
 Bias
 ----

@@ -230,7 +230,10 @@ Wake after the receiver held the outputs
    change and with the catch pair alone, -77.7 dBc with 100 kohm sense resistors and -76.6 dBc with
    50 kohm. The amplitude error moves from -0.057 to -0.059 and -0.064 dB. The narrow tone stays
    16 dB inside the function row, but 100 kohm (attempt 12) is the fallback should the SFDR model
-   need that 1 dB back. It has not been run at the other corners.
+   need that 1 dB back. With it the idle bench reads the same wide-range figures as in the table
+   above (253, 303 and 303 ns at tt, ss and ff, both temperatures) and the loop bench at least
+   65.0 degrees common-mode margin (ss and ff, schematic, 2026-12-20). Its narrow-range idle runs
+   have not been made.
 
 Bias
 ----

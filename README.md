@@ -21,57 +21,75 @@ both sides and cancels in the differential pulse area. Only the mismatch between
 
 ## Results
 
-| Row | Limit | Value | Worst case | From | Status |
-|---|---|---|---|---|---|
-| phase_margin | at least 55 deg | 82.0 deg | ff, narrow, -40 C | schematic | met |
-| cm_phase_margin | at least 55 deg | 66.5 deg | ff, wide, -40 C | schematic | met |
-| wake_wide | at most 400 ns | 453 ns | ss, -40 and 85 C | schematic | not met, pending |
-| wake_narrow | at most 1500 ns | 1003 ns | ss, -40 C | schematic | met |
-| wake_wide_stretch | at most 200 ns | 453 ns | ss | schematic | not met (stretch) |
-| startup | at most 3 us | 1.10 us | ss, narrow | schematic | met |
-| corner_narrow | 0.7 to 1.3 MHz | 0.783 to 1.205 MHz | ss, 85 C / ff, -40 C | schematic | met |
-| corner_wide | 2.8 to 5.2 MHz | 2.984 to 4.736 MHz | ss, 85 C / ff, -40 C | schematic | met |
-| edge_asymmetry | within 0.25 % | 0.111 % | tt, 30 mismatch samples | schematic | met |
-| noise_wide | at most 150 uV | 121.6 uV | ss, 85 C | schematic | met |
-| sfdr | at least 66 dBc | none | | model | pending, no model yet |
-| sfdr_stretch | at least 74 dBc | none | | model | pending (stretch) |
-| model_agreement | within 0.25 dB | none | | model | pending, no model yet |
-| power_wide | at most 3 mW | 1.575 mW | tt | schematic | met |
-| power_narrow | at most 1 mW | 0.528 mW | tt | schematic | met |
-| sleep_current | at most 2 uA | 1.34 uA | ff, narrow, 85 C | schematic | met |
-| function_tt | within 0.25 dB | -0.134 dB | tt, wide | schematic | met |
-| function | at most -60 dBc | -64.6 dBc | tt, wide | schematic | met |
+| Row | Limit | Value | Margin | Worst case | Core | Status |
+|---|---|---|---|---|---|---|
+| phase_margin | at least 55 deg | 78.0 deg | 23.0 deg | ff, narrow, -40 C | extracted | met |
+| phase_margin (core alone) | at least 55 deg | PM_OTA | PM_OTA_MARGIN | PM_OTA_WHERE | extracted | met |
+| cm_phase_margin | at least 55 deg | 59.0 deg | 4.0 deg | ff, wide, -40 C | extracted | met |
+| wake_wide | at most 400 ns | 302.9 ns | 97 ns | ss, 85 C | extracted | met |
+| wake_narrow | at most 1500 ns | 952.9 ns | 547 ns | ss, -40 C | extracted | met |
+| wake_wide_stretch | at most 200 ns | 302.9 ns | -103 ns | ss, 85 C | extracted | not met (stretch) |
+| startup | at most 3 us | 1.053 us | 1.95 us | every corner, narrow | extracted | met |
+| corner_narrow | 0.7 to 1.3 MHz | 0.787 to 1.209 MHz | 0.087 MHz | ss, 85 C | extracted | met |
+| corner_wide | 2.8 to 5.2 MHz | 2.975 to 4.765 MHz | 0.175 MHz | ss, 85 C | extracted | met |
+| edge_asymmetry | within 0.25 % | 0.102 % | 0.148 % | tt, 30 mismatch samples | extracted | met |
+| noise_wide | at most 150 uV | 122.8 uV | 27.2 uV | ss, 85 C | extracted | met |
+| sfdr | at least 66 dBc | none | | | model | pending, no model yet |
+| sfdr_stretch | at least 74 dBc | none | | | model | pending (stretch) |
+| model_agreement | within 0.25 dB | none | | | model | pending, no model yet |
+| power_wide | at most 3 mW | 1.571 mW | 1.43 mW | tt | extracted | met |
+| power_narrow | at most 1 mW | 0.528 mW | 0.472 mW | tt | extracted | met |
+| sleep_current | at most 2 uA | 0.654 uA | 1.35 uA | ff, wide, 85 C | extracted | met |
+| function_tt | within 0.25 dB | -0.129 dB | 0.121 dB | tt, wide | extracted | met |
+| function | at most -60 dBc | -76.6 dBc | 16.6 dB | tt, narrow | extracted | met |
 
-Every figure above comes from one sign-off run of 2026-12-20 (`make check` in a clean clone, the
-same run as CI), at the corners tt, ss and ff of the locked limits and at -40 and 85 C where a row
-asks for them. "Schematic" means the hand-written transistor netlists with estimated wire loads.
-No layout is drawn yet, so no figure comes from an extracted layout, and the rows that the
-specification holds to the extracted core are judged on the schematic until then. No model exists
-yet either. Every row that is not met, and every part not built yet, is listed in
-`signoff/pending` with its reason, and CI prints that list.
+Every figure above comes from one sign-off run (RUN_NAME), at the corners tt, ss and ff of the
+locked limits and at -40 and 85 C where a row asks for them. The op-amp with its CMFB (bouts_ota) is
+drawn in Magic, and every row of the main configuration simulates its capacitance extraction, with
+each device's fingers merged into one multi-finger device (`make extracted`). The driver, the
+network and the bias stay hand-written schematics with estimated wire loads between the blocks. The
+rows that the specification holds to the extracted core (phase_margin, cm_phase_margin, wake_wide,
+wake_narrow and noise_wide) therefore run on the extraction, and so do the rows held to the
+transistors. The core's own configuration, signoff/bouts_ota.toml, runs DRC, LVS and extraction of
+the drawn core and holds its phase_margin row on Magic's extraction. No model exists yet. Every row
+that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and
+CI prints that list.
 
 ## Set-up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
-`signoff`, which runs the benches at every corner and holds each figure to the specification. Only a
-last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything
-that failed is on the pending list.
+The project needs ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with KLayout's
+module (`$PYTHON_EXE`) and the sign-off command `signoff`, which runs the benches at every corner
+and holds each figure to the specification. Only a last line of `SIGNOFF PASS` means that the design
+is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
 make          # BOUTS plays the short tone at tt and leaves build/tone_tt_narrow.png
-make check    # the tests and the whole sign-off run, as CI runs them
+make check    # the tests, the core's layout and both sign-off configurations, as CI runs them
 ```
 
-`make` needs the Python package installed (`pip install -e ".[test]"`). CI runs `.ci/run`, which
-installs what it needs into `build/venv` and runs `make check`.
+Both targets first create `build/venv` with the Python package. CI runs `.ci/run`, which checks the
+tools and runs `make check`.
+
+Recorded runs sit outside CI. Their results, failures included, are kept in the design notes.
+
+| Target | What it runs |
+|---|---|
+| `make layout` | the core's GDS from layout/bouts_ota.tcl, in build/layout |
+| `make extracted` | Magic's extraction of the core with each device's fingers merged |
+| `make layout-plot` | doc/bouts_ota_layout.png |
+| `make headroom` | the tone at ss, 85 C in both ranges with the output PMOS's margin to saturation |
+| `make crossed` | each block's shortest bench at the crossed corners (ff at 1.08 V, ss with bcs passives, ff with wcs passives) |
+| `make mismatch` | loop, ac and tone benches at tt with ten fixed-seed mismatch samples |
+| `make cm_step_check` | a common-mode step on the extracted core at every corner |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file, hand-written SPICE on sg13_lv MOS, rppd and cap_cmim |
+| `layout/` | the Magic script of the core, the EXTBlock fix-up, the finger merge and the plot script |
 | `benches/` | plain ngspice decks and the Python scripts that read their waveforms |
 | `bouts/` | the encoder, pattern files, spectrum and wake measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | both sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` with bad patterns, `faults/` with planted faults |
 | `doc/` | datasheet, design review and design notes |

@@ -396,7 +396,7 @@ Floorplan
 
    * bias diode, bias clamp, bleeds, output sinks with their footers, and the op-amp's power-down
      NMOS
-   * input pair and tail
+   * input pair, tail and the catch pair that shares the tail
    * CMFB pair and tail, and the CMFB's power-down NMOS
    * output PMOS, shared output header, first-stage loads and trims
    * CMFB diodes and the PMOS of the power-down logic
@@ -465,6 +465,34 @@ CPU time of the core
    runs took 162 s of wall time on two cores, and the whole run 315 CPU-seconds. A loop run on the
    extracted core at tt took 17 to 46 CPU-seconds in three runs of that day on the shared machine,
    against 3 s on the schematic.
+
+Extraction simulated in the main configuration
+   Magic extracts every finger as a device of its own, so the core's 51 devices became 430
+   transistors in the netlist that the main configuration simulates. A startup run at ss in the
+   wide range then took about 340 CPU-seconds against 79 s on the schematic (startup bench,
+   2026-12-20), and the tone runs would have put the sign-off far over its CPU budget.
+   ``make extracted`` now takes Magic's extraction from ``signoff extract`` and merges the fingers
+   that share model, gate, bulk, channel nodes, width and length into one device with ``ng`` set to
+   their count, the junction areas and perimeters added up on each node and every wiring capacitor
+   kept (layout/merge_fingers.py). The main configuration names that netlist as the core's
+   extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The
+   core's own configuration keeps Magic's netlist as it is. The same startup run then took about
+   100 CPU-seconds. The loop bench reads within a degree of Magic's netlist (ss, wide, 2026-12-20):
+
+   ======  ==============  ==============  ==============  ==============
+   Temp    PM, Magic       PM, merged      CM PM, Magic    CM PM, merged
+   ======  ==============  ==============  ==============  ==============
+   -40 C   92.57           92.97           68.45           69.37
+   85 C    92.76           93.12           69.04           69.66
+   ======  ==============  ==============  ==============  ==============
+
+   The merged netlist gives each device its fingers as the model's own multi-finger device, as the
+   schematic does, while Magic's netlist gives each finger the edge effects of a lone device.
+
+Catch pair and sense resistors
+   The wake repair of the core added the catch pair (four 10 um fingers a side) and shortened the
+   CMFB sense resistors from 385 to 96 um. The catch pair sits in the input pair's row beyond the
+   tail, and each sense resistor is now four 24 um segments. The core's area did not change.
 
 Generator Metal2 too close to the gate rails
    DRC found Metal2 spaced 0.15 um (M2.b, 308 places) where the generator's source and drain strips

@@ -346,6 +346,10 @@ Wake after the receiver held the outputs
         - 1003 / 703 ns
         - 653 / 603 ns
 
+   On the extracted core the same bench reads at most 302.9 ns in the wide range (ss, 85 C) and
+   952.9 ns in the narrow range (ss, -40 C), over every corner, both temperatures and the three
+   receiver cases (idle bench, all twelve points, 2026-12-20).
+
    The other rows with the same core (schematic, 2026-12-20):
 
    - loop bench at tt, ss and ff: phase margin at least 82.3 degrees (ff, narrow, -40 C) and

@@ -541,26 +541,31 @@ included, are kept here.
 Crossed corners (``make crossed``)
    The locked corners pair ff transistors with 1.32 V and bcs passives, and ss ones with 1.08 V and
    wcs passives. The specification's ranges also allow the crossings below, which are kept in a
-   configuration of their own so that CI does not run them. Each block's shortest bench ran once at
-   -40 and 85 C at each (2026-12-20, schematic): loop and ac for the core and network, asym with no
-   mismatch for the driver, startup for the bias and start-up. Every block works and meets its rows
-   at every crossing.
+   configuration of their own (benches/crossed.toml) so that CI does not run them. Each block's
+   shortest bench ran once at -40 and 85 C at each: loop and ac for the core and network, asym with
+   no mismatch for the driver, startup for the bias and start-up. The run below is on the circuit
+   as built, with the extracted core (2026-12-20). Every block works and meets its rows at every
+   crossing, and nothing needed mending.
 
    ===============================  ============  ============  ============  ===============
    Corner                           PM (deg)      CM PM (deg)   Corner (MHz)  Start-up (us)
    ===============================  ============  ============  ============  ===============
-   ff, 1.08 V, bcs                  83.2 to 94.5  64.8 to 68.8  1.16 to 1.20  0.80 to 1.05
-                                                                4.47 to 4.69
-   ss, 1.08 V, bcs                  85.6 to 95.7  66.3 to 69.9  1.16 to 1.20  1.05
-                                                                4.41 to 4.64
-   ff, 1.32 V, wcs                  82.8 to 93.8  67.4 to 70.8  0.79 to 0.81  0.75 to 1.05
-                                                                3.08 to 3.20
+   ff, 1.08 V, bcs                  79.6 to 89.5  59.3 to 61.3  1.17 to 1.21  0.80 to 1.05
+                                                                4.23 to 4.72
+   ss, 1.08 V, bcs                  82.1 to 92.3  60.8 to 62.4  1.16 to 1.20  0.90 to 1.05
+                                                                4.41 to 4.67
+   ff, 1.32 V, wcs                  80.1 to 89.7  64.1 to 65.0  0.79 to 0.82  0.85 to 1.05
+                                                                2.91 to 3.22
    ===============================  ============  ============  ============  ===============
 
    The corner column gives the narrow range over the wide one. The lowest common-mode margin is
-   64.8 degrees (ff, 1.08 V, bcs, wide, -40 C), the narrow corner comes closest to its limit at
-   0.790 MHz (ff, 1.32 V, wcs, 85 C), and the asym figure lies between -0.025 and +0.009 % of a bit.
-   The run took 1,115 CPU-s.
+   59.3 degrees (ff, 1.08 V, bcs, wide, -40 C), close to the 59.0 degrees of the locked ff corner.
+   The wide corner comes closest to its limit at 2.913 MHz and the narrow one at 0.792 MHz (both ff,
+   1.32 V, wcs, 85 C), and the asym figure lies between -0.006 and +0.001 % of a bit. The run took
+   22 CPU-minutes, 17.5 of them in the twelve startup runs.
+
+   An earlier run of the same target on the schematic core before the wake repair read the same
+   picture with 64.8 degrees of common-mode margin at worst.
 
 Mismatch (``make mismatch``)
    Ten fixed-seed mismatch samples of the loop and ac benches at tt, 27 C (2026-12-20, schematic).

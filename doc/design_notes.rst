@@ -430,8 +430,8 @@ Wiring
    ====================  ============  ======================================================
    Figure                Value         Run
    ====================  ============  ======================================================
-   Area                  40,980 um2    lvs of the core configuration, 2026-12-20
-   Wiring capacitance    3,457 fF      pex of the core configuration, 2026-12-20
+   Area                  40,980 um2    lvs of the core configuration, CI run of 2026-12-20
+   Wiring capacitance    3,432 fF      pex of the core configuration, CI run of 2026-12-20
    ====================  ============  ======================================================
 
    Most of the wiring capacitance is between each output and outsupply (642 fF a side), along the
@@ -439,36 +439,35 @@ Wiring
    and 313 fF, inp and inn 39 and 37 fF.
 
 Phase margin after extraction
-   The differential phase margin drops by 1.9 to 2.6 degrees on the extracted core (loop bench,
-   in degrees). The schematic figures come from ``signoff sim`` with ``--schematic`` and the extracted
-   ones from the sign-off run of the core configuration, both on 2026-12-20.
+   The loop bench on the drawn core as built, in degrees, from the CI run of 2026-12-20 in a clean
+   clone: Magic's extraction in the core configuration, and the merged extraction in the main
+   configuration. On the schematic the same core reads at least 82.3 degrees and 63.2 degrees of
+   common-mode margin (ff, -40 C), so extraction takes 2 to 4 degrees off each loop. The
+   common-mode loop of the wide range at ff is the closest to its limit. The core configuration
+   prints its common-mode margin without a row.
 
-   ======  ======  ======  =========  =========  ======
-   Corner  Range   Temp    Schematic  Extracted  Change
-   ======  ======  ======  =========  =========  ======
-   tt      narrow  -40 C   83.9       81.4       -2.5
-   tt      narrow  85 C    84.5       82.1       -2.4
-   tt      wide    -40 C   93.1       91.0       -2.1
-   tt      wide    85 C    94.4       92.5       -1.9
-   ss      narrow  -40 C   85.8       83.5       -2.3
-   ss      narrow  85 C    85.7       83.4       -2.3
-   ss      wide    -40 C   94.6       92.4       -2.2
-   ss      wide    85 C    95.2       93.3       -2.0
-   ff      narrow  -40 C   82.0       79.4       -2.6
-   ff      narrow  85 C    83.5       81.0       -2.4
-   ff      wide    -40 C   91.8       89.7       -2.1
-   ff      wide    85 C    93.9       92.0       -1.9
-   ======  ======  ======  =========  =========  ======
-
-   The main configuration's loop bench reads the same extracted figures at tt (2026-12-20). Its
-   common-mode margin moves from 69.4 to 71.5 degrees on the schematic to 69.0 to 70.5 degrees.
+   ======  ======  =====  ===========  ===========  ==============  ==============
+   Corner  Range   Temp   PM, Magic    PM, merged   CM PM, Magic    CM PM, merged
+   ======  ======  =====  ===========  ===========  ==============  ==============
+   tt      narrow  -40 C  81.5         80.9         62.9            63.6
+   tt      narrow  85 C   82.3         81.1         63.3            63.7
+   tt      wide    -40 C  90.4         90.7         61.5            62.5
+   tt      wide    85 C   90.8         90.5         61.7            62.5
+   ss      narrow  -40 C  83.6         83.6         65.2            66.0
+   ss      narrow  85 C   83.7         83.0         65.2            65.9
+   ss      wide    -40 C  92.5         92.9         64.8            66.2
+   ss      wide    85 C   92.8         93.1         64.7            65.8
+   ff      narrow  -40 C  79.2         78.0         60.7            61.1
+   ff      narrow  85 C   81.1         79.3         61.4            61.4
+   ff      wide    -40 C  88.4         88.1         58.3            59.0
+   ff      wide    85 C   88.6         87.7         58.8            59.3
+   ======  ======  =====  ===========  ===========  ==============  ==============
 
 CPU time of the core
-   In the sign-off run of the core configuration (2026-12-20, two cores), DRC took 27 s, LVS 10 s
-   and extraction 9 s. Extraction alone (``signoff extract``) took 10 CPU-seconds. The twelve loop
-   runs took 162 s of wall time on two cores, and the whole run 315 CPU-seconds. A loop run on the
-   extracted core at tt took 17 to 46 CPU-seconds in three runs of that day on the shared machine,
-   against 3 s on the schematic.
+   In the CI run of the core configuration (2026-12-20, clean clone, eight cores), DRC took 22 s,
+   LVS 10 s, extraction 10 s, the twelve loop runs 76 s of wall time (4.5 minutes of run-folder
+   time) and the planted pair fault 17 s. A loop run on Magic's extraction takes about 20 s, against
+   3 s on the schematic.
 
 Extraction simulated in the main configuration
    Magic extracts every finger as a device of its own, so the core's 51 devices became 430
@@ -568,52 +567,43 @@ Crossed corners (``make crossed``)
    picture with 64.8 degrees of common-mode margin at worst.
 
 Mismatch (``make mismatch``)
-   Ten fixed-seed mismatch samples of the loop and ac benches at tt, 27 C (2026-12-20, schematic).
-   The output offset is outp - outn and the common-mode error is the output common mode less vcm,
-   both at the operating point of the loop bench.
+   Ten fixed-seed mismatch samples at tt, 27 C, on the circuit as built with the extracted core
+   (2026-12-20). The loop and ac benches give the output offset (outp - outn) and the common-mode
+   error (output common mode less vcm) at the loop bench's operating point, both phase margins and
+   the -3 dB corner. The tone bench gives hd2 and hd3 of the short pattern in the narrow range,
+   which the model will have to reproduce.
 
-   =======  ======  =================  ===============  ==============  ==============  ==========
-   Range    Sample  Offset (mV)        CM error (mV)    PM (deg)        CM PM (deg)     f3db (MHz)
-   =======  ======  =================  ===============  ==============  ==============  ==========
-   narrow   1       0.57               6.43             84.11           70.43           0.961
-   narrow   2       -1.76              5.08             84.11           69.94           0.962
-   narrow   3       -3.02              7.19             83.91           70.15           0.963
-   narrow   4       1.56               7.52             84.24           70.26           0.962
-   narrow   5       0.98               6.63             84.01           70.23           0.963
-   narrow   6       0.39               6.29             83.91           70.27           0.961
-   narrow   7       3.03               6.45             84.18           70.45           0.963
-   narrow   8       1.99               9.98             83.80           70.44           0.962
-   narrow   9       -1.81              7.21             83.83           70.07           0.963
-   narrow   10      0.92               6.03             84.22           70.08           0.961
-   wide     1       0.48               3.93             93.78           67.68           3.741
-   wide     2       -1.79              2.85             93.77           67.41           3.746
-   wide     3       -3.08              4.94             93.65           67.57           3.743
-   wide     4       1.90               5.35             93.88           67.68           3.745
-   wide     5       0.96               4.33             93.69           67.60           3.747
-   wide     6       -0.09              3.65             93.65           67.61           3.739
-   wide     7       2.46               3.33             93.93           67.77           3.743
-   wide     8       1.77               7.37             93.68           67.75           3.744
-   wide     9       -1.43              4.96             93.68           67.50           3.744
-   wide     10      1.15               3.42             93.87           67.52           3.738
-   =======  ======  =================  ===============  ==============  ==============  ==========
+   =======  ======  ===========  =============  ========  ===========  ==========  =========  =========
+   Range    Sample  Offset (mV)  CM error (mV)  PM (deg)  CM PM (deg)  f3db (MHz)  hd2 (dBc)  hd3 (dBc)
+   =======  ======  ===========  =============  ========  ===========  ==========  =========  =========
+   narrow   1       0.94         7.05           80.56     63.51        0.966       -85.1      -76.6
+   narrow   2       -0.42        8.10           81.39     63.68        0.965       -87.3      -76.0
+   narrow   3       0.60         5.36           81.14     63.24        0.967       -84.8      -77.0
+   narrow   4       3.84         6.62           81.25     63.39        0.966       -85.5      -76.6
+   narrow   5       2.36         7.30           80.93     63.72        0.967       -85.4      -77.3
+   narrow   6       0.61         4.13           81.01     63.18        0.964       -86.7      -76.2
+   narrow   7       1.60         7.25           80.90     63.51        0.967       -84.7      -77.0
+   narrow   8       -1.11        9.17           80.87     63.63        0.965       -85.0      -76.8
+   narrow   9       -1.24        5.97           81.20     63.56        0.966       -77.5      -76.9
+   narrow   10      -1.15        8.90           80.69     63.80        0.964       -87.9      -76.2
+   wide     1       0.57         4.75           90.68     62.45        3.752
+   wide     2       -0.58        6.10           90.97     62.39        3.758
+   wide     3       0.68         3.71           90.94     62.32        3.759
+   wide     4       4.04         4.81           91.02     62.37        3.756
+   wide     5       1.76         4.71           90.81     62.43        3.760
+   wide     6       0.10         2.06           90.92     62.31        3.750
+   wide     7       1.27         5.02           90.99     62.55        3.758
+   wide     8       -1.14        6.73           90.79     62.46        3.756
+   wide     9       -1.12        3.29           91.03     62.44        3.756
+   wide     10      -0.63        6.06           90.52     62.42        3.753
+   =======  ======  ===========  =============  ========  ===========  ==========  =========  =========
 
-   The offset spreads by 1.9 mV (sigma, narrow) and 1.8 mV (wide), and the common-mode error lies
-   between 2.8 and 10.0 mV. The phase margins move by less than 0.7 degrees over the samples.
-
-   The tone part of the target (hd2 and hd3 of the narrow range) takes about 12 CPU-minutes a
-   sample, so only its first four samples have run so far, with the target's deck and seeds (tone
-   bench, tt, narrow, 2026-12-20, schematic). The nominal run reads -90.4 dBc hd2 and -78.2 dBc hd3.
-
-   ======  ==========  ==========
-   Sample  hd2 (dBc)   hd3 (dBc)
-   ======  ==========  ==========
-   1       -87.4       -78.2
-   2       -86.3       -78.2
-   3       -86.7       -78.5
-   4       -80.6       -77.9
-   ======  ==========  ==========
-
-   Mismatch raises hd2 by 3 to 10 dB and leaves hd3, which sets the function row, where it was.
+   The offset spreads by 1.7 mV (sigma, narrow) and 1.6 mV (wide) about a mean near 0.5 mV, and
+   the common-mode error lies between 2.1 and 9.2 mV. The phase margins move by less than 0.9
+   degrees over the samples. Without mismatch the narrow tone reads hd2 at -90.1 dBc and hd3 at
+   -76.6 dBc (sign-off run of the same day). Mismatch brings hd2 to -84.7 to -87.9 dBc, and to
+   -77.5 dBc in sample 9, while hd3 stays between -77.3 and -76.0 dBc. The eleven tone runs took
+   174 minutes of run-folder time with four runs sharing the machine with the sign-off.
 
 Common-mode step (``make cm_step_check``)
    The cm_step bench has the loop bench's surroundings and steps the common mode seen at the core's

@@ -116,8 +116,10 @@ port, and the CMFB mirrors its tail from the op-amp's bias diode, so the bias bl
 Characteristics
 ---------------
 
-All figures come from the sign-off run of 2026-12-20 (schematic, ``make check``). Typical is tt,
-1.2 V, 27 C. The range is the spread over tt, ss and ff at -40 and 85 C where the row asks for both.
+All figures come from the CI run of 2026-12-20 in a clean clone (``make check``), with the core
+simulated from its extracted layout and the driver, network and bias from their schematics. Typical
+is tt, 1.2 V, 27 C. The range is the spread over tt, ss and ff at -40 and 85 C where the row asks
+for both.
 
 .. list-table::
    :header-rows: 1
@@ -128,60 +130,59 @@ All figures come from the sign-off run of 2026-12-20 (schematic, ``make check``)
      - Over the corners
      - Limit
    * - -3 dB corner, narrow range
-     - 0.948 to 0.978 MHz
-     - 0.783 to 1.205 MHz
+     - 0.952 to 0.981 MHz
+     - 0.787 to 1.209 MHz
      - 0.7 to 1.3 MHz
    * - -3 dB corner, wide range
-     - 3.66 to 3.83 MHz
-     - 2.984 to 4.736 MHz
+     - 3.60 to 3.85 MHz
+     - 2.975 to 4.765 MHz
      - 2.8 to 5.2 MHz
    * - Tone amplitude against the ideal, short pattern
-     - -0.057 dB narrow, -0.134 dB wide
-     - -0.055 to -0.141 dB
+     - -0.068 dB narrow, -0.129 dB wide
+     - -0.064 to -0.139 dB
      - within 0.25 dB at tt
    * - Largest of hd2 to hd5, short pattern
-     - -78.2 dBc narrow, -64.6 dBc wide
-     - -79.7 to -64.6 dBc
+     - -76.6 dBc narrow, -79.8 dBc wide
+     - -82.9 to -76.6 dBc
      - at most -60 dBc
    * - Differential loop phase margin
      -
-     - 82.0 to 95.2 deg
+     - 78.0 to 93.1 deg
      - at least 55 deg
    * - Common-mode loop phase margin
      -
-     - 66.5 to 73.6 deg
+     - 59.0 to 66.2 deg
      - at least 55 deg
    * - Output noise, 100 Hz to 4 MHz, wide, 85 C
-     - 118.2 uV
-     - 112.5 to 121.6 uV
+     - 121.4 uV
+     - 120.3 to 122.8 uV
      - at most 150 uV
    * - Driver pulse-area asymmetry, abs(mean) + 3 sigma
-     - 0.111 %
+     - 0.102 %
      -
      - at most 0.25 %
    * - Power, short pattern
-     - 0.528 mW narrow, 1.575 mW wide
+     - 0.528 mW narrow, 1.571 mW wide
      -
      - 1 mW, 3 mW
-   * - Power-down current at 85 C
-     - 0.73 uA
-     - up to 1.34 uA
+   * - Power-down current at 85 C, every pin but iref
+     - 0.23 to 0.31 uA
+     - up to 0.65 uA
      - at most 2 uA
    * - Wake, narrow range
      - up to 703 ns
-     - up to 1003 ns
+     - up to 953 ns
      - at most 1500 ns
    * - Wake, wide range
-     - up to 353 ns
-     - up to 453 ns
-     - at most 400 ns (not met at ss)
+     - up to 253 ns
+     - up to 303 ns
+     - at most 400 ns
    * - Start-up from a 1 us supply ramp
-     - 0.80 to 1.05 us
-     - up to 1.10 us
+     - 0.75 to 1.05 us
+     - up to 1.05 us
      - at most 3 us
 
-The wake figures are the worst of three receiver levels left on the outputs during sleep. The wide
-range misses its limit at ss, and that row is open.
+The wake figures are the worst of three receiver levels left on the outputs during sleep.
 
 Figures
 -------

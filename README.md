@@ -24,7 +24,7 @@ both sides and cancels in the differential pulse area. Only the mismatch between
 | Row | Limit | Value | Margin | Worst case | Core | Status |
 |---|---|---|---|---|---|---|
 | phase_margin | at least 55 deg | 78.0 deg | 23.0 deg | ff, narrow, -40 C | extracted | met |
-| phase_margin (core alone) | at least 55 deg | PM_OTA | PM_OTA_MARGIN | PM_OTA_WHERE | extracted | met |
+| phase_margin (core configuration) | at least 55 deg | 79.2 deg | 24.2 deg | ff, narrow, -40 C | extracted (Magic) | met |
 | cm_phase_margin | at least 55 deg | 59.0 deg | 4.0 deg | ff, wide, -40 C | extracted | met |
 | wake_wide | at most 400 ns | 302.9 ns | 97 ns | ss, 85 C | extracted | met |
 | wake_narrow | at most 1500 ns | 952.9 ns | 547 ns | ss, -40 C | extracted | met |
@@ -43,9 +43,9 @@ both sides and cancels in the differential pulse area. Only the mismatch between
 | function_tt | within 0.25 dB | -0.129 dB | 0.121 dB | tt, wide | extracted | met |
 | function | at most -60 dBc | -76.6 dBc | 16.6 dB | tt, narrow | extracted | met |
 
-Every figure above comes from one sign-off run (RUN_NAME), at the corners tt, ss and ff of the
-locked limits and at -40 and 85 C where a row asks for them. The op-amp with its CMFB (bouts_ota) is
-drawn in Magic, and every row of the main configuration simulates its capacitance extraction, with
+Every figure above comes from the CI run of 2026-12-20 in a clean clone (`.ci/run`, both
+configurations), at the corners tt, ss and ff of the locked limits and at -40 and 85 C where a row
+asks for them. The op-amp with its CMFB (bouts_ota) is drawn in Magic, and every row of the main configuration simulates its capacitance extraction, with
 each device's fingers merged into one multi-finger device (`make extracted`). The driver, the
 network and the bias stay hand-written schematics with estimated wire loads between the blocks. The
 rows that the specification holds to the extracted core (phase_margin, cm_phase_margin, wake_wide,

@@ -93,27 +93,22 @@ Output headroom at ss, 85 C
         - 166 mV
         - 131 mV
         - 35 mV
-        - -86.1 dBc
+        - -86.3 dBc
         - -71.7 dBc
       * - Wide, 1.08 V
-        - 0.915 V
+        - 0.914 V
         - 162 mV
         - 135 mV
-        - 26 mV
-        - -61.4 dBc
-        - -62.5 dBc
-      * - Wide, 1.2 V
-        - 0.924 V
-        - 273 mV
-        - 135 mV
-        - 138 mV
-        - -61.7 dBc
-        - -63.3 dBc
+        - 27 mV
+        - -92.5 dBc
+        - -74.9 dBc
 
-   These come from the tone bench on the schematic with the core of attempt 10 above, run on
-   2026-12-20 (the 1.2 V line with ``--at vdd=1.2`` as a check). The core before the wake change
-   reads the same in the wide range (26.1 mV, -61.4 dBc). The short pattern peaks 0.247 V above the
-   output common mode, not 0.27 V, so the output stays near 0.914 V.
+   These come from ``make headroom`` on the schematic of the core as built, with the tone bench's
+   0.5 ns step (2026-12-20). The short pattern peaks 0.247 V above the output common mode, not
+   0.27 V, so the output stays near 0.914 V. A first run of the target with the 1 ns step read the
+   same margins, but -61.4 and -62.5 dBc in the wide range, which was the numerical error of the
+   second harmonic note below. Its check at 1.2 V (-61.7 and -63.3 dBc) carried the same error and
+   shows nothing about headroom.
 
    The model's vdss does not fall below about 4.2 UT in weak inversion, 129 mV at 85 C, whatever the
    width (DC sweep of the output PMOS alone at 2400u and 4800u, L = 0.2u, ss, 85 C). The wide range sits 6 mV above that
@@ -124,8 +119,10 @@ Output headroom at ss, 85 C
    - at 5.2 UT across it, the output PMOS carries 99.4 % of its saturated current;
    - vcm is within 0.7 % of its intended value (5 mV), and the CMFB keeps the output common mode a
      few millivolts below vcm;
-   - with 112 mV more headroom (1.2 V) the wide-range harmonics move by less than 1 dB, so the
-     second stage's headroom is not what sets them there.
+
+   The narrow range's hd3 of -71.7 dBc at ss, 85 C is the largest harmonic of both runs. Whether the
+   output stage's margin or the op-amp's gain sets it is for the model's DC sweep of the loaded
+   op-amp to show, and the sfdr row will hold it.
 
 Second harmonic in the wide range
    The tone bench read hd2 at -64.6 dBc at tt and -65.2 dBc at ff in the wide range, against -86.9

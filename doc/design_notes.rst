@@ -118,7 +118,7 @@ Output headroom at ss, 85 C
 
    - at 5.2 UT across it, the output PMOS carries 99.4 % of its saturated current;
    - vcm is within 0.7 % of its intended value (5 mV), and the CMFB keeps the output common mode a
-     few millivolts below vcm;
+     few millivolts below vcm.
 
    The narrow range's hd3 of -71.7 dBc at ss, 85 C is the largest harmonic of both runs. Whether the
    output stage's margin or the op-amp's gain sets it is for the model's DC sweep of the loaded

@@ -605,30 +605,33 @@ Mismatch (``make mismatch``)
 Common-mode step (``make cm_step_check``)
    The cm_step bench has the loop bench's surroundings and steps the common mode seen at the core's
    sense ports by 10 mV, where the loop bench breaks the common-mode loop, so the outputs move by
-   -10 mV. It prints the overshoot and the settling time to 1 % of the step. A second-order loop with
-   the same overshoot would have the phase margin given beside it, next to cm_phase_margin from the
-   loop bench at the same point (2026-12-20, schematic). No row uses the bench, so CI does not run it.
+   -10 mV. It prints the overshoot and the settling time to 1 % of the step, and runs on the same
+   merged extraction of the core as the sign-off rows (2026-12-20). A second-order loop with the same
+   overshoot would have the phase margin given beside it, next to cm_phase_margin from the loop
+   bench of the CI run at the same point. No row uses the bench, so CI does not run it.
 
    ======  ======  =====  =============  ===========  ==================  ======================
    Corner  Range   Temp   Overshoot (%)  Settle (ns)  PM from step (deg)  Loop bench CM PM (deg)
    ======  ======  =====  =============  ===========  ==================  ======================
-   tt      narrow  -40 C  3.8            156          66.3                70.0
-   tt      narrow  85 C   3.9            186          66.1                70.4
-   tt      wide    -40 C  5.8            54           63.6                66.9
-   tt      wide    85 C   4.6            75           65.1                68.4
-   ss      narrow  -40 C  3.2            181          67.1                72.0
-   ss      narrow  85 C   3.4            216          66.9                72.1
-   ss      wide    -40 C  4.8            61           64.9                69.3
-   ss      wide    85 C   3.9            82           66.1                70.4
-   ff      narrow  -40 C  4.6            135          65.2                68.1
-   ff      narrow  85 C   4.6            160          65.2                68.6
-   ff      wide    -40 C  6.9            50           62.2                64.6
-   ff      wide    85 C   5.4            70           64.0                66.6
+   tt      narrow  -40 C  7.7            86           61.2                63.6
+   tt      narrow  85 C   7.4            106          61.7                63.7
+   tt      wide    -40 C  10.2           43           58.3                62.5
+   tt      wide    85 C   9.9            54           58.8                62.5
+   ss      narrow  -40 C  6.6            107          62.6                66.0
+   ss      narrow  85 C   6.3            126          62.9                65.9
+   ss      wide    -40 C  8.3            56           60.6                66.2
+   ss      wide    85 C   8.0            66           60.9                65.8
+   ff      narrow  -40 C  9.1            72           59.6                61.1
+   ff      narrow  85 C   8.6            90           60.2                61.4
+   ff      wide    -40 C  12.5           35           55.8                59.0
+   ff      wide    85 C   12.0           45           56.4                59.3
    ======  ======  =====  =============  ===========  ==================  ======================
 
-   Both put the lowest margin at ff, wide, -40 C. The step reads 2.4 to 5.2 degrees below the loop
-   bench, as a loop with more than two poles will. The narrow range takes 135 to 216 ns to settle to
-   1 %, the wide range 50 to 82 ns.
+   Both put the lowest margin at ff, wide, -40 C. The step reads 1.5 to 5.6 degrees below the loop
+   bench, as a loop with more than two poles will, and no case rings: the wide range settles to 1 %
+   within 35 to 66 ns and the narrow range within 72 to 126 ns. On the schematic of the core before
+   the wake repair the overshoot was 3.2 to 6.9 %, so the 50 kohm sense and the extraction have
+   roughly doubled it.
 
 CPU time
 --------

@@ -636,6 +636,41 @@ Common-mode step (``make cm_step_check``)
 CPU time
 --------
 
+The circuit as built
+   Both configurations were run whole once more on the committed circuit, in the clean clone of
+   the CI run, under ``time`` (2026-12-20, eight cores, the main configuration with eight runs at a
+   time, then the core's). They took 29.4 minutes of wall time and 173.9 CPU-minutes (173.1 user,
+   0.8 system), which holds every simulation, DRC, LVS, both extractions and both planted faults.
+   That is within the 180 CPU-minutes, with 6 to spare, and on two cores it comes to about 87
+   minutes of runs, inside CI's 120 minutes. Up to five runs of the headroom and common-mode step
+   targets shared the machine for part of that time, so the figure is an upper bound.
+
+   The run folders of the main configuration split the time as below. They are wall times of runs
+   that shared the machine, so they add up to 183 minutes against the 174 measured.
+
+   =========  ====  ============  ==========
+   Bench      Runs  Each (s)      Sum (min)
+   =========  ====  ============  ==========
+   tone       6     885           88.5
+   idle       12    314           62.8
+   asym       30    34            17.1
+   startup    6     124           12.4
+   ac         12    6             1.2
+   loop       12    6             1.2
+   noise      3     4             0.2
+   =========  ====  ============  ==========
+
+   The core's configuration adds 3.9 minutes of loop runs and about 1 minute of DRC, LVS and
+   extraction. Against the CPU figures below, the tone runs grew by about a fifth with the 0.5 ns
+   step and the extracted core. On Magic's netlist without the merged fingers a startup run took
+   four times as long as on the schematic.
+   The model of the next step must therefore come with savings of its own, and the idle and tone
+   benches are where they lie.
+
+The figures from here on were taken while the benches were shortened, on the schematic of the core
+before its wake repair.
+
+
 The whole sign-off must stay within 180 CPU-minutes of simulation, since CI may have two cores and a
 120-minute limit, and we aim at about 120 to leave room for the drawn core and the model. A
 clean-clone CI run of the first circuit summed 191 CPU-minutes over its run folders: idle 90, tone

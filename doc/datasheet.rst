@@ -190,10 +190,10 @@ Figures
 .. figure:: tone_tt_narrow.png
 
    Output of the short pattern in the narrow range at tt and its spectrum over one pattern period
-   (extracted core, tone bench of the sign-off run, benches/tone_plot.py).
+   (extracted core, tone bench of a sign-off run of 2026-12-20, benches/tone_plot.py).
 
 .. figure:: wake_tt_wide.png
 
    Held ADC samples through three power-downs in the wide range at tt, 85 C: the receiver leaves the
-   differential extreme, then a common mode near vdd, then one near vss (extracted core, idle bench,
-   benches/wake_plot.py).
+   differential extreme, then a common mode near vdd, then one near vss (extracted core, idle bench of a sign-off run of
+   2026-12-20, benches/wake_plot.py).

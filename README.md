@@ -51,7 +51,9 @@ network and the bias stay hand-written schematics with estimated wire loads betw
 rows that the specification holds to the extracted core (phase_margin, cm_phase_margin, wake_wide,
 wake_narrow and noise_wide) therefore run on the extraction, and so do the rows held to the
 transistors. The core's own configuration, signoff/bouts_ota.toml, runs DRC, LVS and extraction of
-the drawn core and holds its phase_margin row on Magic's extraction. No model exists yet. Every row
+the drawn core and holds its phase_margin row on Magic's extraction. signoff's report words the
+main configuration's rows as met "on the schematic", because the driver, network and bias are
+schematics, although the core in every one of those runs is the extraction. No model exists yet. Every row
 that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and
 CI prints that list.
 

@@ -12,7 +12,7 @@ PYTHON = $(VENV)/bin/python
 # The benches' post scripts run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot headroom crossed mismatch cm_step_check clean
+.PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot plots plot-ac plot-tone plot-wake plot-sfdr headroom crossed mismatch cm_step_check clean
 
 all: tone-tt
 
@@ -59,7 +59,37 @@ layout-plot: layout
 # MAIN JOB
 tone-tt: patterns extracted
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --at range=0
-	$(PYTHON) benches/tone_plot.py $(SIM).tone/spec/tone build/tone_tt_narrow.png
+	$(PYTHON) benches/datasheet_plots.py tone $(SIM).tone/spec/tone build/tone_tt_narrow.png
+
+# DATASHEET PLOTS
+# Each plot reruns its own benches into a folder of its own, emptied first, so that no stale run
+# is drawn. The SFDR plot fails until the model bench exists.
+PLOT_RUNS = build/signoff/plots
+PLOT = $(PYTHON) benches/datasheet_plots.py
+
+plots: plot-ac plot-tone plot-wake layout-plot plot-sfdr
+
+# Both ranges run under both corner rows, so signoff's verdict is ignored here. A run that
+# failed leaves no response, and the plot fails on it.
+plot-ac: patterns extracted
+	rm -rf $(PLOT_RUNS)/ac
+	-$(SIGNOFF) sim $(CONFIG) ac --corner tt,ss,ff --at range=0,1 --at temp=-40,85 -j $(JOBS) --out $(PLOT_RUNS)/ac
+	$(PLOT) ac $(PLOT_RUNS)/ac doc/ac_response.png
+
+plot-tone: patterns extracted
+	rm -rf $(PLOT_RUNS)/tone
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --at range=0 -j 1 --out $(PLOT_RUNS)/tone
+	$(PLOT) tone $(PLOT_RUNS)/tone doc/tone_tt_narrow.png
+
+plot-wake: patterns extracted
+	rm -rf $(PLOT_RUNS)/idle
+	$(SIGNOFF) sim $(CONFIG) idle --corner tt --at range=1 --at temp=-40,85 -j $(JOBS) --out $(PLOT_RUNS)/idle
+	$(PLOT) wake $(PLOT_RUNS)/idle doc/wake_tt_wide.png
+
+plot-sfdr: patterns extracted
+	rm -rf $(PLOT_RUNS)/model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --at range=0 --samples 10 -j $(JOBS) --out $(PLOT_RUNS)/model
+	$(PLOT) sfdr $(PLOT_RUNS)/model doc/sfdr_model.png
 
 # RECORDED RUNS
 # Outside CI: each block's shortest bench at the crossed corners, ten mismatch samples at tt and a

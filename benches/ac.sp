@@ -59,6 +59,9 @@ meas ac f3db when gain_db=corner_level fall=1
 let f3db_mhz = f3db/1e6
 if $op_ok = 1
   print f3db_mhz
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ac.txt gain_db
 else
   echo "operating point wrong, no figure"
 end

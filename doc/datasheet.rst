@@ -187,13 +187,26 @@ The wake figures are the worst of three receiver levels left on the outputs duri
 Figures
 -------
 
+``make plots`` reruns the benches behind these figures and redraws them with
+benches/datasheet_plots.py. Each figure comes from the extracted core with the driver, network and
+bias as schematics.
+
+.. figure:: ac_response.png
+
+   Differential gain in both ranges at tt, ss and ff, each at -40 and 85 C, with the -3 dB line and
+   the corner limits shaded (ac bench, runs of 2026-12-20).
+
 .. figure:: tone_tt_narrow.png
 
-   Output of the short pattern in the narrow range at tt and its spectrum over one pattern period
-   (extracted core, tone bench of a sign-off run of 2026-12-20, benches/tone_plot.py).
+   Spectrum of the short pattern in the narrow range at tt over one pattern period, without a
+   window: the ADC's 256 held samples above, the continuous output below (tone bench at tt, run of
+   2026-12-20). The sampled floor is the short pattern's own shaped noise, folded from above 10 MHz.
+   Its largest spur lies 63.6 dBc below the tone (same samples), so this pattern is too short to
+   show the SFDR of the specification.
 
 .. figure:: wake_tt_wide.png
 
-   Held ADC samples through three power-downs in the wide range at tt, 85 C: the receiver leaves the
-   differential extreme, then a common mode near vdd, then one near vss (extracted core, idle bench of a sign-off run of
-   2026-12-20, benches/wake_plot.py).
+   ADC samples after pd falls in the wide range at tt, -40 and 85 C, for the three levels that the
+   receiver leaves on the outputs in sleep. Each trace is drawn from its settled value, the mean of
+   the last ten samples before the next power-down, and the grey band is the 5 mV within which the
+   wake figure counts it as settled (idle bench at tt, runs of 2026-12-20).

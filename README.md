@@ -79,6 +79,7 @@ Recorded runs sit outside CI. Their results, failures included, are kept in the 
 | `make layout` | the core's GDS from layout/bouts_ota.tcl, in build/layout |
 | `make extracted` | Magic's extraction of the core with each device's fingers merged |
 | `make layout-plot` | doc/bouts_ota_layout.png |
+| `make plots` | the datasheet's plots in doc/ from fresh runs of the ac, tone, idle and model benches (benches/datasheet_plots.py), and the layout plot |
 | `make headroom` | the tone at ss, 85 C in both ranges with the output PMOS's margin to saturation |
 | `make crossed` | each block's shortest bench at the crossed corners (ff at 1.08 V, ss with bcs passives, ff with wcs passives) |
 | `make mismatch` | loop, ac and tone benches at tt with ten fixed-seed mismatch samples |

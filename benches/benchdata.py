@@ -41,6 +41,11 @@ def setting(name):
     return value
 
 
+def pattern_file(kind, vdd):
+    """The pattern that the encoder wrote for this supply, for example build/patterns/long_1v08.pat."""
+    return Path(__file__).resolve().parent.parent / "build" / "patterns" / f"{kind}_{int(vdd)}v{round((vdd % 1) * 100):02d}.pat"
+
+
 def run_file(name):
     path = Path(setting("dir")) / name
     if not path.is_file():

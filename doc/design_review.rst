@@ -91,8 +91,9 @@ column names the bench, test or run that covers each fault, or says that its cov
      - major
      - SFDR is read at the worst of eight ADC phases and the encoder selects its pattern by the
        worst-phase floor at 1.2 MHz.
-     - Encoder selection in ``bouts/encoder.py``. The model against a direct FFT and the ``sfdr`` row:
-       pending.
+     - Encoder selection in ``bouts/encoder.py``. ``tests/test_model.py`` holds the model with ideal
+       circuit terms to a direct FFT of the pattern through the ideal filter, within 0.5 dB at each of
+       the eight phases. The ``sfdr`` row (``benches/model_bench.py``) reads 70.9 dBc at worst, at ff.
    * - 13
      - Power-down leakage at ff, 1.32 V, 85 C through output clamps into the vcm resistor.
      - major
@@ -140,9 +141,12 @@ column names the bench, test or run that covers each fault, or says that its cov
      - The model's op-amp has a constant gain and no distortion, so a -61 dBc third harmonic could
        pass as 66 dBc SFDR.
      - major
-     - The model takes the loaded op-amp's gain against output voltage from a DC sweep at each corner
-       and sample. Its harmonics are checked against the tone bench.
-     - Pending: the model is not built yet.
+     - The model takes the loaded op-amp's input against its output from a DC sweep of the core in its
+       own filter at each corner and sample. Its harmonics are printed beside those of the same
+       short-pattern transient on the transistors.
+     - ``benches/agreement_bench.py``. At tt the narrow hd3 reads -77.0 dBc on the model and -76.6 dBc
+       on the transistors, against -87.4 dBc with the op-amp's excess input left out (design notes,
+       Linearity model).
 
 First circuit
 -------------

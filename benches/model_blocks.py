@@ -1,0 +1,313 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy
+from numpy.polynomial import Polynomial
+
+import benchdata
+from benchdata import BenchError
+from bouts import model
+
+ROOT = Path(__file__).resolve().parent.parent
+BIT_PERIOD = benchdata.BIT_PERIOD
+EDGE_CYCLES = 12           # 1001 cycles in the driver run
+SETTLED_CYCLES = 6         # the last ones, read for levels and edges
+EDGE_START = 10e-9         # the bitstream sits at mid-rail before this
+SWEEP = 0.66               # V, differential drive either side of zero
+FIT_SWING = 0.62           # V, output range of the op-amp's polynomial
+FIT_DEGREE = 9
+FIT_RESIDUAL = 2e-6        # V, largest input error of the polynomial against the sweep
+TONE_HZ = 250e3
+UNIT_HZ = 1e6
+
+
+# DECK
+
+def levels_file(folder):
+    """cells/bouts.spice without its includes, since the leaf cells come from the sign-off netlist."""
+    text = (ROOT / "cells" / "bouts.spice").read_text()
+    kept = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    path = Path(folder) / "levels.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def edge_bits():
+    return "1001" * EDGE_CYCLES
+
+
+def bit_sources(bits, start):
+    """PWL sources of bit and bitb: mid-rail until start, then the bits with 100 ps edges."""
+    points = [(0.0, 0.5), (start - 0.1e-9, 0.5), (start, float(bits[0]))]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            edge = start + index * BIT_PERIOD
+            points += [(edge, float(bits[index - 1])), (edge + 0.1e-9, float(bits[index]))]
+
+    def source(name, node, invert):
+        pairs = " ".join(f"{time:.12g} {1 - level if invert else level:g}" for time, level in points)
+        return f"{name} {node} 0 PWL({pairs})"
+
+    return "\n".join([source("Vbit", "bit", False), source("Vbitb", "bitb", True)])
+
+
+def _edge(bit):
+    return EDGE_START + bit * BIT_PERIOD
+
+
+def _fill(template, folder, name, fields):
+    text = (ROOT / "benches" / "lib" / template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in re.sub(r"@n\.\S+", "", text):
+        raise BenchError(f"{template} has a field that the bench does not fill")
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def block_decks(folder):
+    vdd = float(benchdata.setting("vdd"))
+    bits = [int(bit) for bit in edge_bits()]
+    last = 4 * (EDGE_CYCLES - 1)
+    common = {
+        "HEADER": benchdata.setting("header"),
+        "NETLIST": benchdata.setting("netlist"),
+        "LIB": ROOT / "benches" / "lib",
+        "VDD": f"{vdd:g}",
+        "INPUT_CM": f"{vdd / 4 + 0.3:.4f}",
+    }
+    blocks = _fill("model_blocks.spice", folder, "blocks.sp", {
+        **common,
+        "LEVELS": levels_file(folder),
+        "BITS": bit_sources(bits, EDGE_START),
+        "EDGE_STOP": f"{_edge(len(bits)):.12g}",
+        "HIGH_FROM": f"{_edge(last + 1) - 2e-9:.12g}",
+        "HIGH_TO": f"{_edge(last + 1):.12g}",
+        "LOW_FROM": f"{_edge(last + 3) - 2e-9:.12g}",
+        "LOW_TO": f"{_edge(last + 3):.12g}",
+        "SWEEP": f"{SWEEP:g}",
+    })
+    return blocks, _fill("model_slew.spice", folder, "slew.sp", common)
+
+
+def ngspice(deck, folder):
+    """Run one deck in batch mode. A failed run, an error line or a failed measure stops the bench."""
+    log = Path(folder) / (Path(deck).stem + ".log")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    problems = [line for line in output.splitlines()
+                if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+                or "simulation(s) aborted" in line or "measure" in line.lower() and "failed" in line.lower()]
+    if result.returncode != 0 or problems:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): "
+                         f"{problems[0].strip() if problems else 'see ' + str(log)}")
+    return output
+
+
+def run_blocks(folder):
+    folder = Path(folder)
+    blocks, slew = block_decks(folder)
+    output = ngspice(blocks, folder)
+    ngspice(slew, folder)
+    match = re.search(r"driver output resistance\s+(\S+)\s+ohm", output)
+    if not match:
+        raise BenchError("the block run printed no driver output resistance")
+    resistance = float(match.group(1))
+    if not 30 < resistance < 300:
+        raise BenchError(f"driver output resistance {resistance:.1f} ohm is out of range")
+    return resistance
+
+
+def _table(folder, name):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return benchdata.read_columns(path)
+
+
+# DRIVER
+
+def _average(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise BenchError(f"no driver data between {start:.4g} and {stop:.4g} s")
+    return float(numpy.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def _area_delay(time, values, edge, before, after):
+    """Area between the ideal step at edge and the waveform, over the step: positive when late."""
+    start, stop = edge - 2e-9, edge + BIT_PERIOD
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    wave = numpy.trapezoid(numpy.interp(grid, time, values), grid)
+    ideal = before * (edge - start) + after * (stop - edge)
+    return float((ideal - wave) / (after - before))
+
+
+def driver_terms(folder):
+    """Levels under load and area delays of each side's edges, from the last cycles of the 1001 run.
+
+    bs high puts dp high and dn low. Each level is read over the last 2 ns of a two-bit run, and
+    each edge against the bench's bit boundary.
+    """
+    columns = _table(folder, "driver.txt")
+    time = columns["time"]
+    values = {key: [] for key in ("high_p", "low_p", "high_n", "low_n", "rise_p", "fall_p", "rise_n", "fall_n")}
+    for cycle in range(EDGE_CYCLES - SETTLED_CYCLES, EDGE_CYCLES):
+        falls, rises = _edge(4 * cycle + 1), _edge(4 * cycle + 3)
+        for side in ("p", "n"):
+            wave = columns[f"v(d{side})"]
+            at_fall = _average(time, wave, falls - 2e-9, falls)
+            at_rise = _average(time, wave, rises - 2e-9, rises)
+            if side == "p":
+                high, low = at_fall, at_rise
+                values["fall_p"].append(_area_delay(time, wave, falls, high, low))
+                values["rise_p"].append(_area_delay(time, wave, rises, low, high))
+            else:
+                low, high = at_fall, at_rise
+                values["rise_n"].append(_area_delay(time, wave, falls, low, high))
+                values["fall_n"].append(_area_delay(time, wave, rises, high, low))
+            values[f"high_{side}"].append(high)
+            values[f"low_{side}"].append(low)
+    return model.Driver(**{key: float(numpy.mean(series)) for key, series in values.items()})
+
+
+# NETWORK
+
+def network_terms(folder, wide):
+    """The kit's rppd and cap_cmim at this corner, put together as the range sets them.
+
+    Wide bypasses one half of each resistor by its range switch. Narrow adds a second C1 pair and
+    C2, each through a series switch whose resistance is left out.
+    """
+    operating = _table(folder, "operating.txt")
+    ac = _table(folder, "ac.txt")
+    long_half = 0.02 / float(-operating["i(vrlong)"][0])
+    short_half = 0.02 / float(-operating["i(vrshort)"][0])
+    unit_index = int(numpy.argmin(numpy.abs(ac["frequency"] - UNIT_HZ)))
+    unit = float(-ac["unit_im"][unit_index]) / (2 * math.pi * ac["frequency"][unit_index])
+    if not (2e3 < short_half < long_half < 2e4) or not 1e-12 < unit < 5e-12:
+        raise BenchError(f"element values out of range: {long_half:.1f} and {short_half:.1f} ohm, {unit:.4g} F")
+    if not wide:
+        return model.Network(2 * long_half, 2 * long_half, 2 * short_half, 8 * unit, 2 * unit)
+
+    def bypassed(half, switch):
+        conductance = float(operating[switch][0])
+        if conductance <= 0:
+            raise BenchError(f"range switch {switch} does not conduct in the wide range")
+        return half + 1 / (1 / half + conductance)
+
+    return model.Network(bypassed(long_half, "g_s1"), bypassed(long_half, "g_s2"),
+                         bypassed(short_half, "g_s3"), 4 * unit, unit)
+
+
+# OP-AMP
+
+def opamp_terms(folder):
+    """Gain, poles and slew of the loaded core, and its input against its output from the DC sweep.
+
+    The sweep runs the core in its own filter, so its input is the voltage that the loaded op-amp
+    needs for each output. A0 is the slope there at zero output. The dominant pole puts |A| right at
+    250 kHz, near the tone, and the second pole puts the phase right where |A| crosses one.
+    """
+    low, high = _table(folder, "sweep_low.txt"), _table(folder, "sweep_high.txt")
+    sweep = {name: numpy.concatenate((low[name][::-1], high[name][1:])) for name in low}
+    output = sweep["v(outp)"] - sweep["v(outn)"]
+    needed = sweep["v(xdut.inp)"] - sweep["v(xdut.inn)"]
+    inside = numpy.abs(output) <= FIT_SWING
+    if inside.sum() < 3 * FIT_DEGREE or output[inside].min() > -0.9 * FIT_SWING or output[inside].max() < 0.9 * FIT_SWING:
+        raise BenchError(f"the DC sweep reaches only {output.min():.3f} to {output.max():.3f} V of output")
+    polynomial = Polynomial.fit(output[inside], needed[inside], FIT_DEGREE)
+    residual = float(numpy.max(numpy.abs(polynomial(output[inside]) - needed[inside])))
+    if residual > FIT_RESIDUAL:
+        raise BenchError(f"the op-amp's input polynomial misses the sweep by {residual * 1e6:.2f} uV")
+    slope = polynomial.deriv()(0.0)
+    if slope <= 0:
+        raise BenchError("the swept op-amp has no positive gain at zero output")
+    gain = 1 / slope
+    excess = polynomial.convert() - Polynomial([0.0, slope])
+
+    ac = _table(folder, "ac.txt")
+    frequency = ac["frequency"]
+    response = ac["gain_re"] + 1j * ac["gain_im"]
+    magnitude = numpy.abs(response)
+    at_tone = float(numpy.interp(numpy.log(TONE_HZ), numpy.log(frequency), magnitude))
+    crossing = numpy.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if crossing.size == 0 or at_tone <= 1:
+        raise BenchError("the loaded op-amp's gain never crosses one in the AC run")
+    index = crossing[0]
+    unity_hz = float(numpy.exp(numpy.interp(0.0, [numpy.log(magnitude[index + 1]), numpy.log(magnitude[index])],
+                                            [numpy.log(frequency[index + 1]), numpy.log(frequency[index])])))
+    phase = numpy.unwrap(numpy.angle(response))
+    unity_phase = float(numpy.interp(numpy.log(unity_hz), numpy.log(frequency), phase))
+
+    # |A(tone)| = A0 / sqrt(1 + (f/fa)^2) / sqrt(1 + (f/f2)^2), solved with f2 from the phase
+    second_hz = math.inf
+    for _ in range(20):
+        second_term = 1 + (TONE_HZ / second_hz) ** 2
+        ratio = (gain / at_tone) ** 2 / second_term - 1
+        if ratio <= 0:
+            raise BenchError(f"|A| at the tone ({at_tone:.1f}) is not below A0 ({gain:.1f})")
+        dominant_hz = TONE_HZ / math.sqrt(ratio)
+        left = -unity_phase - math.atan(unity_hz / dominant_hz)
+        second_hz = unity_hz / math.tan(left) if 0 < left < math.pi / 2 else 1e3 * unity_hz
+
+    slew = _slew(folder)
+    return model.OpAmp(gain, dominant_hz, second_hz, slew, excess, (-FIT_SWING, FIT_SWING)), {
+        "unity_hz": unity_hz, "unity_phase_deg": math.degrees(unity_phase), "gain_at_tone": at_tone,
+        "fit_residual_v": residual, "low_frequency_gain": float(magnitude[0]),
+    }
+
+
+def _slew(folder):
+    """Steepest output rate of the overdriven copy between 25 % and 75 % of its swing."""
+    columns = _table(folder, "slew.txt")
+    time = columns["time"]
+    output = columns["v(outp)"] - columns["v(outn)"]
+    start, end = output[time < 5e-9][-1], output[-1]
+    if end - start < 0.5:
+        raise BenchError(f"the overdriven core swings only {end - start:.3f} V")
+    inside = (output > start + 0.25 * (end - start)) & (output < start + 0.75 * (end - start))
+    if inside.sum() < 4:
+        raise BenchError("the slew run holds too few points on its ramp")
+    rate = numpy.gradient(output, time)[inside]
+    return float(rate.max())
+
+
+# NOISE
+
+def noise_terms(folder):
+    columns = _table(folder, "noise.txt")
+    return model.Noise(columns["frequency"], columns["onoise_spectrum"] ** 2)
+
+
+def model_terms(folder, wide):
+    folder = Path(folder)
+    drive_ohm = run_blocks(folder)
+    driver = driver_terms(folder)
+    network = network_terms(folder, wide)
+    opamp, checks = opamp_terms(folder)
+    checks["drive_ohm"] = drive_ohm
+    return driver, network, opamp, noise_terms(folder), checks
+
+
+def report(driver, network, opamp, checks):
+    print(f"driver levels p {driver.low_p:.4f} to {driver.high_p:.4f} V, n {driver.low_n:.4f} to {driver.high_n:.4f} V, "
+          f"output resistance {checks['drive_ohm']:.1f} ohm")
+    print(f"driver area delays (ps): rise p {driver.rise_p * 1e12:.2f}, fall p {driver.fall_p * 1e12:.2f}, "
+          f"rise n {driver.rise_n * 1e12:.2f}, fall n {driver.fall_n * 1e12:.2f}; "
+          f"lone-pulse asymmetry {100 * driver.asymmetry / BIT_PERIOD:.4f} % of a bit")
+    print(f"network R1 {network.r1:.0f}, R2 {network.r2:.0f}, R3 {network.r3:.0f} ohm, C1 {network.c1 * 1e12:.3f} pF "
+          f"(single-ended), C2 {network.c2 * 1e12:.3f} pF, ideal corner {network.corner_hz / 1e6:.4f} MHz")
+    print(f"op-amp A0 {opamp.gain:.1f} (AC at 10 Hz {checks['low_frequency_gain']:.1f}), poles {opamp.dominant_hz:.1f} Hz "
+          f"and {opamp.second_hz / 1e6:.1f} MHz, unity {checks['unity_hz'] / 1e6:.2f} MHz at "
+          f"{checks['unity_phase_deg']:.1f} deg, |A| {checks['gain_at_tone']:.1f} at 250 kHz, "
+          f"slew {opamp.slew / 1e6:.1f} V/us")
+    coefficients = opamp.excess.convert().coef
+    print("op-amp input beyond vo/A0 (uV at vo = -0.5, -0.25, 0, 0.25, 0.5 V): "
+          + ", ".join(f"{opamp.excess(level) * 1e6:.3f}" for level in (-0.5, -0.25, 0.0, 0.25, 0.5))
+          + f"; fit residual {checks['fit_residual_v'] * 1e6:.3f} uV, {coefficients.size} terms")

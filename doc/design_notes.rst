@@ -528,6 +528,115 @@ Tail current probe
    At ff in the narrow range (schematic, 2026-12-20) the device probe read +9.7 % and +21.8 % at
    -40 and 85 C, and the footer ratio +8.8 % and +20.6 %.
 
+Linearity model
+---------------
+
+The SFDR row is judged on the model (``bouts/model.py``), since the 2^16-bit pattern lasts 410 us.
+Every run of the model bench (``benches/model_bench.py``) first simulates the blocks at its corner
+and mismatch sample, then plays the long pattern of its supply through the model. The blocks are
+the driver, network, core and bias of the sign-off netlist (extracted core), in one ngspice deck
+(``benches/lib/model_blocks.spice``), so every analysis sees the same mismatch draw:
+
+* the driver drives the network and core with 1001 cycles, and each side's settled levels and the
+  area delay of its every edge are read over the last six cycles;
+* with the driver floating in power-down, a differential source through the driver's output
+  resistance sweeps the filter at DC from -0.66 to +0.66 V (reltol 1e-6), which gives the input that
+  the loaded op-amp needs for each output; an AC run gives A(s) = vo/vi of the loaded op-amp, and
+  .noise the output noise density up to 160 MHz;
+* copies of the network's unit rppd and cap_cmim give the element values, and the range switches'
+  conductance at the operating point gives the bypassed halves in the wide range;
+* a second core, open loop and overdriven, gives the slew rate (``model_slew.spice``).
+
+The model then reads like its block equations. The driver is an NRZ difference of the two sides'
+levels, and every edge adds its swing times its area delay. The filter is the MFB half circuit with
+an op-amp A0 / ((1 + s/wa)(1 + s/w2)), where A0 is the sweep's slope at zero output, wa puts abs(A)
+right at 250 kHz and w2 puts the phase right where abs(A) crosses one. What the op-amp needs beyond
+vo/A0 (a ninth-order fit of the sweep, within 0.7 uV) and the slew limit act as an error in series
+with its input, found by iteration on the exact periodic solution of the linear part. Noise is a
+Gaussian sequence seeded by the sample and shaped to the .noise density, added to the mid-bit
+samples. The ADC takes every eighth mid-bit sample at each of the eight phases, and the SFDR is read
+over 0 to 10 MHz with no window at the worst phase.
+
+Model terms in the narrow range, sample 1 (model bench, 2026-12-20, extracted core):
+
+======  ===========  ========================  ====  ===========  ===========  ==========  ========
+Corner  Driver Ron   Rise/fall p, n (ps)       A0    Poles        Unity gain   Slew        Corner
+======  ===========  ========================  ====  ===========  ===========  ==========  ========
+tt      101.0 ohm    147.1/149.5, 147.9/150.0  230   114 kHz,     40.8 MHz,    13.8 V/us   0.997
+                                                     23.1 MHz     -150 deg                 MHz
+ss      122.0 ohm    183.5/186.2, 184.1/187.2  294   93 kHz,      43.9 MHz,    11.2 V/us   0.833
+                                                     29.3 MHz     -146 deg                 MHz
+ff      90.3 ohm     129.6/130.1, 130.3/130.2  179   144 kHz,     38.3 MHz,    16.4 V/us   1.217
+                                                     19.6 MHz     -153 deg                 MHz
+======  ===========  ========================  ====  ===========  ===========  ==========  ========
+
+The corner is that of the network with an ideal op-amp. The op-amp's input beyond vo/A0 moves by
+-60 and +66 uV between zero and -0.5 and +0.5 V of output at tt, mostly cubic, from the output stage.
+
+SFDR (``signoff sim signoff/bouts.toml model --corner tt,ss,ff``, ten samples a corner, 2026-12-20):
+
+======  ===============  ===========================  ==============================
+Corner  SFDR (dBc)       hd2 of the continuous output  hd3 of the continuous output
+======  ===============  ===========================  ==============================
+tt      75.1 to 75.8     -79.2 to -105.1 dBc          -79.0 to -80.6 dBc
+ss      75.6 to 79.2     -77.1 to -104.4 dBc          -79.0 to -80.7 dBc
+ff      70.9 to 71.4     -81.9 to -109.0 dBc          -76.9 to -79.0 dBc
+======  ===============  ===========================  ==============================
+
+The worst figure, 70.9 dBc at ff (sample 5, phase 2), is set by the pattern's own shaped noise
+folded into the band. With ideal driver and op-amp terms the same network gives 70.3 dBc, and
+without the noise sequence the model reads 71.1 dBc, so circuit noise costs 0.24 dB. The real
+op-amp's bandwidth filters some of the folded noise, which is why the model reads better than the
+ideal terms. The stretch row's 74 dBc is therefore out of reach at ff with this 2^16-bit pattern, as
+the plan's review found, while tt and ss meet it. The driver's lone-pulse asymmetry in these runs
+lies between -0.061 and +0.052 % of a bit. hd2 comes from that asymmetry and from the even order of
+the core's mismatch together, so the largest (-77.1 dBc, ss, sample 9) is not the sample with the
+largest asymmetry.
+
+Agreement with the transistors
+   The agreement bench (``benches/agreement_bench.py``) plays the short pattern on the whole circuit
+   with the tone bench's own deck and on the model built from the same block runs, and compares the
+   tone amplitude of the continuous output, read at the same four points a bit. At tt the model
+   lies -0.036 dB (narrow) and +0.004 dB (wide) from the transistors (2026-12-20).
+
+   The harmonics of the same runs, in dBc, with the model also run without the op-amp's excess
+   input and with ideal driver and op-amp terms (same network):
+
+   ======  =====  ===========  =====  ================  ============
+   Range   Order  Transistors  Model  Op-amp linear     Ideal terms
+   ======  =====  ===========  =====  ================  ============
+   narrow  2      -90.1        -90.3  -90.3             -90.3
+   narrow  3      -76.6        -77.0  -87.4             -87.3
+   narrow  4      -86.1        -86.3  -86.3             -86.0
+   narrow  5      -84.8        -84.4  -84.3             -83.9
+   wide    2      -89.5        -90.1  -90.1             -90.1
+   wide    3      -80.5        -82.1  -86.4             -86.4
+   wide    4      -84.3        -83.5  -83.5             -83.6
+   wide    5      -79.8        -79.3  -79.3             -79.3
+   ======  =====  ===========  =====  ================  ============
+
+   The short pattern carries harmonics of its own near -86 dBc. The op-amp's distortion lifts the
+   narrow hd3 by 10 dB to -77.0 dBc, and the transistors read -76.6 dBc, so the model shows the
+   op-amp's own distortion where the transistors do. In the wide range it shows 1.6 dB less hd3
+   than the transistors. Even orders stay at the pattern's own level in both.
+
+Driver finger fault
+   The planted fault ``driver_gate_finger`` draws the p side's gate NMOS with one finger of 3 um
+   instead of two. A run of the model bench on the patched driver (scratch configuration, two
+   samples at ss and ff, 2026-12-20) read p-side rise and fall area delays of 215.8 and 182.2 ps
+   against 184.1 and 186.9 ps on the n side at ss, a lone-pulse asymmetry of -0.58 % of a bit, and
+   an SFDR of 64.1 and 64.4 dBc, below the 66 dBc limit. At ff it read 69.9 to 70.7 dBc and at tt
+   (sample 1) 67.6 dBc. Two other slips were tried first and are not caught by the SFDR row: the p
+   side's output PMOS with a finger fewer (75.6 dBc at tt) and the p side's gate enable NMOS with
+   one finger instead of four (69.8 dBc at tt).
+
+Simplifications
+   The model is differential only. Mismatch between the network's halves and the series resistance
+   of the narrow range's capacitor switches (a zero near 140 MHz) are left out, and so are the noise
+   above 80 MHz and the ADC's charge kick at the start of each track phase. Each edge adds the same
+   area whatever came before it: in the 1001 run the area delays of successive cycles agree within
+   0.3 ps.
+
 Recorded runs
 -------------
 

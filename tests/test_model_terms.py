@@ -1,0 +1,123 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model_blocks  # noqa: E402
+from benchdata import BenchError  # noqa: E402
+
+T = model_blocks.BIT_PERIOD
+
+
+def write_table(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.12e")
+
+
+# DRIVER
+
+def edge_wave(time, bits, high, low, rise, fall, width=40e-12):
+    """NRZ of bits from EDGE_START, each edge a ramp of width starting so that its area delay is
+    rise or fall, mid-rail before the start."""
+    wave = np.full(time.size, (high + low) / 2)
+    level = high if bits[0] == "1" else low
+    wave[time >= model_blocks.EDGE_START] = level
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        edge = model_blocks.EDGE_START + index * T
+        delay = rise if bits[index] == "1" else fall
+        start = edge + delay - width / 2
+        target = high if bits[index] == "1" else low
+        ramp = (time >= start) & (time < start + width)
+        wave[ramp] = level + (target - level) * (time[ramp] - start) / width
+        wave[time >= start + width] = target
+        level = target
+    return wave
+
+
+def driver_folder(tmp_path, rise_p, fall_p, rise_n, fall_n):
+    bits = model_blocks.edge_bits()
+    stop = model_blocks.EDGE_START + len(bits) * T
+    time = np.unique(np.concatenate([np.arange(0, stop, 2e-12), [stop]]))
+    complement = "".join("0" if bit == "1" else "1" for bit in bits)
+    write_table(tmp_path / "driver.txt", {
+        "time": time,
+        "v(dp)": edge_wave(time, bits, 1.19, 0.004, rise_p, fall_p),
+        "v(dn)": edge_wave(time, complement, 1.19, 0.004, rise_n, fall_n),
+        "i(vlinkp)": np.zeros(time.size), "i(vlinkn)": np.zeros(time.size),
+        "v(outp)": np.full(time.size, 0.6), "v(outn)": np.full(time.size, 0.6),
+    })
+    return tmp_path
+
+
+def test_driver_edges_are_read_on_their_own_side(tmp_path):
+    driver = model_blocks.driver_terms(driver_folder(tmp_path, 150e-12, 170e-12, 140e-12, 155e-12))
+    assert driver.rise_p == pytest.approx(150e-12, abs=0.2e-12)
+    assert driver.fall_p == pytest.approx(170e-12, abs=0.2e-12)
+    assert driver.rise_n == pytest.approx(140e-12, abs=0.2e-12)
+    assert driver.fall_n == pytest.approx(155e-12, abs=0.2e-12)
+    assert driver.high_p == pytest.approx(1.19) and driver.low_n == pytest.approx(0.004)
+    assert driver.asymmetry == pytest.approx(5e-12, abs=0.4e-12)
+
+
+def test_missing_driver_run_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        model_blocks.driver_terms(tmp_path)
+
+
+# OP-AMP
+
+def opamp_folder(tmp_path, gain, dominant_hz, second_hz, cubic, slew, swing=0.66):
+    output = np.arange(-swing, swing + 1e-9, 0.005)
+    needed = output / gain + cubic * output**3 + 1e-3
+    low, high = output <= 0, output >= 0
+    for name, part in (("sweep_low.txt", low), ("sweep_high.txt", high)):
+        order = np.argsort(np.abs(output[part]))
+        write_table(tmp_path / name, {
+            "v-sweep": output[part][order],
+            "v(outp)": 0.6 + output[part][order] / 2, "v(outn)": 0.6 - output[part][order] / 2,
+            "v(xdut.inp)": 0.6 + needed[part][order] / 2, "v(xdut.inn)": 0.6 - needed[part][order] / 2,
+        })
+
+    frequency = np.logspace(1, 9, 161)
+    response = gain / ((1 + 1j * frequency / dominant_hz) * (1 + 1j * frequency / second_hz))
+    zeros = np.zeros(frequency.size)
+    write_table(tmp_path / "ac.txt", {
+        "frequency": frequency, "gain_re": response.real, "gain_im": response.imag,
+        "closed_re": zeros, "closed_im": zeros, "unit_re": zeros, "unit_im": -2 * math.pi * frequency * 2.8e-12,
+    })
+
+    time = np.linspace(0, 200e-9, 2001)
+    ramp = np.clip(-1.0 + slew * (time - 10e-9), -1.0, 1.0)
+    write_table(tmp_path / "slew.txt", {"time": time, "v(outp)": 0.6 + ramp / 2, "v(outn)": 0.6 - ramp / 2})
+    return tmp_path
+
+
+def test_op_amp_terms_come_back_from_their_runs(tmp_path):
+    opamp, checks = model_blocks.opamp_terms(opamp_folder(tmp_path, 250.0, 100e3, 25e6, 5e-4, 15e6))
+    assert opamp.gain == pytest.approx(250.0, rel=1e-3)
+    assert opamp.dominant_hz == pytest.approx(100e3, rel=0.01)
+    assert opamp.second_hz == pytest.approx(25e6, rel=0.05)
+    assert opamp.slew == pytest.approx(15e6, rel=0.01)
+    assert opamp.excess(0.5) - opamp.excess(0.0) == pytest.approx(5e-4 * 0.125, rel=1e-3)
+    assert opamp.excess(-0.5) - opamp.excess(0.0) == pytest.approx(-5e-4 * 0.125, rel=1e-3)
+
+
+def test_short_sweep_fails(tmp_path):
+    with pytest.raises(BenchError, match="reaches only"):
+        model_blocks.opamp_terms(opamp_folder(tmp_path, 250.0, 100e3, 25e6, 5e-4, 15e6, swing=0.4))
+
+
+def test_garbled_sweep_fails(tmp_path):
+    folder = opamp_folder(tmp_path, 250.0, 100e3, 25e6, 5e-4, 15e6)
+    text = (folder / "sweep_high.txt").read_text().splitlines()
+    text[5] = text[5].replace("e-01", "e-0x", 1)
+    (folder / "sweep_high.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises((BenchError, ValueError)):
+        model_blocks.opamp_terms(folder)

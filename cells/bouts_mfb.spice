@@ -100,10 +100,12 @@ XT1n xn narrow c1n vss sg13_lv_nmos w=100u l=1u
 * PLATE TIES
 * In the wide range C1b and C2b are cut off by open switches and their free plates would float,
 * so the DC operating point had no solution at ss, -40 C. The ties hold those plates at vss, the
-* same on both halves, so a change of range steps only the common mode.
-XJ1p c1p range vss vss sg13_lv_nmos w=0.5u l=0.13u
-XJ1n c1n range vss vss sg13_lv_nmos w=0.5u l=0.13u
-XJ2p c2p range vss vss sg13_lv_nmos w=0.5u l=0.13u
-XJ2n c2n range vss vss sg13_lv_nmos w=0.5u l=0.13u
+* same on both halves, so a change of range steps only the common mode. They open in power-down
+* with the range switches. Held on by the range pin, they let a receiver at 0.6 V on the outputs
+* draw 5.7 uA a side through R2, R3 and the off T switches, whose 1 um channels leak (ff, 85 C).
+XJ1p c1p wide vss vss sg13_lv_nmos w=0.5u l=0.13u
+XJ1n c1n wide vss vss sg13_lv_nmos w=0.5u l=0.13u
+XJ2p c2p wide vss vss sg13_lv_nmos w=0.5u l=0.13u
+XJ2n c2n wide vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends bouts_mfb

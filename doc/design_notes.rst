@@ -276,6 +276,24 @@ Range switch gates leaking into the range pin
    and 252.9, 252.9 and 352.9 ns at tt, 85 C, wide range). The narrow range at ff, 85 C reads 0.58,
    0.44 and 0.69 uA with every pin counted (idle bench, same date, schematic).
 
+Capacitor plate ties leaking into the outputs
+   The first run of the leakage bench (Recorded runs, Receiver leakage) read 5.67 uA flowing into
+   each output in the wide range at ff, 85 C, and 308 nA at tt, 27 C, with the receiver holding both
+   outputs at 0.6 V (extracted core, 2026-12-20). The narrow range read -121 nA and -0.85 nA. The
+   operating point of the same bench with the schematic core (5.71 uA at ff) put 5.79 uA through R2
+   into each X node and 1.31 uA through R3 into each op-amp input. From there it left through T1
+   and T2, whose gates are low in power-down but whose 1 um channels leak at Vgs = 0, into the free
+   plates of C1b and C2b. In the wide range the ties J1 and J2 held those plates at vss from the
+   range pin, awake or asleep, which closed the path. The ties now take their gate from ``wide``,
+   so they open in power-down with the range switches and the plates float as they do in the
+   narrow range. The same run then reads -121.6 nA at ff and -0.87 nA at tt in the wide range,
+   within 1 nA of the narrow range, and the receiver sees the same capacitance in both ranges. The
+   idle bench (extracted core, 2026-12-20) reads the same wake figures before and after in the wide
+   range at ss, -40 and 85 C (252.9, 252.9, 202.9 ns and 302.9, 252.9, 252.9 ns) and at ff, 85 C
+   (202.8, 152.8, 202.8 ns), and the startup bench at tt reads 0.753 us in the wide range both
+   times. The sleep current fell by 0.003 to 0.031 uA, to 0.639 uA at worst at ff, 85 C. The narrow
+   range does not change, since its ties were already off.
+
 Wake after the receiver held the outputs
    With the receiver holding the outputs during sleep, the charge left on C1 and C2 rings out
    through the loop after pd falls. Each attempt below was run with the idle bench (schematic) at

@@ -225,3 +225,12 @@ Its cases are lettered to keep them apart from the plan's.
        saturation voltage, whose weak-inversion floor leaves the second stage at most 6 mV more to
        win. The second stage is unchanged (design notes, Output headroom at ss, 85 C).
      - ``make headroom``.
+   * - j
+     - In the wide range the ties J1 and J2 held the free plates of C1b and C2b at vss in power-down,
+       and with the receiver holding the outputs at 0.6 V about 5.7 uA a side flowed through R2, R3
+       and the leaking long-channel T switches into them at ff, 85 C, unseen by sleep_current.
+     - major
+     - The ties take their gate from ``wide`` and open in power-down. 122 nA a side remain at ff,
+       85 C, flowing out of BOUTS, the same as in the narrow range (design notes, Capacitor plate ties
+       leaking into the outputs).
+     - ``make receiver_leakage``.

@@ -5,6 +5,7 @@ PATTERNS = build/patterns
 SIM = build/signoff/bouts.sim
 CROSSED = benches/crossed.toml
 MISMATCH = benches/mismatch.toml
+LEAKAGE = benches/leakage.toml
 JOBS ?= 2
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
@@ -12,7 +13,8 @@ PYTHON = $(VENV)/bin/python
 # The benches' post scripts run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot headroom crossed mismatch cm_step_check clean
+.PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot headroom crossed mismatch cm_step_check \
+	wake_phase_sweep receiver_leakage clean
 
 all: tone-tt
 
@@ -90,6 +92,20 @@ headroom: patterns extracted
 		echo "$$log"; \
 		grep -E "^(hd[0-9]|outp|outn)" "$$log" && grep "^headroom_mv" "$$log" || exit 1; \
 	done
+
+# WAKE AGAINST THE RELEASE PHASE
+# The idle bench at tt, 27 C with every release of pd delayed by k/8 of a bit, k = 0 to 7. signoff
+# judges the wake rows of both ranges against every run here, so its verdict is ignored and the
+# report reads the figures from each run's log.
+wake_phase_sweep: patterns extracted
+	-$(SIGNOFF) sim $(CONFIG) idle --corner tt --at range=0,1 --at release_phase=0,1,2,3,4,5,6,7 --at temp=27 \
+		-j $(JOBS) --out build/signoff/wake_phase_sweep
+	$(PYTHON) benches/wake_phase_report.py build/signoff/wake_phase_sweep
+
+# RECEIVER LEAKAGE
+# BOUTS asleep with both outputs held at 0.6 V, at ff, 85 C and at tt, 27 C for the typical figures
+receiver_leakage: extracted
+	$(SIGNOFF) sim $(LEAKAGE) leakage --corner ff,tt --at range=0,1 -j $(JOBS) --out build/signoff/receiver_leakage
 
 # CI
 check: test signoff

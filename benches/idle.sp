@@ -11,15 +11,18 @@ BOUTS idle: active, then three power-downs with the receiver on the outputs, eac
 
 * TIMING
 * Power-down k runs from ts_k for 1 us to the release tr_k at a bit boundary. The wake that follows
-* lasts 1 us (wide) or 4 us (narrow) before the next power-down.
+* lasts 1 us (wide) or 4 us (narrow) before the next power-down. release_phase delays every release
+* by eighths of a bit against the bit stream (make wake_phase_sweep), and every row runs it at 0.
+.param release_phase=0
 .param wake_bits={range > 0.5 ? 160 : 640}
 .param cycle={(160 + wake_bits)*tbit}
 .param ts0={80*tbit}
 .param ts1={ts0 + cycle}
 .param ts2={ts0 + 2*cycle}
-.param tr0={ts0 + 160*tbit}
-.param tr1={ts1 + 160*tbit}
-.param tr2={ts2 + 160*tbit}
+.param release_delay={release_phase*tbit/8}
+.param tr0={ts0 + 160*tbit + release_delay}
+.param tr1={ts1 + 160*tbit + release_delay}
+.param tr2={ts2 + 160*tbit + release_delay}
 .param tstop={ts0 + 3*cycle}
 .param high={vdd - 0.05}
 

@@ -651,6 +651,90 @@ Common-mode step (``make cm_step_check``)
    the wake repair the overshoot was 3.2 to 6.9 %, so the 50 kohm sense and the extraction have
    roughly doubled it.
 
+Wake against the release phase (``make wake_phase_sweep``)
+   The idle bench releases pd at a bit boundary, where the idle pattern 1001 starts, so the filter
+   sees no start-up step. This run delays every release by k/8 of a bit (k = 0 to 7, the deck
+   parameter ``release_phase``, which every row leaves at 0) against the bit stream, at tt, 27 C in
+   both ranges, on the extracted core with the plate ties open in power-down (2026-12-20). Each
+   entry gives the differential and the common-mode wake in ns for receiver case 0 (differential
+   extreme), 1 (common mode near vdd) and 2 (common mode near vss).
+
+   =====  =============  =============  =============  =============  =============  =============
+   Phase  Narrow 0       Narrow 1       Narrow 2       Wide 0         Wide 1         Wide 2
+   =====  =============  =============  =============  =============  =============  =============
+   0      552.9 / 202.9  2.9 / 202.9    652.9 / 302.9  252.8 / 152.8  252.8 / 152.8  202.8 / 202.8
+   1      602.1 / 202.1  2.1 / 202.1    702.1 / 302.1  252.1 / 152.1  252.1 / 152.1  202.1 / 202.1
+   2      651.3 / 201.3  1.3 / 201.3    701.3 / 301.3  201.3 / 151.3  251.3 / 151.3  101.3 / 201.3
+   3      650.5 / 200.5  0.5 / 200.5    700.5 / 300.5  100.5 / 150.5  250.5 / 150.5  200.5 / 200.5
+   4      699.7 / 199.7  499.7 / 199.7  649.7 / 299.7  149.7 / 149.7  199.7 / 149.7  199.7 / 199.7
+   5      698.9 / 198.9  598.9 / 198.9  648.9 / 298.9  198.9 / 148.9  198.9 / 148.9  248.9 / 198.9
+   6      698.2 / 198.2  648.2 / 198.2  648.2 / 298.2  198.2 / 148.2  198.2 / 148.2  248.2 / 198.2
+   7      697.4 / 197.4  647.4 / 197.4  597.4 / 297.4  247.4 / 147.4  147.4 / 147.4  247.4 / 197.4
+   =====  =============  =============  =============  =============  =============  =============
+
+   The ADC keeps its sampling instants, so a later release shortens every figure by 0.78 ns a step,
+   and a figure moves by a whole sample (50 ns) where the start-up step keeps one more sample
+   outside the 5 mV band. The common mode does not notice the phase. In the narrow range the
+   in-phase release is the best case: the worst case reads 652.9 ns at phase 0 and 697.4 to
+   702.1 ns at every other phase, and the differential output of case 1, which never leaves the
+   band at phases 0 to 3, takes 500 to 648 ns from phase 4 on. In the wide range phase 0 is the
+   worst, at 252.8 ns against 199.7 to 252.1 ns. The sign-off's in-phase release therefore reads
+   the narrow wake one sample (49 ns) short at tt and the wide wake not short, and the narrow
+   figure keeps 798 ns to its limit at the worst phase.
+
+   The sleep figures that the idle bench prints move with the phase too, from 0.107 to 0.217 uA,
+   although nothing asleep depends on it. The 200 ns window moves with the release, and at phases 5
+   to 7 one of its ends falls on an edge of the bench ADC's clock, where the supply current spikes
+   to about 80 uA. The window sums the simulator's time points inside it without interpolating its
+   ends, so part of the spike drops out or enters. With interpolated ends the first power-down of
+   the narrow run reads 0.208 to 0.211 uA at phases 0 and 4 to 7. At phase 0 the ends lie 4 ns from
+   the clock edges, so the sign-off figure is not affected.
+
+   The sixteen runs took 42.1 CPU-minutes, about 240 s each in the narrow range and 70 s in the
+   wide range. They were made before the plate ties opened in power-down (see Capacitor plate ties
+   leaking into the outputs), and the wide-range runs were repeated after that change. The table
+   gives the repeat. It reads the same worst case at every phase, and three differential entries
+   had stood one sample (50 ns) away before: 200.5 ns at phase 3 and 99.7 ns at phase 4 for case 0,
+   and 97.4 ns at phase 7 for case 1. The change leaves the narrow range as it was.
+
+Receiver leakage (``make receiver_leakage``)
+   The leakage bench (benches/leakage.sp, configuration benches/leakage.toml) puts BOUTS to sleep as
+   the idle bench does: pd high, bs high and bsb low from the bench supply, range at its level and
+   iref from the bench reference. Two ideal sources stand for the receiver and hold both outputs at
+   0.6 V. The transient enters power-down from active operation at 100 ns and runs to 1 ms, since
+   at tt the floating nodes asleep take about 600 us to settle. The DC current is the mean over the
+   last 100 us, which must lie within 1 % (or 50 pA) of the 100 us before it. The AC runs drive
+   each output alone with the other at AC ground, from their own operating point with pd at its DC
+   level, and that operating point must agree with the transient within 5 % (or 50 pA). The
+   capacitance is Im(I) / (2 pi f V) and the conductance Re(I) / V. The differential figures are for
+   the difference (ip - in) / 2 and for a drive of +-0.5 V between the outputs. A positive current
+   flows into BOUTS.
+
+   The circuit as built, with the plate ties open in power-down, at ff (1.32 V, 85 C) and tt (1.2 V,
+   27 C), on the extracted core (2026-12-20):
+
+   ======  ======  ================================  ====================  ====================
+   Corner  Range   DC current (nA)                   At 1 MHz              At 10 MHz
+                   outp / outn / differential        C (pF) / G (uS)       C (pF) / G (uS)
+   ======  ======  ================================  ====================  ====================
+   ff      narrow  -120.98 / -121.86 / 0.44          5.671 / 24.12         3.714 / 80.90
+   ff      wide    -121.64 / -121.76 / 0.06          5.671 / 24.12         3.714 / 80.89
+   tt      narrow  -0.841 / -0.861 / 0.010           5.760 / 23.77         3.750 / 86.71
+   tt      wide    -0.870 / -0.871 / 0.000           5.760 / 23.77         3.750 / 86.70
+   ======  ======  ================================  ====================  ====================
+
+   The capacitance and conductance columns are for outp, and outn reads within 3 fF and 0.07 uS of
+   it. Between the outputs the receiver sees 3.99 pF with 24.1 uS at 1 MHz and 2.12 pF with 68.6 uS
+   at 10 MHz at ff, and 3.99 pF with 23.4 uS and 2.12 pF with 70.5 uS at tt. At ff the 121 nA flows
+   out of BOUTS, and the supply draws 0.52 to 0.55 uA in the same state. The transient and the
+   operating point agree within 0.6 % (0.7 nA) at ff and within 3.5 % (30 pA) at tt. The
+   differential current stays below 0.5 nA. Its largest reading, 0.44 nA at ff in the narrow range,
+   is 0.02 nA at the operating point. The four runs took 25 CPU-seconds in all.
+
+   The first run, with the plate ties held on by the range pin, read 5670 nA into each output in
+   the wide range at ff and 308 nA at tt, with 7.99 pF and 8.53 pF at 1 MHz (see Capacitor plate
+   ties leaking into the outputs).
+
 CPU time
 --------
 

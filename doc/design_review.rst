@@ -67,8 +67,9 @@ column names the bench, test or run that covers each fault, or says that its cov
      - major
      - Wake is read on the ADC's 20 MHz samples against the mean of the last ten. The idle pattern
        1001 starts in phase with pd at a bit boundary.
-     - ``tests/test_wake.py`` (known settling time, 30 MHz ring), ``benches/idle.sp``. The sweep of
-       eight release phases: pending.
+     - ``tests/test_wake.py`` (known settling time, 30 MHz ring), ``benches/idle.sp``, and
+       ``make wake_phase_sweep``, which releases pd at eight phases of a bit at tt (design notes,
+       Wake against the release phase).
    * - 9
      - Short-channel NMOS power-down switches at 0.65 V could not turn on at ss, -40 C.
      - major
@@ -112,7 +113,9 @@ column names the bench, test or run that covers each fault, or says that its cov
      - Clamping the outputs in power-down would load the receiver on the shared ADC input.
      - major
      - Outputs float in power-down.
-     - Make target for the leakage and capacitance on the ADC input while asleep: pending.
+     - ``make receiver_leakage`` (``benches/leakage.sp``), which holds both outputs at 0.6 V asleep
+       and prints the current into each output and its capacitance at ff, 85 C and tt, 27 C (design
+       notes, Receiver leakage).
    * - 17
      - The noise budget's total was 137 uV rss, not 130.
      - minor
@@ -204,7 +207,8 @@ Its cases are lettered to keep them apart from the plan's.
      - The range switches are gated by NOR(NOT range, pd). The idle bench drives every pin from the
        bench supply and counts each pin's current in ``sleep_current``. The range pin now carries
        0.0007 uA at ff, 85 C.
-     - ``sleep_current`` (``benches/idle.sp``), both ranges, every corner at 85 C.
+     - ``sleep_current`` (``benches/idle.sp``), both ranges, every corner at 85 C, and
+       ``make receiver_leakage``, which reads what flows into the outputs.
    * - g
      - The bench's ideal 10 uA reference drove its pin beyond the thin oxide's limit before vdd was up
        (6.6 V at tt in the startup bench).

@@ -83,6 +83,8 @@ Recorded runs sit outside CI. Their results, failures included, are kept in the 
 | `make crossed` | each block's shortest bench at the crossed corners (ff at 1.08 V, ss with bcs passives, ff with wcs passives) |
 | `make mismatch` | loop, ac and tone benches at tt with ten fixed-seed mismatch samples |
 | `make cm_step_check` | a common-mode step on the extracted core at every corner |
+| `make wake_phase_sweep` | the idle bench at tt with pd released at eight phases of a bit, both ranges |
+| `make receiver_leakage` | BOUTS asleep with both outputs held at 0.6 V: the current into each output and its capacitance at ff and tt |
 
 ## Layout of the repository
 

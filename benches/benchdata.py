@@ -65,6 +65,14 @@ def read_columns(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
+def window_mean(time, values, start, stop):
+    """Mean over [start, stop], with both ends interpolated, so a point just outside weighs nothing."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BenchError(f"window {start:.6g} to {stop:.6g} s lies outside the data")
+    grid = numpy.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(numpy.trapezoid(numpy.interp(grid, time, values), grid) / (stop - start))
+
+
 def adc_instants(start, stop):
     """The ADC's sampling instants, (8k + 8.5) T, that lie in [start, stop]."""
     period = ADC_DECIMATION * BIT_PERIOD

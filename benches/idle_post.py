@@ -31,11 +31,11 @@ def main():
         end = sleeps[index + 1] if index + 1 < len(sleeps) else time[-1]
         differential, common = benchdata.settling_time(columns, release, end)
         wakes.append(max(differential, common))
-        # The window ends before pd starts to fall, so that no pin's edge current enters it
-        window = (time >= release - RELEASE_EDGE - SLEEP_WINDOW) & (time <= release - RELEASE_EDGE)
-        currents.append(-numpy.trapezoid(columns["i(vsup)"][window], time[window]) / SLEEP_WINDOW)
-        pins = {pin: numpy.trapezoid(columns[f"@b.x{pin}.bhigh[i]"][window], time[window]) / SLEEP_WINDOW
-                for pin in PINS}
+        # The window ends before pd starts to fall, so that no pin's edge current enters it. Its ends
+        # are interpolated, since an ADC clock edge lies a few ns outside it.
+        window = (release - RELEASE_EDGE - SLEEP_WINDOW, release - RELEASE_EDGE)
+        currents.append(-benchdata.window_mean(time, columns["i(vsup)"], *window))
+        pins = {pin: benchdata.window_mean(time, columns[f"@b.x{pin}.bhigh[i]"], *window) for pin in PINS}
         vcm = numpy.interp(release + numpy.array([25e-9, 50e-9, 100e-9]), time, columns["v(xdut.xlowpass.vcm)"])
         print(f"power-down {index}, {case}: wake {differential * 1e9:.1f} ns differential, "
               f"{common * 1e9:.1f} ns common mode, sleep {currents[-1] * 1e6:.3f} uA, "

@@ -11,13 +11,6 @@ CURRENT_FLOOR = 50e-12    # A, below which both limits are read as absolute
 FREQUENCIES = (1e6, 10e6)
 
 
-def window_mean(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if numpy.count_nonzero(inside) < 2:
-        raise benchdata.BenchError(f"fewer than two time points between {start * 1e6:.1f} and {stop * 1e6:.1f} us")
-    return numpy.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-
 def close(first, second, fraction):
     return abs(first - second) <= max(fraction * max(abs(first), abs(second)), CURRENT_FLOOR)
 
@@ -44,8 +37,8 @@ def main():
     settled, previous = {}, {}
     for name in ("outp", "outn", "sup"):
         current = -tran[f"i(v{name})"]
-        settled[name] = window_mean(time, current, stop - window, stop)
-        previous[name] = window_mean(time, current, stop - 2 * window, stop - window)
+        settled[name] = benchdata.window_mean(time, current, stop - window, stop)
+        previous[name] = benchdata.window_mean(time, current, stop - 2 * window, stop - window)
         if not close(settled[name], previous[name], DRIFT_LIMIT):
             raise benchdata.BenchError(f"the current into {name} still drifts: {previous[name] * 1e9:.4f} nA, "
                                        f"then {settled[name] * 1e9:.4f} nA")

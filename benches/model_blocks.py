@@ -131,13 +131,6 @@ def _table(folder, name):
 
 # DRIVER
 
-def _average(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise BenchError(f"no driver data between {start:.4g} and {stop:.4g} s")
-    return float(numpy.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
 def _area_delay(time, values, edge, before, after):
     """Area between the ideal step at edge and the waveform, over the step: positive when late."""
     start, stop = edge - 2e-9, edge + BIT_PERIOD
@@ -161,8 +154,8 @@ def driver_terms(folder):
         falls, rises = _edge(4 * cycle + 1), _edge(4 * cycle + 3)
         for side in ("p", "n"):
             wave = columns[f"v(d{side})"]
-            at_fall = _average(time, wave, falls - 2e-9, falls)
-            at_rise = _average(time, wave, rises - 2e-9, rises)
+            at_fall = benchdata.window_mean(time, wave, falls - 2e-9, falls)
+            at_rise = benchdata.window_mean(time, wave, rises - 2e-9, rises)
             if side == "p":
                 high, low = at_fall, at_rise
                 values["fall_p"].append(_area_delay(time, wave, falls, high, low))

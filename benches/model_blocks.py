@@ -12,8 +12,8 @@ from bouts import model
 
 ROOT = Path(__file__).resolve().parent.parent
 BIT_PERIOD = benchdata.BIT_PERIOD
-EDGE_CYCLES = 12           # 1001 cycles in the driver run
-SETTLED_CYCLES = 6         # the last ones, read for levels and edges
+EDGE_CYCLES = 8            # 1001 cycles in the driver run
+SETTLED_CYCLES = 4         # the last ones, read for levels and edges
 EDGE_START = 10e-9         # the bitstream sits at mid-rail before this
 SWEEP = 0.66               # V, differential drive either side of zero
 FIT_SWING = 0.62           # V, output range of the op-amp's polynomial

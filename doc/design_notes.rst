@@ -556,7 +556,7 @@ the driver, network, core and bias of the sign-off netlist (extracted core), in 
 (``benches/lib/model_blocks.spice``), so every analysis sees the same mismatch draw:
 
 * the driver drives the network and core with 1001 cycles, and each side's settled levels and the
-  area delay of its every edge are read over the last six cycles;
+  area delay of its every edge are read over the last four of eight cycles;
 * with the driver floating in power-down, a differential source through the driver's output
   resistance sweeps the filter at DC from -0.66 to +0.66 V (reltol 1e-6), which gives the input that
   the loaded op-amp needs for each output; an AC run gives A(s) = vo/vi of the loaded op-amp, and

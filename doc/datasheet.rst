@@ -7,6 +7,12 @@ under a second-order Butterworth low-pass, differential at 0.6 V common mode. Th
 corner to 1 MHz or 4 MHz. In power-down the outputs float, so the receiver can drive the same ADC
 input during reception.
 
+The bitstream comes from a cyclic on-chip memory. ``python3 -m bouts.build`` writes the patterns: a
+third-order single-bit modulator puts a 0.5 V peak tone on a prime bin of a power-of-two pattern,
+encoded at 0.5 V / vdd for each supply. The product pattern has 2^16 bits (409.6 us) with the tone
+on bin 103 (251.5 kHz), and the ADC reads it at 20 MHz, synchronous with the bit clock, in the middle
+of a bit. Between bursts the memory plays the idle pattern 1001, which carries no tone.
+
 Pins
 ----
 
@@ -39,6 +45,32 @@ Pins
      - differential tone at 0.6 V common mode, wired to the ADC input with no series switch.
        High impedance in power-down.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Reference current into iref
+     - 10 uA, with compliance to vdd
+   * - Bitstream
+     - 160 Mb/s, bs and bsb complementary from 0 to vdd (characterised with 100 ps edges through
+       500 ohm)
+   * - pd and range
+     - static CMOS levels (characterised with 1 ns edges through 1 kohm)
+   * - Load on each output
+     - the ADC's sg13_lv NMOS switch (W = 10 um, L = 0.13 um) and 1 pF cap_cmim to vss, the switch
+       clocked from 0 to 1.65 V at 20 MHz, sampling in the middle of a bit
+   * - Tone
+     - 0.5 V peak differential near 250 kHz, the pattern encoded at 0.5 V / vdd
+
 Operation
 ---------
 
@@ -52,7 +84,7 @@ The low-pass is a fully differential multiple-feedback (Rauch) network with R1 =
 and capacitor is doubled. The added resistor halves are bypassed by long-channel NMOS switches in the
 wide range, and the added capacitors are connected by series switches in the narrow range, so in the
 narrow range no switch carries signal current through a resistor. In the wide range the free plates
-of the switched-out capacitors are tied to vss. The op-amp and CMFB bias is four times higher in the
+of the switched-out capacitors are tied to vss while BOUTS is awake. The op-amp and CMFB bias is four times higher in the
 wide range.
 
 The output common mode is set by a resistive-sense CMFB against vcm, which the bias block makes as a
@@ -75,8 +107,39 @@ the input pair is off. A catch pair on the input pair's tail, gated by the bias 
 tail current from the first-stage nodes and turns the output PMOS on. Awake it carries under 0.1 %
 of the tail.
 
-After pd falls the bias and vcm settle within about 50 ns, and the pattern player starts the idle
-pattern 1001 at the same bit boundary, so the filter sees no start-up step.
+After pd falls the bias and vcm settle within about 50 ns.
+
+Input timing at wake
+   The wake figures hold when the pattern player starts the idle pattern 1001 at the bit boundary at
+   which pd falls (its 50 % point), so that the running sum of the bits has zero mean and the filter
+   sees no start-up step. A release later in the bit costs at most one ADC sample in the narrow range
+   and none in the wide range (tt, 27 C, extracted core, ``make wake_phase_sweep``, 2026-12-20):
+
+   ===============  ======================  ======================
+   pd release       Wake, narrow (ns)       Wake, wide (ns)
+   ===============  ======================  ======================
+   at the boundary  652.9                   252.8
+   1/8 to 7/8 bit   697.4 to 702.1          199.7 to 252.1
+   ===============  ======================  ======================
+
+   Each figure is the worst of the three receiver levels of the idle bench. The ADC keeps its
+   sampling instants while the release moves.
+
+What the receiver sees
+   Asleep, the outputs are high impedance. With both outputs held at 0.6 V by the receiver and the
+   bitstream static, each output draws the current and shows the capacitance below, the same in both
+   ranges within 1 nA and 1 fF (``make receiver_leakage``, extracted core, 2026-12-20). A positive
+   current flows into BOUTS.
+
+   ======================  ==============  ==================  ==================
+   Corner                  DC current      At 1 MHz            At 10 MHz
+   ======================  ==============  ==================  ==================
+   tt, 1.2 V, 27 C         -0.87 nA        5.76 pF, 23.8 uS    3.75 pF, 86.7 uS
+   ff, 1.32 V, 85 C        -122 nA         5.67 pF, 24.1 uS    3.71 pF, 80.9 uS
+   ======================  ==============  ==================  ==================
+
+   Between the two outputs the receiver sees 3.99 pF with 24 uS at 1 MHz and 2.12 pF with 69 to
+   71 uS at 10 MHz, and a differential current below 0.5 nA.
 
 Cells
 -----

@@ -614,8 +614,9 @@ largest asymmetry.
 Agreement with the transistors
    The agreement bench (``benches/agreement_bench.py``) plays the short pattern on the whole circuit
    with the tone bench's own deck and on the model built from the same block runs, and compares the
-   tone amplitude of the continuous output, read at the same four points a bit. At tt the model
-   lies -0.036 dB (narrow) and +0.004 dB (wide) from the transistors (2026-12-20).
+   tone amplitude of the continuous output, read at the same four points a bit. The model lies
+   -0.036 and +0.004 dB from the transistors at tt, -0.041 and +0.003 dB at ss, and -0.029 and
+   +0.008 dB at ff, in the narrow and the wide range (agreement bench, 2026-12-20).
 
    The harmonics of the same runs, in dBc, with the model also run without the op-amp's excess
    input and with ideal driver and op-amp terms (same network):
@@ -637,6 +638,22 @@ Agreement with the transistors
    narrow hd3 by 10 dB to -77.0 dBc, and the transistors read -76.6 dBc, so the model shows the
    op-amp's own distortion where the transistors do. In the wide range it shows 1.6 dB less hd3
    than the transistors. Even orders stay at the pattern's own level in both.
+
+   At the other corners the model reads hd3 as follows (transistors against model, dBc):
+
+   ======  ==============  ==============  ==============
+   Range   tt              ss              ff
+   ======  ==============  ==============  ==============
+   narrow  -76.6 / -77.0   -77.9 / -77.6   -76.8 / -78.9
+   wide    -80.5 / -82.1   -77.7 / -80.2   -89.0 / -95.3
+   ======  ==============  ==============  ==============
+
+   The model takes the op-amp's distortion from a DC sweep, and at the tone's harmonics part of the
+   output stage's error also reaches the input through the Miller capacitors, which the DC sweep
+   does not see. The model therefore reads hd3 up to 2.2 dB low in the narrow range and up to
+   6.3 dB low in the wide one. The SFDR row does not depend on it yet: the largest hd3 of the
+   model's long-pattern runs, -76.9 dBc at ff, would read -74.7 dBc lifted by 2.2 dB, still 3.8 dB
+   below the largest spur of the pattern's own floor there (SFDR 70.9 dBc).
 
 Driver finger fault
    The planted fault ``driver_gate_finger`` draws the p side's gate NMOS with one finger of 3 um

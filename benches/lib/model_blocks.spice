@@ -64,7 +64,6 @@ alter rlinkn = 1m
 alter rdrivep = 1e12
 alter rdriven = 1e12
 tran 10p @EDGE_STOP@ 0 0.2n
-rusage time
 wrdata driver.txt v(dp) v(dn) i(vlinkp) i(vlinkn) v(outp) v(outn)
 
 * Output resistance, high and low side of each, over the last 2 ns of the last two-bit runs
@@ -99,7 +98,6 @@ option reltol=1e-6 vntol=1e-9
 dc vdiff 0 -@SWEEP@ -0.005
 wrdata sweep_low.txt v(outp) v(outn) v(xdut.inp) v(xdut.inn)
 dc vdiff 0 @SWEEP@ 0.005
-rusage time
 wrdata sweep_high.txt v(outp) v(outn) v(xdut.inp) v(xdut.inn)
 option reltol=1e-4 vntol=1e-6
 
@@ -110,14 +108,11 @@ let closed_re = real(v(outp) - v(outn))
 let closed_im = imag(v(outp) - v(outn))
 let unit_re = real(i(vcunit))
 let unit_im = imag(i(vcunit))
-rusage time
 wrdata ac.txt gain_re gain_im closed_re closed_im unit_re unit_im
 
 * NOISE
 noise v(outp,outn) vdiff dec 20 1k 160meg
 setplot previous
-echo plot $curplot
 wrdata noise.txt onoise_spectrum
-rusage time
 
 .endc

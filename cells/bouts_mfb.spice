@@ -16,13 +16,13 @@ XMrbp2 narrow pd narrowpu vdd sg13_lv_pmos w=2u l=0.13u
 * RANGE SWITCH DRIVE
 * The range switches open in power-down as well. With their gates at range the receiver's low
 * level on their channels would draw about 0.8 uA of gate current from the range pin (ff, 1.32 V,
-* 85 C). wide = NOR(rangelow, pd).
-XMwi rangelow range vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMwip rangelow range vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMwn1 wide rangelow vss vss sg13_lv_nmos w=2u l=0.13u
+* 85 C). wide = NOR(rangeb, pd).
+XMrn rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMrp rangeb range vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMwn1 wide rangeb vss vss sg13_lv_nmos w=2u l=0.13u
 XMwn2 wide pd vss vss sg13_lv_nmos w=2u l=0.13u
 XMwp1 widepu pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2   ; 240 um2 of switch gate on within 1 ns at ss
-XMwp2 wide rangelow widepu vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMwp2 wide rangeb widepu vdd sg13_lv_pmos w=16u l=0.13u ng=2
 
 * WAKE CLAMP PULSE
 * C1 and C2 keep whatever the receiver left across them during sleep, and that charge would ring
@@ -30,8 +30,6 @@ XMwp2 wide rangelow widepu vdd sg13_lv_pmos w=16u l=0.13u ng=2
 * and both C2, the idle state of the network, until the core is awake: about 40 ns in the wide
 * range and 90 ns in the narrow range, where the core's bias line charges four times slower. It
 * stays low in sleep, so the receiver sees no load.
-XMrn rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMrp rangeb range vdd vdd sg13_lv_pmos w=1u l=0.13u
 XRdw pd delayw vss rppd w=0.5u l=195u b=0                ; 100k
 XCdw delayw vss cap_cmim w=20u l=20u                     ; 0.6p, about 40 ns to the threshold
 XRdn pd delayn vss rppd w=0.5u l=195u b=0

@@ -94,7 +94,7 @@ Recorded runs sit outside CI. Their results, failures included, are kept in the 
 | `cells/` | one subcircuit a file, hand-written SPICE on sg13_lv MOS, rppd and cap_cmim |
 | `layout/` | the Magic script of the core, the EXTBlock fix-up, the finger merge and the plot script |
 | `benches/` | plain ngspice decks and the Python scripts that read their waveforms |
-| `bouts/` | the encoder, pattern files, spectrum and wake measurements |
+| `bouts/` | the encoder, pattern files, spectrum and wake measurements, and the model of the block's errors |
 | `signoff/` | both sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` with bad patterns, `faults/` with planted faults |
 | `doc/` | datasheet, design review and design notes |

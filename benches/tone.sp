@@ -40,6 +40,10 @@ Xadc outp outn 0 bench_adc
 
 * A 1 ns maximum step left a -65 dBc second harmonic of numerical error in the wide range.
 * 0.5 ns and 0.25 ns agree within 0.3 dB on hd2 and hd3 in both ranges.
+* Most time points lie just after the bit edges, where the default truncation tolerances hold the
+* step at a few picoseconds. These tolerances take 70 % less CPU time and keep the tone and power
+* figures (design notes, CPU time).
+.options klu reltol=1e-3 trtol=20 chgtol=1e-13
 .tran 0.1n {tstop} 0 0.5n
 
 .control

@@ -60,8 +60,9 @@ Srxn rxn outn rxon 0 receiver_switch
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
-* reltol 1e-3 and chgtol 1e-13 keep the wake and sleep figures and take about 60 % less CPU time
-* than reltol 1e-4 (design notes, CPU time). A looser trtol moves the sleep current.
+* reltol 1e-3 took 40 % less CPU time than 1e-4, and KLU with chgtol 1e-13 takes 43 % less again.
+* Both keep the wake and sleep figures (design notes, CPU time). A looser trtol moves the sleep
+* current.
 .options klu reltol=1e-3 chgtol=1e-13
 .tran 0.1n {tstop} 0 1n
 

@@ -667,6 +667,91 @@ The circuit as built
    The model of the next step must therefore come with savings of its own, and the idle and tone
    benches are where they lie.
 
+Tolerances of the tone and idle benches
+   Nearly all of a tone run's time points lay just after the bit edges. A 3.1 us run of the tone at
+   tt, narrow (extracted core, KLU, reltol 1e-4, 2026-12-20) took 55 time points per bit. A third
+   of them lay within 250 ps after an edge, and half of all steps were shorter than 10 ps. The
+   truncation error of small charges held the step there, while between the edges the step sat at
+   its 0.5 ns maximum. Loading the devices took 85 % of the run and the linear solver 9 %, so every
+   saving had to come from fewer time points and iterations.
+
+   The tone bench now runs with ``klu reltol=1e-3 trtol=20 chgtol=1e-13`` and the idle bench with
+   ``klu reltol=1e-3 chgtol=1e-13``. The maximum steps (0.5 ns and 1 ns), the settling length, the
+   start of both runs and the saved vectors did not change. A whole tone run at tt, narrow now has
+   55,571 time points against 134,306.
+
+   Every point below was run before and after the change on the extracted core (tone and idle
+   benches, 2026-12-20), under ``/usr/bin/time`` on ``signoff sim``, while other simulations shared
+   the machine. Each cell holds the figure before and after the change, and CPU is the user time of
+   the run in seconds.
+
+   =================  ==========  ============  ==============  ==============  ==============
+   Tone run           CPU         Amp. (dB)     hd2 (dBc)       hd3 (dBc)       Power (mW)
+   =================  ==========  ============  ==============  ==============  ==============
+   tt, narrow         688 / 184   -0.0675 /     -90.06 /        -76.60 /        0.52790 /
+                                  -0.0675       -90.07          -76.46          0.52663
+   tt, wide           605 / 221   -0.1294 /     -89.53 /        -80.54 /        1.57129 /
+                                  -0.1294       -89.52          -80.60          1.57029
+   ss, narrow         687 / 183   -0.0636 /     -87.15 /        -77.87 /        0.45194 /
+                                  -0.0636       -87.28          -77.84          0.45089
+   ss, wide           697 / 241   -0.1265 /     -90.94 /        -77.73 /        1.37771 /
+                                  -0.1266       -91.00          -77.35          1.37681
+   ff, narrow         698 / 198   -0.0907 /     -102.24 /       -76.76 /        0.60870 /
+                                  -0.0908       -101.96         -76.86          0.60799
+   ff, wide           749 / 215   -0.1385 /     -97.22 /        -88.96 /        1.78259 /
+                                  -0.1385       -99.40          -89.74          1.78228
+   =================  ==========  ============  ==============  ==============  ==============
+
+   The amplitude error (Amp.) moves by 0.0001 dB at most, the power by 0.24 % at most (narrow
+   range), and the tone of the ADC samples by 0.007 dB at most. The largest harmonic, which is the
+   function row's figure, moves by 0.38 dB at most. hd2 and hd3 stay within 0.4 dB except at ff, wide, where
+   hd3 moves by 0.8 dB and hd2 by 2.2 dB.
+
+   At ff, wide both lie 6 dB or more below the largest harmonic (hd5, -82.9 dBc), and there the
+   step sets them. The same run with the new tolerances and a 0.25 ns maximum step reads hd2 at
+   -96.82 and hd3 at -98.58 dBc, 2.6 and 8.8 dB away from the run with 0.5 ns, while hd5 moves by
+   0.11 dB (tone bench, ff, wide, extracted core, 2026-12-20, 276 s). The change of tolerances
+   therefore moves them less than the step does, and the function row's figure by 0.06 dB.
+
+   ==================  ==========  ===========================  ===========================
+   Idle run            CPU         Wake (ns)                    Sleep (uA)
+   ==================  ==========  ===========================  ===========================
+   tt, wide, 85 C      90 / 59     252.9, 252.9, 202.9 /        0.3045, 0.2522, 0.2374 /
+                                   same                         0.3003, 0.2478, 0.2401
+   tt, narrow, 85 C    240 / 148   202.9, 152.9, 652.9 /        0.3062, 0.2432, 0.2269 /
+                                   same                         0.3020, 0.2403, 0.2284
+   ss, wide, -40 C     94 / 59     252.9, 252.9, 202.9 /        0.2285, 0.2180, 0.2036 /
+                                   same                         0.2178, 0.2120, 0.2099
+   ss, narrow, -40 C   312 / 151   952.9, 252.9, 702.9 /        0.2208, 0.2284, 0.1964 /
+                                   same                         0.2090, 0.2223, 0.1932
+   ==================  ==========  ===========================  ===========================
+
+   Every wake figure lands on the same ADC sample, and the sleep currents move by 0.012 uA at most.
+
+   These settings were tried and left out:
+
+   - KLU alone gives the same time points and the same power to seven digits as the default
+     solver, and takes 7 % less CPU time (3.1 us tone run at tt, narrow, with reltol 1e-3 and
+     trtol 40, 52 s against 56 s).
+   - reltol 1e-3 alone halves the CPU time of the same short run (78 s against 155 s, both with
+     KLU).
+   - chgtol 1e-12 took the tone run at tt, narrow to 182 s but moved its power by -0.65 %.
+   - trtol 40 took it to 205 s but moved hd2 from -90.06 to -92.82 dBc.
+   - chgtol 1e-13 without the looser trtol took 205 s at tt, narrow, 249 s at tt, wide and 256 s at
+     ff, wide, where it moved hd2 by 1.4 dB as well.
+   - trtol 20 in the idle bench moved the sleep current of the first power-down from 0.3045 to
+     0.2687 uA (tt, wide, 85 C).
+   - A shorter settling run was not taken. In the runs before the change at tt, the narrow output
+     400 bits after the start still differs from the same point one period later by 93 uV, and the
+     wide output by 41 uV.
+
+   The six tone runs of a sign-off now take 20.7 CPU-minutes on this machine against 68.7, and the
+   twelve idle runs about 20.8 against 36.8, counting each idle run as the mean of the measured runs
+   of its range. Applied to the split of the CI run above, the tone runs fall from 88.5 to about 27
+   CPU-minutes and the idle runs from 62.8 to about 36, so the whole sign-off comes to about 85
+   CPU-minutes. That leaves about 95 for the agreement bench, which costs as much as the tone bench,
+   and the model.
+
 The figures from here on were taken while the benches were shortened, on the schematic of the core
 before its wake repair.
 

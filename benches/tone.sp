@@ -21,7 +21,7 @@ Vrange rangedrv 0 {range*vdd}
 Rrange rangedrv range 1k
 Vpd pddrv 0 0
 Rpd pddrv pd 1k
-Xiref iref bench_iref
+Xiref iref vsup bench_reference
 
 * BITSTREAM
 * Each supply gets the pattern encoded at 0.5 V / vdd
@@ -39,7 +39,9 @@ Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
 * A 1 ns maximum step left a -65 dBc second harmonic of numerical error in the wide range.
-* 0.5 ns and 0.25 ns agree within 0.3 dB on hd2 and hd3 in both ranges.
+* 0.5 ns and 0.25 ns agree within 0.3 dB on hd2 and hd3 in both ranges at tt. At ff in the wide
+* range hd2 and hd3 lie 6 dB and more under hd5 and still move with the step, by up to 9 dB, while
+* the largest harmonic moves by 0.1 dB.
 * Most time points lie just after the bit edges, where the default truncation tolerances hold the
 * step at a few picoseconds. These tolerances take 70 % less CPU time and keep the tone and power
 * figures (design notes, CPU time).

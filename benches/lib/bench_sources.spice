@@ -5,12 +5,6 @@ Rbs bsdrv bs 500
 Rbsb bsbdrv bsb 500
 .ends bench_bits
 
-.subckt bench_iref iref
-Iref 0 iref 10u
-Rref iref 0 10meg
-Cref iref 0 1p
-.ends bench_iref
-
 * The reference current falls to zero as the pin nears the bench supply. With vdd off the pin is
 * high impedance (about 90 nA at 1.2 V, ff, 85 C), and a source without compliance drives it
 * beyond the thin oxide's limit.

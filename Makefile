@@ -12,7 +12,7 @@ PYTHON = $(VENV)/bin/python
 # The benches' post scripts run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot plots plot-ac plot-tone plot-wake plot-sfdr headroom crossed mismatch cm_step_check clean
+.PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot plots plot-ac plot-tone plot-wake plot-sfdr headroom crossed mismatch cm_step_check schematic_figures clean
 
 all: tone-tt
 
@@ -106,6 +106,21 @@ mismatch: patterns extracted
 
 cm_step_check: patterns extracted
 	$(SIGNOFF) sim $(CONFIG) cm_step -j $(JOBS) --corner tt,ss,ff --at range=0,1 --at temp=-40,85 --out build/signoff/cm_step
+
+# SCHEMATIC CORE
+# The rows' benches at the rows' points with the hand-written core in place of its extraction. Each
+# sweep also covers points that some of its rows leave out, so signoff's verdict is ignored and the
+# figures come from each run's own entry in values.csv. The tone sweep, the longest, goes first.
+SCHEMATIC_RUNS = build/signoff/schematic
+SCHEMATIC_SIM = $(SIGNOFF) sim $(CONFIG)
+SCHEMATIC_AT = --schematic -j $(JOBS) --corner tt,ss,ff
+
+schematic_figures: patterns
+	rm -rf $(SCHEMATIC_RUNS)
+	-$(SCHEMATIC_SIM) tone startup $(SCHEMATIC_AT) --at range=0,1 --out $(SCHEMATIC_RUNS)/tone_startup
+	-$(SCHEMATIC_SIM) loop ac idle $(SCHEMATIC_AT) --at range=0,1 --at temp=-40,85 --out $(SCHEMATIC_RUNS)/loop_ac_idle
+	-$(SCHEMATIC_SIM) noise $(SCHEMATIC_AT) --at range=1 --at temp=85 --out $(SCHEMATIC_RUNS)/noise
+	$(PYTHON) benches/schematic_report.py $(SCHEMATIC_RUNS)
 
 # OUTPUT HEADROOM
 # Tone at ss, 85 C, where vcm is highest against the lowest supply. signoff judges every locked tone

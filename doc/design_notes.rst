@@ -633,6 +633,42 @@ Common-mode step (``make cm_step_check``)
    the wake repair the overshoot was 3.2 to 6.9 %, so the 50 kohm sense and the extraction have
    roughly doubled it.
 
+Schematic core (``make schematic_figures``)
+   The loop, ac, noise, startup, idle and tone benches ran at the corners and points of their rows
+   with the core's hand-written schematic (bouts_opamp and bouts_cmfb) in place of its merged
+   extraction (2026-12-20). The driver, the network and the bias are the same schematics as in the
+   sign-off. Each sweep covers both ranges, so signoff's own verdict judges some rows at points they
+   do not hold, and benches/schematic_report.py takes each row's worst figure from the runs that
+   the row covers. The extracted column repeats the CI run of the same day (BOUTS, section Results).
+
+   ===============  ===============  ==================  ==================  ==================  ====================
+   Row              Limit            Schematic           Where               Extracted           Where
+   ===============  ===============  ==================  ==================  ==================  ====================
+   phase_margin     at least 55 deg  81.8 deg            ff, narrow, -40 C   78.0 deg            ff, narrow, -40 C
+   cm_phase_margin  at least 55 deg  60.0 deg            ff, wide, -40 C     59.0 deg            ff, wide, -40 C
+   corner_narrow    0.7 to 1.3 MHz   0.783 to 1.204 MHz  ss, 85 C            0.787 to 1.209 MHz  ss, 85 C
+   corner_wide      2.8 to 5.2 MHz   2.959 to 4.741 MHz  ss, 85 C            2.975 to 4.765 MHz  ss, 85 C
+   noise_wide       at most 150 uV   122.5 uV            ss, 85 C            122.8 uV            ss, 85 C
+   startup          at most 3 us     1.053 us            every run           1.053 us            every corner, narrow
+   wake_wide        at most 400 ns   302.9 ns            ss, -40 and 85 C    302.9 ns            ss, 85 C
+   wake_narrow      at most 1500 ns  1003.0 ns           ss, -40 C           952.9 ns            ss, -40 C
+   sleep_current    at most 2 uA     0.726 uA            ff, wide, 85 C      0.654 uA            ff, wide, 85 C
+   power_wide       at most 3 mW     1.575 mW            tt                  1.571 mW            tt
+   power_narrow     at most 1 mW     0.528 mW            tt                  0.528 mW            tt
+   function_tt      within 0.25 dB   -0.129 dB           tt, wide            -0.129 dB           tt, wide
+   function         at most -60 dBc  -76.5 dBc           ff, narrow          -76.6 dBc           tt, narrow
+   ===============  ===============  ==================  ==================  ==================  ====================
+
+   Every row holds on the schematic core as well. The two cores differ most in the differential
+   phase margin, which the extraction lowers by 3.8 degrees at the same worst point. On the
+   schematic the sleep current reads 11 % higher, the narrow wake ends one ADC sample (50 ns) later
+   and the common-mode margin is 1.0 degree higher. Every other figure lies within 1 % of the
+   extracted one.
+
+   The target took 45 minutes with two runs at a time and 90.0 CPU-minutes (89.7 user). By
+   run-folder time the six tone runs took 57 minutes (521 to 591 s each), the twelve idle runs 27,
+   the startup runs 5.4 and the loop, ac and noise runs 1.
+
 CPU time
 --------
 

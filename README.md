@@ -84,6 +84,7 @@ Recorded runs sit outside CI. Their results, failures included, are kept in the 
 | `make crossed` | each block's shortest bench at the crossed corners (ff at 1.08 V, ss with bcs passives, ff with wcs passives) |
 | `make mismatch` | loop, ac and tone benches at tt with ten fixed-seed mismatch samples |
 | `make cm_step_check` | a common-mode step on the extracted core at every corner |
+| `make schematic_figures` | the loop, ac, noise, startup, idle and tone benches at their rows' points with the core's schematic in place of its extraction, and each row's worst figure (benches/schematic_report.py) |
 
 ## Layout of the repository
 

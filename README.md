@@ -86,6 +86,7 @@ Recorded runs sit outside CI. Their results, failures included, are kept in the 
 | `make cm_step_check` | a common-mode step on the extracted core at every corner |
 | `make wake_phase_sweep` | the idle bench at tt with pd released at eight phases of a bit, both ranges |
 | `make receiver_leakage` | BOUTS asleep with both outputs held at 0.6 V: the current into each output and its capacitance at ff and tt |
+| `make schematic_figures` | the loop, ac, noise, startup, idle and tone benches at their rows' points with the core's schematic in place of its extraction, and each row's worst figure (benches/schematic_report.py) |
 
 ## Layout of the repository
 

@@ -15,12 +15,13 @@ BIT_PERIOD = benchdata.BIT_PERIOD
 EDGE_CYCLES = 8            # 1001 cycles in the driver run
 SETTLED_CYCLES = 4         # the last ones, read for levels and edges
 EDGE_START = 10e-9         # the bitstream sits at mid-rail before this
-SWEEP = 0.66               # V, differential drive either side of zero
+SWEEP = 0.64               # V, differential drive either side of zero
 FIT_SWING = 0.62           # V, output range of the op-amp's polynomial
 FIT_DEGREE = 9
 FIT_RESIDUAL = 2e-6        # V, largest input error of the polynomial against the sweep
 TONE_HZ = 250e3
 UNIT_HZ = 1e6
+SLEW_SPAN = 5e-9
 
 
 # DECK
@@ -38,19 +39,15 @@ def edge_bits():
     return "1001" * EDGE_CYCLES
 
 
-def bit_sources(bits, start):
-    """PWL sources of bit and bitb: mid-rail until start, then the bits with 100 ps edges."""
+def bit_source(bits, start):
+    """PWL source of bit: mid-rail until start, then the bits with 100 ps edges. Its DC value is 1."""
     points = [(0.0, 0.5), (start - 0.1e-9, 0.5), (start, float(bits[0]))]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             edge = start + index * BIT_PERIOD
             points += [(edge, float(bits[index - 1])), (edge + 0.1e-9, float(bits[index]))]
-
-    def source(name, node, invert):
-        pairs = " ".join(f"{time:.12g} {1 - level if invert else level:g}" for time, level in points)
-        return f"{name} {node} 0 PWL({pairs})"
-
-    return "\n".join([source("Vbit", "bit", False), source("Vbitb", "bitb", True)])
+    pairs = " ".join(f"{time:.12g} {level:g}" for time, level in points)
+    return f"Vbit bit 0 dc 1 PWL({pairs})"
 
 
 def _edge(bit):
@@ -68,29 +65,35 @@ def _fill(template, folder, name, fields):
     return path
 
 
-def block_decks(folder):
+def _common():
     vdd = float(benchdata.setting("vdd"))
-    bits = [int(bit) for bit in edge_bits()]
-    last = 4 * (EDGE_CYCLES - 1)
-    common = {
+    return {
         "HEADER": benchdata.setting("header"),
         "NETLIST": benchdata.setting("netlist"),
         "LIB": ROOT / "benches" / "lib",
         "VDD": f"{vdd:g}",
-        "INPUT_CM": f"{vdd / 4 + 0.3:.4f}",
+        "INPUT_CM": f"{(vdd / 2 + benchdata.intended_vcm()) / 2:.4f}",
     }
-    blocks = _fill("model_blocks.spice", folder, "blocks.sp", {
-        **common,
-        "LEVELS": levels_file(folder),
-        "BITS": bit_sources(bits, EDGE_START),
+
+
+def driver_deck(folder):
+    bits = [int(bit) for bit in edge_bits()]
+    return _fill("model_driver.spice", folder, "driver.sp", {
+        **_common(),
+        "BITS": bit_source(bits, EDGE_START),
         "EDGE_STOP": f"{_edge(len(bits)):.12g}",
-        "HIGH_FROM": f"{_edge(last + 1) - 2e-9:.12g}",
-        "HIGH_TO": f"{_edge(last + 1):.12g}",
-        "LOW_FROM": f"{_edge(last + 3) - 2e-9:.12g}",
-        "LOW_TO": f"{_edge(last + 3):.12g}",
+        "VCM": f"{benchdata.intended_vcm():.4f}",
+    })
+
+
+def block_decks(folder, drive_ohm):
+    blocks = _fill("model_blocks.spice", folder, "blocks.sp", {
+        **_common(),
+        "LEVELS": levels_file(folder),
+        "DRIVE_OHM": f"{drive_ohm:.3f}",
         "SWEEP": f"{SWEEP:g}",
     })
-    return blocks, _fill("model_slew.spice", folder, "slew.sp", common)
+    return blocks, _fill("model_slew.spice", folder, "slew.sp", _common())
 
 
 def ngspice(deck, folder):
@@ -109,17 +112,15 @@ def ngspice(deck, folder):
 
 
 def run_blocks(folder):
+    """The driver's deck first, since the network deck drives the filter through its resistance."""
     folder = Path(folder)
-    blocks, slew = block_decks(folder)
-    output = ngspice(blocks, folder)
-    ngspice(slew, folder)
-    match = re.search(r"driver output resistance\s+(\S+)\s+ohm", output)
-    if not match:
-        raise BenchError("the block run printed no driver output resistance")
-    resistance = float(match.group(1))
+    ngspice(driver_deck(folder), folder)
+    driver, resistance = driver_terms(folder)
     if not 30 < resistance < 300:
         raise BenchError(f"driver output resistance {resistance:.1f} ohm is out of range")
-    return resistance
+    for deck in block_decks(folder, resistance):
+        ngspice(deck, folder)
+    return driver, resistance
 
 
 def _table(folder, name):
@@ -142,14 +143,29 @@ def _area_delay(time, values, edge, before, after):
 
 
 def driver_terms(folder):
-    """Levels under load and area delays of each side's edges, from the last cycles of the 1001 run.
+    """Levels under the network's load from the DC run, the output resistance from them, and the
+    area delay of each side's edges over the last cycles of the 1001 run.
 
-    bs high puts dp high and dn low. Each level is read over the last 2 ns of a two-bit run, and
-    each edge against the bench's bit boundary.
+    bs high puts dp high and dn low. The edges are read against the bench's bit boundary, with the
+    levels on either side taken over the last 2 ns of each two-bit run.
     """
+    vdd = float(benchdata.setting("vdd"))
+    levels = _table(folder, "levels.txt")
+    if levels["v-sweep"].size != 2:
+        raise BenchError("the driver's level run does not hold the two states of bs")
+    low, high = 0, 1
+    values = {
+        "high_p": levels["v(dp)"][high], "low_p": levels["v(dp)"][low],
+        "high_n": levels["v(dn)"][low], "low_n": levels["v(dn)"][high],
+    }
+    resistance = numpy.mean([
+        (vdd - values["high_p"]) / levels["i(vloadp)"][high], values["low_p"] / -levels["i(vloadp)"][low],
+        (vdd - values["high_n"]) / levels["i(vloadn)"][low], values["low_n"] / -levels["i(vloadn)"][high],
+    ])
+
     columns = _table(folder, "driver.txt")
     time = columns["time"]
-    values = {key: [] for key in ("high_p", "low_p", "high_n", "low_n", "rise_p", "fall_p", "rise_n", "fall_n")}
+    delays = {key: [] for key in ("rise_p", "fall_p", "rise_n", "fall_n")}
     for cycle in range(EDGE_CYCLES - SETTLED_CYCLES, EDGE_CYCLES):
         falls, rises = _edge(4 * cycle + 1), _edge(4 * cycle + 3)
         for side in ("p", "n"):
@@ -157,16 +173,13 @@ def driver_terms(folder):
             at_fall = benchdata.window_mean(time, wave, falls - 2e-9, falls)
             at_rise = benchdata.window_mean(time, wave, rises - 2e-9, rises)
             if side == "p":
-                high, low = at_fall, at_rise
-                values["fall_p"].append(_area_delay(time, wave, falls, high, low))
-                values["rise_p"].append(_area_delay(time, wave, rises, low, high))
+                delays["fall_p"].append(_area_delay(time, wave, falls, at_fall, at_rise))
+                delays["rise_p"].append(_area_delay(time, wave, rises, at_rise, at_fall))
             else:
-                low, high = at_fall, at_rise
-                values["rise_n"].append(_area_delay(time, wave, falls, low, high))
-                values["fall_n"].append(_area_delay(time, wave, rises, high, low))
-            values[f"high_{side}"].append(high)
-            values[f"low_{side}"].append(low)
-    return model.Driver(**{key: float(numpy.mean(series)) for key, series in values.items()})
+                delays["rise_n"].append(_area_delay(time, wave, falls, at_fall, at_rise))
+                delays["fall_n"].append(_area_delay(time, wave, rises, at_rise, at_fall))
+    values.update({key: float(numpy.mean(series)) for key, series in delays.items()})
+    return model.Driver(**{key: float(value) for key, value in values.items()}), float(resistance)
 
 
 # NETWORK
@@ -257,18 +270,18 @@ def opamp_terms(folder):
 
 
 def _slew(folder):
-    """Steepest output rate of the overdriven copy between 25 % and 75 % of its swing."""
+    """Steepest output rate over 5 ns spans after the input step at 5 ns, in either direction."""
     columns = _table(folder, "slew.txt")
     time = columns["time"]
     output = columns["v(outp)"] - columns["v(outn)"]
-    start, end = output[time < 5e-9][-1], output[-1]
-    if end - start < 0.5:
-        raise BenchError(f"the overdriven core swings only {end - start:.3f} V")
-    inside = (output > start + 0.25 * (end - start)) & (output < start + 0.75 * (end - start))
-    if inside.sum() < 4:
-        raise BenchError("the slew run holds too few points on its ramp")
-    rate = numpy.gradient(output, time)[inside]
-    return float(rate.max())
+    starts = numpy.arange(5e-9, time[-1] - SLEW_SPAN, 0.25e-9)
+    if starts.size < 4:
+        raise BenchError("the slew run is too short")
+    swing = output[-1] - output[time <= 5e-9][-1]
+    if abs(swing) < 0.5:
+        raise BenchError(f"the stepped core moves only {swing:.3f} V")
+    rates = (numpy.interp(starts + SLEW_SPAN, time, output) - numpy.interp(starts, time, output)) / SLEW_SPAN
+    return float(numpy.abs(rates).max())
 
 
 # NOISE
@@ -280,8 +293,7 @@ def noise_terms(folder):
 
 def model_terms(folder, wide):
     folder = Path(folder)
-    drive_ohm = run_blocks(folder)
-    driver = driver_terms(folder)
+    driver, drive_ohm = run_blocks(folder)
     network = network_terms(folder, wide)
     opamp, checks = opamp_terms(folder)
     checks["drive_ohm"] = drive_ohm

@@ -179,80 +179,121 @@ port, and the CMFB mirrors its tail from the op-amp's bias diode, so the bias bl
 Characteristics
 ---------------
 
-All figures come from the CI run of 2026-12-20 in a clean clone (``make check``), with the core
-simulated from its extracted layout and the driver, network and bias from their schematics. Typical
-is tt, 1.2 V, 27 C. The range is the spread over tt, ss and ff at -40 and 85 C where the row asks
-for both.
+Every figure below is the worst over the corners tt, ss and ff (1.2 V, 27 C; 1.08 V, -40 C with wcs
+passives; 1.32 V, 85 C with bcs passives) and over -40 and 85 C where the row asks for both. The
+columns come from three sources:
+
+* Schematic: the core's hand-written schematic, with the driver, network and bias schematics and
+  estimated wire loads (``make schematic_figures``, 2026-12-20).
+* Extracted: the same with the drawn core's capacitance extraction, from the CI run of 2026-12-20
+  (``.ci/run`` in a clean clone). Every locked row is judged on this column or on the model.
+* Model: ``bouts/model.py`` with its terms from block runs of the extracted core at the same corner
+  and mismatch sample (model and agreement benches of the same CI run).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 24 22
+   :widths: 34 16 16 17 17
 
    * - Parameter
-     - Typical
-     - Over the corners
      - Limit
-   * - -3 dB corner, narrow range
-     - 0.952 to 0.981 MHz
-     - 0.787 to 1.209 MHz
-     - 0.7 to 1.3 MHz
-   * - -3 dB corner, wide range
-     - 3.60 to 3.85 MHz
-     - 2.975 to 4.765 MHz
-     - 2.8 to 5.2 MHz
-   * - Tone amplitude against the ideal, short pattern
-     - -0.068 dB narrow, -0.129 dB wide
-     - -0.064 to -0.139 dB
-     - within 0.25 dB at tt
-   * - Largest of hd2 to hd5, short pattern
-     - -76.6 dBc narrow, -79.8 dBc wide
-     - -82.9 to -76.6 dBc
-     - at most -60 dBc
+     - Schematic
+     - Extracted
+     - Model
    * - Differential loop phase margin
-     -
-     - 78.0 to 93.1 deg
      - at least 55 deg
+     - 81.8 deg
+     - 78.0 deg
+     -
    * - Common-mode loop phase margin
-     -
-     - 59.0 to 66.2 deg
      - at least 55 deg
-   * - Output noise, 100 Hz to 4 MHz, wide, 85 C
-     - 121.4 uV
-     - 120.3 to 122.8 uV
+     - 60.0 deg
+     - 59.0 deg
+     -
+   * - -3 dB corner, narrow range
+     - 0.7 to 1.3 MHz
+     - 0.783 to 1.204 MHz
+     - 0.787 to 1.209 MHz
+     -
+   * - -3 dB corner, wide range
+     - 2.8 to 5.2 MHz
+     - 2.959 to 4.741 MHz
+     - 2.975 to 4.765 MHz
+     -
+   * - Output noise, 100 Hz to 4 MHz, wide, 85 C (from .noise)
      - at most 150 uV
-   * - Driver pulse-area asymmetry, abs(mean) + 3 sigma
+     - 122.5 uV
+     - 122.8 uV
+     -
+   * - SFDR of the 2^16-bit pattern at the ADC, narrow, worst sample and phase
+     - at least 66 dBc (stretch 74 dBc)
+     -
+     -
+     - 70.9 dBc
+   * - Tone amplitude against the ideal, short pattern, tt
+     - within 0.25 dB
+     - -0.129 dB
+     - -0.129 dB
+     - -0.126 dB
+   * - Model against transistors, tone amplitude, short pattern
+     - within 0.25 dB
+     -
+     -
+     - -0.041 to +0.008 dB
+   * - Largest of hd2 to hd5, short pattern
+     - at most -60 dBc
+     - -76.5 dBc
+     - -76.6 dBc
+     - -77.0 dBc
+   * - Driver pulse-area asymmetry, abs(mean) + 3 sigma of 30 samples
+     - at most 0.25 %
+     -
      - 0.102 %
      -
-     - at most 0.25 %
-   * - Power, short pattern
-     - 0.528 mW narrow, 1.571 mW wide
+   * - Power, short pattern, tt, narrow / wide
+     - 1 mW / 3 mW
+     - 0.528 / 1.575 mW
+     - 0.528 / 1.571 mW
      -
-     - 1 mW, 3 mW
    * - Power-down current at 85 C, every pin but iref
-     - 0.23 to 0.31 uA
-     - up to 0.65 uA
      - at most 2 uA
+     - 0.726 uA
+     - 0.654 uA
+     -
    * - Wake, narrow range
-     - up to 703 ns
-     - up to 953 ns
      - at most 1500 ns
+     - 1003.0 ns
+     - 952.9 ns
+     -
    * - Wake, wide range
-     - up to 253 ns
-     - up to 303 ns
-     - at most 400 ns
+     - at most 400 ns (stretch 200 ns)
+     - 302.9 ns
+     - 302.9 ns
+     -
    * - Start-up from a 1 us supply ramp
-     - 0.75 to 1.05 us
-     - up to 1.05 us
      - at most 3 us
+     - 1.053 us
+     - 1.053 us
+     -
 
-The wake figures are the worst of three receiver levels left on the outputs during sleep.
+The wake figures are the worst of three receiver levels left on the outputs during sleep. The
+driver asymmetry does not depend on the core, so it was not run on the schematic core. The model
+gives no corner, margin or wake, since it is built for the long pattern's linearity. Its SFDR is
+set at ff by the pattern's own shaped noise: the same network with ideal driver and op-amp reads
+70.3 dBc there, and the model meets the 74 dBc stretch at tt and ss only.
+
+Typical values
+   At tt, 1.2 V, 27 C on the extracted core: -3 dB corner 0.952 to 0.981 MHz (narrow) and 3.60 to
+   3.85 MHz (wide), tone amplitude -0.068 dB (narrow) and -0.129 dB (wide) from the ideal, largest
+   harmonic -76.6 dBc (narrow) and -79.8 dBc (wide), power-down current 0.23 to 0.31 uA at 85 C,
+   wake up to 703 ns (narrow) and 253 ns (wide), SFDR of the model 75.1 to 75.8 dBc over ten
+   samples.
 
 Figures
 -------
 
 ``make plots`` reruns the benches behind these figures and redraws them with
-benches/datasheet_plots.py. Each figure comes from the extracted core with the driver, network and
-bias as schematics.
+benches/datasheet_plots.py. The curves come from the extracted core with the driver, network and
+bias as schematics, and the SFDR from the model built on them.
 
 .. figure:: ac_response.png
 
@@ -267,9 +308,21 @@ bias as schematics.
    Its largest spur lies 63.6 dBc below the tone (same samples), so this pattern is too short to
    show the SFDR of the specification.
 
+.. figure:: sfdr_model.png
+
+   Worst-phase SFDR of the 2^16-bit pattern at the ADC in the narrow range, one point for each of
+   ten mismatch samples at each corner, with the 66 dBc limit and the 74 dBc stretch line (model
+   bench, ``signoff sim signoff/bouts.toml model --corner tt,ss,ff``, run of 2026-12-20).
+
 .. figure:: wake_tt_wide.png
 
    ADC samples after pd falls in the wide range at tt, -40 and 85 C, for the three levels that the
    receiver leaves on the outputs in sleep. Each trace is drawn from its settled value, the mean of
    the last ten samples before the next power-down, and the grey band is the 5 mV within which the
    wake figure counts it as settled (idle bench at tt, runs of 2026-12-20).
+
+.. figure:: bouts_ota_layout.png
+
+   Layout of the core (bouts_ota, 40,980 um2) as layout/bouts_ota.tcl draws it: the common-centroid
+   input pair with its dummies, the halves mirrored about the vertical axis, and the Miller
+   capacitors and nulling resistors placed symmetrically (``make layout-plot``).

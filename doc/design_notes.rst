@@ -552,18 +552,21 @@ Linearity model
 The SFDR row is judged on the model (``bouts/model.py``), since the 2^16-bit pattern lasts 410 us.
 Every run of the model bench (``benches/model_bench.py``) first simulates the blocks at its corner
 and mismatch sample, then plays the long pattern of its supply through the model. The blocks are
-the driver, network, core and bias of the sign-off netlist (extracted core), in one ngspice deck
-(``benches/lib/model_blocks.spice``), so every analysis sees the same mismatch draw:
+those of the sign-off netlist (extracted core), in three short decks under ``benches/lib``:
 
-* the driver drives the network and core with 1001 cycles, and each side's settled levels and the
-  area delay of its every edge are read over the last four of eight cycles;
-* with the driver floating in power-down, a differential source through the driver's output
-  resistance sweeps the filter at DC from -0.66 to +0.66 V (reltol 1e-6), which gives the input that
-  the loaded op-amp needs for each output; an AC run gives A(s) = vo/vi of the loaded op-amp, and
-  .noise the output noise density up to 160 MHz;
-* copies of the network's unit rppd and cap_cmim give the element values, and the range switches'
-  conductance at the operating point gives the bypassed halves in the wide range;
-* a second core, open loop and overdriven, gives the slew rate (``model_slew.spice``).
+* ``model_driver.spice``: the driver loaded by the network, whose core-side nodes are held at their
+  operating levels. A DC run of bs low and high gives each side's levels under that load and the
+  output resistance, and a 200 ns run of 1001 cycles gives the area delay of every edge of each
+  side, read over the last four of eight cycles.
+* ``model_blocks.spice``: network, core, bias and ADC load, with the driver floating in power-down
+  and a differential source through the driver's output resistance. A DC sweep from -0.64 to
+  +0.64 V (reltol 1e-5) gives the input that the loaded op-amp needs for each output, an AC run
+  gives A(s) = vo/vi of the loaded op-amp, and .noise the output noise density up to 160 MHz. All
+  of them run on one netlist, so they see the same mismatch draw. Copies of the network's unit rppd
+  and cap_cmim give the element values, and the range switches' conductance at the operating point
+  gives the bypassed halves in the wide range.
+* ``model_slew.spice``: a second core and bias in an inverting stage of gain one, stepped by 1 V,
+  give the slew rate as the steepest output rate over 5 ns.
 
 The model then reads like its block equations. The driver is an NRZ difference of the two sides'
 levels, and every edge adds its swing times its area delay. The filter is the MFB half circuit with

@@ -50,30 +50,37 @@ def driver_folder(tmp_path, rise_p, fall_p, rise_n, fall_n):
         "time": time,
         "v(dp)": edge_wave(time, bits, 1.19, 0.004, rise_p, fall_p),
         "v(dn)": edge_wave(time, complement, 1.19, 0.004, rise_n, fall_n),
-        "i(vlinkp)": np.zeros(time.size), "i(vlinkn)": np.zeros(time.size),
-        "v(outp)": np.full(time.size, 0.6), "v(outn)": np.full(time.size, 0.6),
+    })
+    # bs low, then high; 30 uA through 100 ohm on the high side and 50 ohm on the low side
+    write_table(tmp_path / "levels.txt", {
+        "v-sweep": np.array([0.0, 1.0]),
+        "v(dp)": np.array([0.0015, 1.197]), "v(dn)": np.array([1.197, 0.0015]),
+        "i(vloadp)": np.array([-30e-6, 30e-6]), "i(vloadn)": np.array([30e-6, -30e-6]),
     })
     return tmp_path
 
 
-def test_driver_edges_are_read_on_their_own_side(tmp_path):
-    driver = model_blocks.driver_terms(driver_folder(tmp_path, 150e-12, 170e-12, 140e-12, 155e-12))
+def test_driver_edges_are_read_on_their_own_side(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    driver, resistance = model_blocks.driver_terms(driver_folder(tmp_path, 150e-12, 170e-12, 140e-12, 155e-12))
     assert driver.rise_p == pytest.approx(150e-12, abs=0.2e-12)
     assert driver.fall_p == pytest.approx(170e-12, abs=0.2e-12)
     assert driver.rise_n == pytest.approx(140e-12, abs=0.2e-12)
     assert driver.fall_n == pytest.approx(155e-12, abs=0.2e-12)
-    assert driver.high_p == pytest.approx(1.19) and driver.low_n == pytest.approx(0.004)
+    assert driver.high_p == pytest.approx(1.197) and driver.low_n == pytest.approx(0.0015)
+    assert resistance == pytest.approx(75.0)
     assert driver.asymmetry == pytest.approx(5e-12, abs=0.4e-12)
 
 
-def test_missing_driver_run_fails(tmp_path):
+def test_missing_driver_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(BenchError, match="missing"):
         model_blocks.driver_terms(tmp_path)
 
 
 # OP-AMP
 
-def opamp_folder(tmp_path, gain, dominant_hz, second_hz, cubic, slew, swing=0.66):
+def opamp_folder(tmp_path, gain, dominant_hz, second_hz, cubic, slew, swing=0.64):
     output = np.arange(-swing, swing + 1e-9, 0.005)
     needed = output / gain + cubic * output**3 + 1e-3
     low, high = output <= 0, output >= 0

@@ -1,4 +1,4 @@
-BOUTS model terms: driver edges, loaded op-amp, noise and element values at one corner and sample
+BOUTS model terms: loaded op-amp, noise and element values at one corner and sample
 .include @HEADER@
 .include @NETLIST@
 .include @LEVELS@
@@ -13,32 +13,23 @@ Vdriverpd driverpd 0 {vdd}
 Xiref iref vdd bench_reference
 Vclk clk 0 1.65                                      ; ADC switches held closed
 
-* BITSTREAM
-* Mid-rail at the operating point, so the driver starts with no differential drive
-@BITS@
-Xbits bit bitb bs bsb vdd bench_bits
-
 * CIRCUIT
-* Every analysis below runs on this one netlist, so all of them see the same mismatch draw.
-Xdriver vdd 0 bs bsb driverpd dp dn bouts_driver
-Cwdp dp 0 30f
-Cwdn dn 0 30f
-Vlinkp dp dplink 0
-Vlinkn dn dnlink 0
-Rlinkp dplink fp 1e12                                ; closed for the driver run only
-Rlinkn dnlink fn 1e12
+* The driver floats in power-down, so the network still sees its output capacitance
+Xdriver vdd 0 vdd 0 driverpd fp fn bouts_driver
+Cwdp fp 0 30f
+Cwdn fn 0 30f
 Xdut vdd 0 fp fn range pd iref outp outn bouts_lowpass
 Xadcp outp clk 0 adc_load
 Xadcn outn clk 0 adc_load
 
 * DIFFERENTIAL DRIVE
-* Through the driver's output resistance, set from the driver run
+* Through the driver's output resistance from its own level run
 Vcm cm 0 {vdd/2}
 Vdiff diff 0 dc 0 ac 1
 Edp fpsource cm diff 0 0.5
 Edn fnsource cm diff 0 -0.5
-Rdrivep fpsource fp 100
-Rdriven fnsource fn 100
+Rdrivep fpsource fp @DRIVE_OHM@
+Rdriven fnsource fn @DRIVE_OHM@
 
 * ELEMENT VALUES
 * The network's unit resistors and capacitor, biased near the 0.6 V of its nodes
@@ -56,34 +47,7 @@ XCunit cunita cunitb cap_cmim w=43.3u l=43.3u
 set wr_singlescale
 set wr_vecnames
 
-* DRIVER RUN
-* The driver drives the network and core, bench drive open
-alter vdriverpd dc = 0
-alter rlinkp = 1m
-alter rlinkn = 1m
-alter rdrivep = 1e12
-alter rdriven = 1e12
-tran 10p @EDGE_STOP@ 0 0.2n
-wrdata driver.txt v(dp) v(dn) i(vlinkp) i(vlinkn) v(outp) v(outn)
-
-* Output resistance, high and low side of each, over the last 2 ns of the last two-bit runs
-meas tran high_p avg v(dp) from=@HIGH_FROM@ to=@HIGH_TO@
-meas tran high_p_current avg i(vlinkp) from=@HIGH_FROM@ to=@HIGH_TO@
-meas tran low_n avg v(dn) from=@HIGH_FROM@ to=@HIGH_TO@
-meas tran low_n_current avg i(vlinkn) from=@HIGH_FROM@ to=@HIGH_TO@
-meas tran low_p avg v(dp) from=@LOW_FROM@ to=@LOW_TO@
-meas tran low_p_current avg i(vlinkp) from=@LOW_FROM@ to=@LOW_TO@
-meas tran high_n avg v(dn) from=@LOW_FROM@ to=@LOW_TO@
-meas tran high_n_current avg i(vlinkn) from=@LOW_FROM@ to=@LOW_TO@
-let drive_ohm = ((@VDD@ - high_p)/high_p_current - low_p/low_p_current + (@VDD@ - high_n)/high_n_current - low_n/low_n_current)/4
-echo "driver output resistance $&drive_ohm ohm"
-
 * OPERATING POINT AND ELEMENTS
-alter vdriverpd dc = @VDD@
-alter rlinkp = 1e12
-alter rlinkn = 1e12
-alter rdrivep = $&drive_ohm
-alter rdriven = $&drive_ohm
 op
 let g_s1 = @n.xdut.xmfb.xs1p.nsg13_lv_nmos[gds]
 let g_s2 = @n.xdut.xmfb.xs2p.nsg13_lv_nmos[gds]
@@ -94,10 +58,10 @@ wrdata operating.txt v(outp) v(outn) v(xdut.vcm) v(xdut.inp) v(xdut.inn) i(vrlon
 * LOADED OP-AMP
 * Tight tolerances, since the op-amp's input moves by microvolts. Each half starts from the
 * operating point at zero drive.
-option reltol=1e-6 vntol=1e-9
-dc vdiff 0 -@SWEEP@ -0.005
+option reltol=1e-5 vntol=1e-9
+dc vdiff 0 -@SWEEP@ -0.01
 wrdata sweep_low.txt v(outp) v(outn) v(xdut.inp) v(xdut.inn)
-dc vdiff 0 @SWEEP@ 0.005
+dc vdiff 0 @SWEEP@ 0.01
 wrdata sweep_high.txt v(outp) v(outn) v(xdut.inp) v(xdut.inn)
 option reltol=1e-4 vntol=1e-6
 

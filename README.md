@@ -34,9 +34,9 @@ both sides and cancels in the differential pulse area. Only the mismatch between
 | corner_wide | 2.8 to 5.2 MHz | 2.975 to 4.765 MHz | 0.175 MHz | ss, 85 C | extracted | met |
 | edge_asymmetry | within 0.25 % | 0.102 % | 0.148 % | tt, 30 mismatch samples | extracted | met |
 | noise_wide | at most 150 uV | 122.8 uV | 27.2 uV | ss, 85 C | extracted | met |
-| sfdr | at least 66 dBc | none | | | model | pending, no model yet |
-| sfdr_stretch | at least 74 dBc | none | | | model | pending (stretch) |
-| model_agreement | within 0.25 dB | none | | | model | pending, no model yet |
+| sfdr | at least 66 dBc | 70.9 dBc | 4.9 dB | ff, sample 5 of 10 | model | met |
+| sfdr_stretch | at least 74 dBc | 70.9 dBc | -3.1 dB | ff, sample 5 of 10 | model | not met (stretch) |
+| model_agreement | within 0.25 dB | -0.041 to +0.008 dB | 0.209 dB | ss, narrow | model against extracted | met |
 | power_wide | at most 3 mW | 1.571 mW | 1.43 mW | tt | extracted | met |
 | power_narrow | at most 1 mW | 0.528 mW | 0.472 mW | tt | extracted | met |
 | sleep_current | at most 2 uA | 0.654 uA | 1.35 uA | ff, wide, 85 C | extracted | met |
@@ -53,9 +53,11 @@ wake_narrow and noise_wide) therefore run on the extraction, and so do the rows 
 transistors. The core's own configuration, signoff/bouts_ota.toml, runs DRC, LVS and extraction of
 the drawn core and holds its phase_margin row on Magic's extraction. signoff's report words the
 main configuration's rows as met "on the schematic", because the driver, network and bias are
-schematics, although the core in every one of those runs is the extraction. No model exists yet. Every row
-that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and
-CI prints that list.
+schematics, although the core in every one of those runs is the extraction. The SFDR rows are
+judged on the model (bouts/model.py), whose terms come from block runs of the same netlists at each
+corner and mismatch sample, and the agreement row holds it to the whole circuit on the short
+pattern. The datasheet (doc/datasheet.rst) gives the schematic core's figures beside these. The
+stretch rows are printed and gate nothing. `signoff/pending`, which CI prints, lists no open item.
 
 ## Set-up
 

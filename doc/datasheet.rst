@@ -11,7 +11,8 @@ The bitstream comes from a cyclic on-chip memory. ``python3 -m bouts.build`` wri
 third-order single-bit modulator puts a 0.5 V peak tone on a prime bin of a power-of-two pattern,
 encoded at 0.5 V / vdd for each supply. The product pattern has 2^16 bits (409.6 us) with the tone
 on bin 103 (251.5 kHz), and the ADC reads it at 20 MHz, synchronous with the bit clock, in the middle
-of a bit. Between bursts the memory plays the idle pattern 1001, which carries no tone.
+of a bit. From each wake until the tone starts the memory plays the idle pattern 1001, which is
+mid-scale and carries no tone.
 
 Pins
 ----
@@ -84,8 +85,8 @@ The low-pass is a fully differential multiple-feedback (Rauch) network with R1 =
 and capacitor is doubled. The added resistor halves are bypassed by long-channel NMOS switches in the
 wide range, and the added capacitors are connected by series switches in the narrow range, so in the
 narrow range no switch carries signal current through a resistor. In the wide range the free plates
-of the switched-out capacitors are tied to vss while BOUTS is awake. The op-amp and CMFB bias is four times higher in the
-wide range.
+of the switched-out capacitors are tied to vss while BOUTS is awake. The op-amp and CMFB bias is
+four times higher in the wide range.
 
 The output common mode is set by a resistive-sense CMFB against vcm, which the bias block makes as a
 mirrored current into an rppd resistor. vcm therefore follows the resistor corner by about 10 %.
@@ -186,7 +187,8 @@ columns come from three sources:
 * Schematic: the core's hand-written schematic, with the driver, network and bias schematics and
   estimated wire loads (``make schematic_figures``, 2026-12-20).
 * Extracted: the same with the drawn core's capacitance extraction, from the CI run of 2026-12-20
-  (``.ci/run`` in a clean clone). Every locked row is judged on this column or on the model.
+  on commit c2a2ae3 (``.ci/run`` in a clean clone). Every locked row is judged on this column or on
+  the model.
 * Model: ``bouts/model.py`` with its terms from block runs of the extracted core at the same corner
   and mismatch sample (model and agreement benches of the same CI run).
 
@@ -228,36 +230,36 @@ columns come from three sources:
      - at least 66 dBc (stretch 74 dBc)
      -
      -
-     - 70.9 dBc
+     - 71.0 dBc
    * - Tone amplitude against the ideal, short pattern, tt
      - within 0.25 dB
      - -0.129 dB
      - -0.129 dB
-     - -0.126 dB
+     - -0.107 dB
    * - Model against transistors, tone amplitude, short pattern
      - within 0.25 dB
      -
      -
-     - -0.041 to +0.008 dB
+     - -0.029 to +0.029 dB
    * - Largest of hd2 to hd5, short pattern
      - at most -60 dBc
      - -76.5 dBc
-     - -76.6 dBc
+     - -76.5 dBc
      - -77.0 dBc
    * - Driver pulse-area asymmetry, abs(mean) + 3 sigma of 30 samples
      - at most 0.25 %
      -
-     - 0.102 %
+     - 0.090 %
      -
    * - Power, short pattern, tt, narrow / wide
      - 1 mW / 3 mW
      - 0.528 / 1.575 mW
-     - 0.528 / 1.571 mW
+     - 0.527 / 1.570 mW
      -
    * - Power-down current at 85 C, every pin but iref
      - at most 2 uA
      - 0.726 uA
-     - 0.654 uA
+     - 0.636 uA
      -
    * - Wake, narrow range
      - at most 1500 ns
@@ -279,14 +281,16 @@ The wake figures are the worst of three receiver levels left on the outputs duri
 driver asymmetry does not depend on the core, so it was not run on the schematic core. The model
 gives no corner, margin or wake, since it is built for the long pattern's linearity. Its SFDR is
 set at ff by the pattern's own shaped noise: the same network with ideal driver and op-amp reads
-70.3 dBc there, and the model meets the 74 dBc stretch at tt and ss only.
+70.35 dBc there, and the model meets the 74 dBc stretch at tt and ss only. The schematic column
+was run before the plate ties of the switched-out capacitors opened in power-down (0.003 to 0.031 uA
+of power-down current) and before the tone and idle benches took their present solver tolerances.
 
 Typical values
    At tt, 1.2 V, 27 C on the extracted core: -3 dB corner 0.952 to 0.981 MHz (narrow) and 3.60 to
    3.85 MHz (wide), tone amplitude -0.068 dB (narrow) and -0.129 dB (wide) from the ideal, largest
-   harmonic -76.6 dBc (narrow) and -79.8 dBc (wide), power-down current 0.23 to 0.31 uA at 85 C,
-   wake up to 703 ns (narrow) and 253 ns (wide), SFDR of the model 75.1 to 75.8 dBc over ten
-   samples.
+   harmonic -76.5 dBc (narrow) and -79.7 dBc (wide), power-down current 0.23 to 0.30 uA at 85 C,
+   wake up to 703 ns (narrow) and 253 ns (wide), and an SFDR of 75.1 to 75.8 dBc on the model over
+   ten samples.
 
 Figures
 -------
@@ -312,7 +316,7 @@ bias as schematics, and the SFDR from the model built on them.
 
    Worst-phase SFDR of the 2^16-bit pattern at the ADC in the narrow range, one point for each of
    ten mismatch samples at each corner, with the 66 dBc limit and the 74 dBc stretch line (model
-   bench, ``signoff sim signoff/bouts.toml model --corner tt,ss,ff``, run of 2026-12-20).
+   bench in the CI run of 2026-12-20).
 
 .. figure:: wake_tt_wide.png
 

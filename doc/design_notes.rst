@@ -578,68 +578,70 @@ Gaussian sequence seeded by the sample and shaped to the .noise density, added t
 samples. The ADC takes every eighth mid-bit sample at each of the eight phases, and the SFDR is read
 over 0 to 10 MHz with no window at the worst phase.
 
-Model terms in the narrow range, sample 1 (model bench, 2026-12-20, extracted core):
+Model terms in the narrow range, sample 1 (model bench in the CI run of 2026-12-20, extracted core):
 
 ======  ===========  ========================  ====  ===========  ===========  ==========  ========
 Corner  Driver Ron   Rise/fall p, n (ps)       A0    Poles        Unity gain   Slew        Corner
 ======  ===========  ========================  ====  ===========  ===========  ==========  ========
-tt      101.0 ohm    147.1/149.5, 147.9/150.0  230   114 kHz,     40.8 MHz,    13.8 V/us   0.997
-                                                     23.1 MHz     -150 deg                 MHz
-ss      122.0 ohm    183.5/186.2, 184.1/187.2  294   93 kHz,      43.9 MHz,    11.2 V/us   0.833
-                                                     29.3 MHz     -146 deg                 MHz
-ff      90.3 ohm     129.6/130.1, 130.3/130.2  179   144 kHz,     38.3 MHz,    16.4 V/us   1.217
-                                                     19.6 MHz     -153 deg                 MHz
+tt      100.9 ohm    147.2/149.6, 147.9/149.9  222   113 kHz,     39.1 MHz,    15.7 V/us   0.998
+                                                     22.3 MHz     -150 deg                 MHz
+ss      121.9 ohm    183.5/186.0, 183.9/187.2  287   91 kHz,      42.2 MHz,    15.2 V/us   0.833
+                                                     28.2 MHz     -146 deg                 MHz
+ff      90.3 ohm     129.7/130.2, 130.2/130.1  172   144 kHz,     36.8 MHz,    16.8 V/us   1.217
+                                                     19.0 MHz     -153 deg                 MHz
 ======  ===========  ========================  ====  ===========  ===========  ==========  ========
 
-The corner is that of the network with an ideal op-amp. The op-amp's input beyond vo/A0 moves by
--60 and +66 uV between zero and -0.5 and +0.5 V of output at tt, mostly cubic, from the output stage.
+The corner is that of the network with an ideal op-amp. At tt the op-amp's input beyond vo/A0 moves
+by -65 and +76 uV between zero and -0.5 and +0.5 V of output, mostly cubic from the output stage,
+with an even part from the sample's mismatch. The ninth-order fit holds every sweep of the CI run
+within 0.16 uV.
 
-SFDR (``signoff sim signoff/bouts.toml model --corner tt,ss,ff``, ten samples a corner, 2026-12-20):
+SFDR (CI run of 2026-12-20, ten samples a corner):
 
-======  ===============  ===========================  ==============================
+======  ===============  ============================  =============================
 Corner  SFDR (dBc)       hd2 of the continuous output  hd3 of the continuous output
-======  ===============  ===========================  ==============================
-tt      75.1 to 75.8     -79.2 to -105.1 dBc          -79.0 to -80.6 dBc
-ss      75.6 to 79.2     -77.1 to -104.4 dBc          -79.0 to -80.7 dBc
-ff      70.9 to 71.4     -81.9 to -109.0 dBc          -76.9 to -79.0 dBc
-======  ===============  ===========================  ==============================
+======  ===============  ============================  =============================
+tt      75.1 to 75.8     -88.2 to -113.9 dBc           -78.9 to -80.7 dBc
+ss      78.2 to 79.0     -80.9 to -103.4 dBc           -79.5 to -80.6 dBc
+ff      71.0 to 71.5     -85.1 to -102.4 dBc           -76.7 to -79.2 dBc
+======  ===============  ============================  =============================
 
-The worst figure, 70.9 dBc at ff (sample 5, phase 2), is set by the pattern's own shaped noise
-folded into the band. With ideal driver and op-amp terms the same network gives 70.3 dBc, and
-without the noise sequence the model reads 71.1 dBc, so circuit noise costs 0.24 dB. The real
+The worst figure, 70.96 dBc at ff (sample 6, phase 2), is set by the pattern's own shaped noise
+folded into the band. With ideal driver and op-amp terms the same network gives 70.35 dBc, and
+without the noise sequence the model reads 71.10 dBc, so circuit noise costs 0.15 dB. The real
 op-amp's bandwidth filters some of the folded noise, which is why the model reads better than the
 ideal terms. The stretch row's 74 dBc is therefore out of reach at ff with this 2^16-bit pattern, as
 the plan's review found, while tt and ss meet it. The driver's lone-pulse asymmetry in these runs
-lies between -0.061 and +0.052 % of a bit. hd2 comes from that asymmetry and from the even order of
-the core's mismatch together, so the largest (-77.1 dBc, ss, sample 9) is not the sample with the
-largest asymmetry.
+lies between -0.066 and +0.050 % of a bit, and the largest hd2 (-80.9 dBc, ss, sample 10) comes
+with the largest asymmetry. hd2 of the other samples comes from the asymmetry and the even order of
+the core's mismatch together.
 
 Agreement with the transistors
    The agreement bench (``benches/agreement_bench.py``) plays the short pattern on the whole circuit
    with the tone bench's own deck and on the model built from the same block runs, and compares the
    tone amplitude of the continuous output, read at the same four points a bit. The model lies
-   -0.036 and +0.004 dB from the transistors at tt, -0.041 and +0.003 dB at ss, and -0.029 and
-   +0.008 dB at ff, in the narrow and the wide range (agreement bench, 2026-12-20).
+   -0.026 and +0.022 dB from the transistors at tt, -0.029 and +0.029 dB at ss, and -0.019 and
+   +0.024 dB at ff, in the narrow and the wide range (CI run of 2026-12-20).
 
-   The harmonics of the same runs, in dBc, with the model also run without the op-amp's excess
+   The harmonics of the runs at tt, in dBc, with the model also run without the op-amp's excess
    input and with ideal driver and op-amp terms (same network):
 
    ======  =====  ===========  =====  ================  ============
    Range   Order  Transistors  Model  Op-amp linear     Ideal terms
    ======  =====  ===========  =====  ================  ============
    narrow  2      -90.1        -90.3  -90.3             -90.3
-   narrow  3      -76.6        -77.0  -87.4             -87.3
+   narrow  3      -76.5        -77.0  -87.4             -87.3
    narrow  4      -86.1        -86.3  -86.3             -86.0
-   narrow  5      -84.8        -84.4  -84.3             -83.9
+   narrow  5      -84.7        -84.4  -84.3             -83.9
    wide    2      -89.5        -90.1  -90.1             -90.1
-   wide    3      -80.5        -82.1  -86.4             -86.4
-   wide    4      -84.3        -83.5  -83.5             -83.6
-   wide    5      -79.8        -79.3  -79.3             -79.3
+   wide    3      -80.6        -82.1  -86.4             -86.4
+   wide    4      -84.2        -83.5  -83.5             -83.6
+   wide    5      -79.7        -79.3  -79.3             -79.3
    ======  =====  ===========  =====  ================  ============
 
    The short pattern carries harmonics of its own near -86 dBc. The op-amp's distortion lifts the
-   narrow hd3 by 10 dB to -77.0 dBc, and the transistors read -76.6 dBc, so the model shows the
-   op-amp's own distortion where the transistors do. In the wide range it shows 1.6 dB less hd3
+   narrow hd3 by 10 dB to -77.0 dBc, and the transistors read -76.5 dBc, so the model shows the
+   op-amp's own distortion where the transistors do. In the wide range it shows 1.5 dB less hd3
    than the transistors. Even orders stay at the pattern's own level in both.
 
    At the other corners the model reads hd3 as follows (transistors against model, dBc):
@@ -647,26 +649,26 @@ Agreement with the transistors
    ======  ==============  ==============  ==============
    Range   tt              ss              ff
    ======  ==============  ==============  ==============
-   narrow  -76.6 / -77.0   -77.9 / -77.6   -76.8 / -78.9
-   wide    -80.5 / -82.1   -77.7 / -80.2   -89.0 / -95.3
+   narrow  -76.5 / -77.0   -77.8 / -77.6   -76.9 / -78.9
+   wide    -80.6 / -82.1   -77.4 / -80.1   -89.7 / -95.2
    ======  ==============  ==============  ==============
 
    The model takes the op-amp's distortion from a DC sweep, and at the tone's harmonics part of the
    output stage's error also reaches the input through the Miller capacitors, which the DC sweep
-   does not see. The model therefore reads hd3 up to 2.2 dB low in the narrow range and up to
-   6.3 dB low in the wide one. The SFDR row does not depend on it yet: the largest hd3 of the
-   model's long-pattern runs, -76.9 dBc at ff, would read -74.7 dBc lifted by 2.2 dB, still 3.8 dB
-   below the largest spur of the pattern's own floor there (SFDR 70.9 dBc).
+   does not see. The model therefore reads hd3 up to 2.0 dB low in the narrow range and up to
+   5.5 dB low in the wide one. The SFDR row does not depend on it yet: the largest hd3 of the
+   model's long-pattern runs, -76.7 dBc at ff, would read -74.7 dBc lifted by 2.0 dB, still 3.7 dB
+   below the largest spur of the pattern's own floor there (SFDR 70.96 dBc).
 
 Driver finger fault
    The planted fault ``driver_gate_finger`` draws the p side's gate NMOS with one finger of 3 um
-   instead of two. A run of the model bench on the patched driver (scratch configuration, two
-   samples at ss and ff, 2026-12-20) read p-side rise and fall area delays of 215.8 and 182.2 ps
-   against 184.1 and 186.9 ps on the n side at ss, a lone-pulse asymmetry of -0.58 % of a bit, and
-   an SFDR of 64.1 and 64.4 dBc, below the 66 dBc limit. At ff it read 69.9 to 70.7 dBc and at tt
-   (sample 1) 67.6 dBc. Two other slips were tried first and are not caught by the SFDR row: the p
-   side's output PMOS with a finger fewer (75.6 dBc at tt) and the p side's gate enable NMOS with
-   one finger instead of four (69.8 dBc at tt).
+   instead of two. In the CI run of 2026-12-20 every ss sample fell below the 66 dBc limit (62.8 to
+   65.2 dBc), while tt read 66.5 to 68.4 dBc and ff 69.0 to 71.3 dBc. A scratch
+   run of the model bench on the patched driver before that (two samples at ss) read p-side rise and
+   fall area delays of 215.8 and 182.2 ps against 184.1 and 186.9 ps on the n side, a lone-pulse
+   asymmetry of -0.58 % of a bit. Two other slips were tried first and are not caught by the SFDR
+   row: the p side's output PMOS with a finger fewer (75.6 dBc at tt) and the p side's gate enable
+   NMOS with one finger instead of four (69.8 dBc at tt).
 
 Simplifications
    The model is differential only. Mismatch between the network's halves and the series resistance
@@ -788,7 +790,7 @@ Wake against the release phase (``make wake_phase_sweep``)
    entry gives the differential and the common-mode wake in ns for receiver case 0 (differential
    extreme), 1 (common mode near vdd) and 2 (common mode near vss).
 
-   =====  =============  =============  =============  =============  =============  ======
+   =====  =============  =============  =============  =============  =============  =============
    Phase  Narrow 0       Narrow 1       Narrow 2       Wide 0         Wide 1         Wide 2
    =====  =============  =============  =============  =============  =============  =============
    0      552.9 / 202.9  2.9 / 202.9    652.9 / 302.9  252.8 / 152.8  252.8 / 152.8  202.8 / 202.8
@@ -903,7 +905,37 @@ Schematic core (``make schematic_figures``)
 CPU time
 --------
 
-The circuit as built
+With the model and agreement benches
+   The CI run of 2026-12-20 in a clean clone (``.ci/run`` under ``/usr/bin/time``, eight cores,
+   nothing else running) took 1,427 s of wall time and 138.8 CPU-minutes (137.3 user, 1.5 system)
+   for everything that CI does: the layout and both extractions, the tests, and both configurations
+   whole with their planted faults. That is within the 180 CPU-minutes, and on two cores it comes
+   to about 70 minutes. The run folders of the main configuration split the time as below (wall
+   time of each run, eight runs at a time on the eight cores).
+
+   =========  ====  ========  ==========
+   Bench      Runs  Each (s)  Sum (min)
+   =========  ====  ========  ==========
+   idle       12    152       30.3
+   agreement  6     295       29.5
+   tone       6     252       25.2
+   asym       30    25        12.4
+   model      30    21        10.3
+   startup    6     86        8.6
+   loop       12    10        2.0
+   ac         12    3         0.6
+   noise      3     4         0.2
+   =========  ====  ========  ==========
+
+   The main configuration's spec check took 1,062 s of wall time and its two planted faults 150 s.
+   The driver fault reruns the 30 model runs and the Miller fault the 12 loop runs on a rebuilt
+   extraction. The core's configuration took 88 s for its loop runs and 40 s for DRC, LVS and
+   extraction. A model run takes about 21 CPU-seconds: 4 s for the driver deck, 6 to 11 s for the
+   network deck, 3 s for the slew deck and 5 s for the model on the long pattern with its Python
+   start. An agreement run takes one tone run and one model run. The tone and idle savings below
+   paid for both benches.
+
+The circuit before the model
    Both configurations were run whole once more on the committed circuit, in the clean clone of
    the CI run, under ``time`` (2026-12-20, eight cores, the main configuration with eight runs at a
    time, then the core's). They took 29.4 minutes of wall time and 173.9 CPU-minutes (173.1 user,

@@ -94,7 +94,7 @@ column names the bench, test or run that covers each fault, or says that its cov
        worst-phase floor at 1.2 MHz.
      - Encoder selection in ``bouts/encoder.py``. ``tests/test_model.py`` holds the model with ideal
        circuit terms to a direct FFT of the pattern through the ideal filter, within 0.5 dB at each of
-       the eight phases. The ``sfdr`` row (``benches/model_bench.py``) reads 70.9 dBc at worst, at ff.
+       the eight phases. The ``sfdr`` row (``benches/model_bench.py``) reads 71.0 dBc at worst, at ff.
    * - 13
      - Power-down leakage at ff, 1.32 V, 85 C through output clamps into the vcm resistor.
      - major
@@ -147,7 +147,7 @@ column names the bench, test or run that covers each fault, or says that its cov
      - The model takes the loaded op-amp's input against its output from a DC sweep of the core in its
        own filter at each corner and sample. Its harmonics are printed beside those of the same
        short-pattern transient on the transistors.
-     - ``benches/agreement_bench.py``. At tt the narrow hd3 reads -77.0 dBc on the model and -76.6 dBc
+     - ``benches/agreement_bench.py``. At tt the narrow hd3 reads -77.0 dBc on the model and -76.5 dBc
        on the transistors, against -87.4 dBc with the op-amp's excess input left out (design notes,
        Linearity model).
 

@@ -32,18 +32,18 @@ both sides and cancels in the differential pulse area. Only the mismatch between
 | startup | at most 3 us | 1.053 us | 1.95 us | every corner, narrow | extracted | met |
 | corner_narrow | 0.7 to 1.3 MHz | 0.787 to 1.209 MHz | 0.087 MHz | ss, 85 C | extracted | met |
 | corner_wide | 2.8 to 5.2 MHz | 2.975 to 4.765 MHz | 0.175 MHz | ss, 85 C | extracted | met |
-| edge_asymmetry | within 0.25 % | 0.102 % | 0.148 % | tt, 30 mismatch samples | extracted | met |
+| edge_asymmetry | within 0.25 % | 0.090 % | 0.160 % | tt, 30 mismatch samples | extracted | met |
 | noise_wide | at most 150 uV | 122.8 uV | 27.2 uV | ss, 85 C | extracted | met |
-| sfdr | at least 66 dBc | 70.9 dBc | 4.9 dB | ff, sample 5 of 10 | model | met |
-| sfdr_stretch | at least 74 dBc | 70.9 dBc | -3.1 dB | ff, sample 5 of 10 | model | not met (stretch) |
-| model_agreement | within 0.25 dB | -0.041 to +0.008 dB | 0.209 dB | ss, narrow | model against extracted | met |
-| power_wide | at most 3 mW | 1.571 mW | 1.43 mW | tt | extracted | met |
-| power_narrow | at most 1 mW | 0.528 mW | 0.472 mW | tt | extracted | met |
-| sleep_current | at most 2 uA | 0.654 uA | 1.35 uA | ff, wide, 85 C | extracted | met |
+| sfdr | at least 66 dBc | 71.0 dBc | 5.0 dB | ff, sample 6 of 10 | model | met |
+| sfdr_stretch | at least 74 dBc | 71.0 dBc | -3.0 dB | ff, sample 6 of 10 | model | not met (stretch) |
+| model_agreement | within 0.25 dB | -0.029 to +0.029 dB | 0.221 dB | ss, narrow | model against extracted | met |
+| power_wide | at most 3 mW | 1.570 mW | 1.43 mW | tt | extracted | met |
+| power_narrow | at most 1 mW | 0.527 mW | 0.473 mW | tt | extracted | met |
+| sleep_current | at most 2 uA | 0.636 uA | 1.36 uA | ff, wide, 85 C | extracted | met |
 | function_tt | within 0.25 dB | -0.129 dB | 0.121 dB | tt, wide | extracted | met |
-| function | at most -60 dBc | -76.6 dBc | 16.6 dB | tt, narrow | extracted | met |
+| function | at most -60 dBc | -76.5 dBc | 16.5 dB | tt, narrow | extracted | met |
 
-Every figure above comes from the CI run of 2026-12-20 in a clean clone (`.ci/run`, both
+Every figure above comes from the CI run of 2026-12-20 on commit c2a2ae3 in a clean clone (`.ci/run`, both
 configurations), at the corners tt, ss and ff of the locked limits and at -40 and 85 C where a row
 asks for them. The op-amp with its CMFB (bouts_ota) is drawn in Magic, and every row of the main configuration simulates its capacitance extraction, with
 each device's fingers merged into one multi-finger device (`make extracted`). The driver, the
@@ -57,7 +57,9 @@ schematics, although the core in every one of those runs is the extraction. The 
 judged on the model (bouts/model.py), whose terms come from block runs of the same netlists at each
 corner and mismatch sample, and the agreement row holds it to the whole circuit on the short
 pattern. The datasheet (doc/datasheet.rst) gives the schematic core's figures beside these. The
-stretch rows are printed and gate nothing. `signoff/pending`, which CI prints, lists no open item.
+stretch rows are printed and gate nothing. `signoff/pending`, which CI prints, lists no open item,
+and both configurations end SIGNOFF PASS. That CI run took 1,427 s on eight cores and 139
+CPU-minutes of simulation and builds in all.
 
 ## Set-up
 

@@ -13,7 +13,7 @@ from bouts import model
 ROOT = Path(__file__).resolve().parent.parent
 BIT_PERIOD = benchdata.BIT_PERIOD
 EDGE_CYCLES = 8            # 1001 cycles in the driver run
-SETTLED_CYCLES = 4         # the last ones, read for levels and edges
+SETTLED_CYCLES = 4         # the last ones, read for the edges
 EDGE_START = 10e-9         # the bitstream sits at mid-rail before this
 SWEEP = 0.64               # V, differential drive either side of zero
 FIT_SWING = 0.62           # V, output range of the op-amp's polynomial

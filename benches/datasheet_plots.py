@@ -10,7 +10,7 @@ import numpy
 import benchdata
 import idle_post
 import tone_post
-from bouts import pattern, spectrum, wake
+from bouts import wake
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
@@ -140,25 +140,18 @@ def line_levels(values, tone_bin):
 def plot_tone(runs_folder, target):
     run = only_run(runs_folder, "tone", corner="tt", range=0)
     columns = benchdata.read_columns(output_file(run, "tone.txt"))
-    tone = pattern.load(tone_post.short_name(run["vdd"]))
-    time = columns["time"]
-    start = tone_post.SETTLE_BITS * benchdata.BIT_PERIOD
-    period = tone.length * benchdata.BIT_PERIOD
-    frames = tone.length // benchdata.ADC_DECIMATION
-
-    instants = benchdata.adc_instants(start, start + period)[:frames]
-    if instants.size != frames:
-        raise benchdata.BenchError(f"{run['folder']} holds {instants.size} ADC samples of one period, not {frames}")
-    held = wake.adc_samples(time, columns["v(xadc.xadcp.hold)"] - columns["v(xadc.xadcn.hold)"], instants)
-    continuous = spectrum.resample(time, columns["v(outp)"] - columns["v(outn)"], start, period, tone_post.POINTS)
+    result = tone_post.measure(columns, run["vdd"], 0)
+    held, continuous, period = result["samples"], result["values"], result["period"]
+    if held.size != result["frames"]:
+        raise benchdata.BenchError(f"{run['folder']} holds {held.size} ADC samples of one period, not {result['frames']}")
 
     lines = int(round(ADC_BAND * period))
     frequency = numpy.arange(lines + 1) / period
     figure, panels = pyplot.subplots(2, 1, figsize=TALL, sharex=True, sharey=True)
     for axes, values, label in ((panels[0], held, "ADC samples"), (panels[1], continuous, "continuous output")):
-        levels = line_levels(values, tone.tone_bin)[: lines + 1]
+        levels = line_levels(values, tone_post.TONE_BIN)[: lines + 1]
         axes.vlines(frequency / 1e6, FLOOR_DBC, levels, linewidth=0.8, color="tab:blue")
-        marked = [tone.tone_bin * order for order in HARMONICS if tone.tone_bin * order <= lines]
+        marked = [tone_post.TONE_BIN * order for order in HARMONICS if tone_post.TONE_BIN * order <= lines]
         axes.plot(frequency[marked] / 1e6, levels[marked], "o", markersize=3.5, color="tab:red",
                   label="2nd to 5th harmonic")
         axes.set_ylabel("level (dBc)")

@@ -26,12 +26,16 @@ def measure(columns, vdd, wide):
 
     # ADC samples, one period at 20 MHz
     instants = benchdata.adc_instants(start, start + period)[: tone.length // benchdata.ADC_DECIMATION]
+    samples = wake.adc_samples(time, held, instants)
     return {
         "amplitude": spectrum.tone(values, TONE_BIN),
         "ideal": spectrum.ideal_tone(tone.bits, TONE_BIN, vdd, CORNER_HZ[wide], benchdata.BIT_PERIOD),
         "levels": levels,
         "worst": worst,
-        "sampled": spectrum.tone(wake.adc_samples(time, held, instants), TONE_BIN),
+        "sampled": spectrum.tone(samples, TONE_BIN),
+        "values": values,
+        "samples": samples,
+        "frames": tone.length // benchdata.ADC_DECIMATION,
         "start": start,
         "period": period,
     }

@@ -15,15 +15,6 @@ def close(first, second, fraction):
     return abs(first - second) <= max(fraction * max(abs(first), abs(second)), CURRENT_FLOOR)
 
 
-def read_op(path):
-    with open(path) as stream:
-        names = stream.readline().split()
-        values = stream.readline().split()
-    if not names or len(names) != len(values):
-        raise benchdata.BenchError(f"{path} does not hold one row of operating-point values")
-    return {name: float(value) for name, value in zip(names, values)}
-
-
 def main():
     vdd = float(benchdata.setting("vdd"))
 
@@ -44,7 +35,10 @@ def main():
                                        f"then {settled[name] * 1e9:.4f} nA")
 
     # OPERATING POINT OF THE AC RUNS
-    op = read_op(benchdata.run_file("leakage_op.txt"))
+    op = benchdata.read_columns(benchdata.run_file("leakage_op.txt"))
+    if any(values.size != 1 for values in op.values()):
+        raise benchdata.BenchError("leakage_op.txt does not hold one row of operating-point values")
+    op = {name: float(values[0]) for name, values in op.items()}
     if op["v(pd)"] < vdd / 2:
         raise benchdata.BenchError("pd is not high at the operating point")
     for name in ("outp", "outn", "sup"):

@@ -8,7 +8,7 @@ from numpy.polynomial import Polynomial
 
 import benchdata
 from benchdata import BenchError
-from bouts import model
+from bouts import model, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 BIT_PERIOD = benchdata.BIT_PERIOD
@@ -40,12 +40,9 @@ def edge_bits():
 
 
 def bit_source(bits, start):
-    """PWL source of bit: mid-rail until start, then the bits with 100 ps edges. Its DC value is 1."""
-    points = [(0.0, 0.5), (start - 0.1e-9, 0.5), (start, float(bits[0]))]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            edge = start + index * BIT_PERIOD
-            points += [(edge, float(bits[index - 1])), (edge + 0.1e-9, float(bits[index]))]
+    """PWL source of bit: mid-rail until start, then the bits with their bench edges. Its DC value is 1."""
+    points = [(0.0, 0.5), (start - 0.1e-9, 0.5)]
+    points += [(start + time, level) for time, level in stimulus.pwl_points(bits, BIT_PERIOD)]
     pairs = " ".join(f"{time:.12g} {level:g}" for time, level in points)
     return f"Vbit bit 0 dc 1 PWL({pairs})"
 
@@ -312,7 +309,6 @@ def report(driver, network, opamp, checks):
           f"and {opamp.second_hz / 1e6:.1f} MHz, unity {checks['unity_hz'] / 1e6:.2f} MHz at "
           f"{checks['unity_phase_deg']:.1f} deg, |A| {checks['gain_at_tone']:.1f} at 250 kHz, "
           f"slew {opamp.slew / 1e6:.1f} V/us")
-    coefficients = opamp.excess.convert().coef
     print("op-amp input beyond vo/A0 (uV at vo = -0.5, -0.25, 0, 0.25, 0.5 V): "
           + ", ".join(f"{opamp.excess(level) * 1e6:.3f}" for level in (-0.5, -0.25, 0.0, 0.25, 0.5))
-          + f"; fit residual {checks['fit_residual_v'] * 1e6:.3f} uV, {coefficients.size} terms")
+          + f"; fit residual {checks['fit_residual_v'] * 1e6:.3f} uV, {opamp.excess.coef.size} terms")

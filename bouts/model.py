@@ -174,11 +174,11 @@ def _state_space(network, opamp):
     return a, b
 
 
-def _periodic_response(a, b, step, inputs):
-    """Periodic steady state of dx/dt = A x + B u with u held over each step, and impulses.
+def _periodic_solver(a, b, step, length):
+    """Periodic steady state of dx/dt = A x + B u with u held over each of length steps, and impulses.
 
-    inputs holds the held inputs per column of B and, last, the impulse areas on input 0. The
-    result is the state at the start of every step, before that step's impulse.
+    The returned function takes the held inputs per column of B and, last, the impulse areas on
+    input 0, and gives the state at the start of every step, before that step's impulse.
     """
     size = a.shape[0]
     state_step = expm(a * step)
@@ -186,13 +186,15 @@ def _periodic_response(a, b, step, inputs):
     kicked = state_step @ b[:, :1]
     drive = np.hstack([held, kicked])
 
-    length = inputs.shape[1]
-    spectra = np.fft.rfft(inputs, axis=1)
-    z = np.exp(2j * math.pi * np.arange(spectra.shape[1]) / length)
+    z = np.exp(2j * math.pi * np.arange(length // 2 + 1) / length)
     system = z[:, None, None] * np.eye(size) - state_step
-    forcing = np.einsum("ij,jm->mi", drive, spectra)
-    states = np.linalg.solve(system, forcing[..., None])[..., 0]
-    return np.fft.irfft(states, length, axis=0).T
+    transfer = np.linalg.solve(system, np.broadcast_to(drive, (z.size, *drive.shape)))
+
+    def respond(inputs):
+        states = np.einsum("mij,jm->mi", transfer, np.fft.rfft(inputs, axis=1))
+        return np.fft.irfft(states, length, axis=0).T
+
+    return respond
 
 
 def filter_output(held, impulses, step, network, opamp):
@@ -207,10 +209,14 @@ def filter_output(held, impulses, step, network, opamp):
     step = check.number("step", step, positive=True)
     a, b = _state_space(network, opamp)
     wu = opamp.unity_omega
+    respond = _periodic_solver(a, b, step, held.size)
 
-    error = np.zeros(held.size)
+    # The system is linear in its inputs, so the drive's own response is found once
+    silent = np.zeros(held.size)
+    driven = respond(np.vstack([held, silent, impulses]))
+    error = silent
     for iteration in range(MAX_ITERATIONS):
-        states = _periodic_response(a, b, step, np.vstack([held, error, impulses]))
+        states = driven + respond(np.vstack([silent, error, silent]))
         vi, vo = states[1], states[3]
         if vo.min() < opamp.swing[0] or vo.max() > opamp.swing[1]:
             raise MeasurementError(

@@ -187,7 +187,7 @@ columns come from three sources:
 * Schematic: the core's hand-written schematic, with the driver, network and bias schematics and
   estimated wire loads (``make schematic_figures``, 2026-12-20).
 * Extracted: the same with the drawn core's capacitance extraction, from the CI run of 2026-12-20
-  on commit c2a2ae3 (``.ci/run`` in a clean clone). Every locked row is judged on this column or on
+  on commit a8e7103 (``.ci/run`` in a clean clone). Every locked row is judged on this column or on
   the model.
 * Model: ``bouts/model.py`` with its terms from block runs of the extracted core at the same corner
   and mismatch sample (model and agreement benches of the same CI run).

@@ -670,6 +670,25 @@ Driver finger fault
    row: the p side's output PMOS with a finger fewer (75.6 dBc at tt) and the p side's gate enable
    NMOS with one finger instead of four (69.8 dBc at tt).
 
+False edge asymmetry from the ideal step
+   The first reading of the area delays put the ideal step on the simulator's time points, so the
+   step was smeared over the interval before the edge, and an edge reading swung by up to 68 ps
+   with the local step (240 ps against 172 ps in one cycle). At nominal it showed a lone-pulse
+   asymmetry of 0.24 % of a bit where the asym bench reads 0.01 %. The ideal step's area is now
+   taken exactly, and successive cycles agree within 0.3 ps (scratch runs of the model bench, tt,
+   2026-12-20).
+
+Slew from a railed start
+   The first slew deck stepped the open-loop core from one overdrive to the other. Its outputs
+   started at the rails, and the recovery took the first 50 ns at ff and longer at ss, so a short
+   run never ramped and a 200 ns run read 11.2 V/us at ss against 15.2 V/us from the inverting
+   stage of gain one that replaced it (model bench, ss, sample 1, 2026-12-20).
+
+Tight DC sweep
+   A DC sweep with reltol 1e-7 and vntol 1e-12 did not converge at its first point, and one with
+   reltol 1e-6 took 20 s at ss. Each half now starts from the operating point, with reltol 1e-5 in
+   10 mV steps, and gives the same input error within 0.02 uV (model bench, ss, sample 1).
+
 Simplifications
    The model is differential only. Mismatch between the network's halves and the series resistance
    of the narrow range's capacitor switches (a zero near 140 MHz) are left out, and so are the noise
@@ -906,34 +925,37 @@ CPU time
 --------
 
 With the model and agreement benches
-   The CI run of 2026-12-20 in a clean clone (``.ci/run`` under ``/usr/bin/time``, eight cores,
-   nothing else running) took 1,427 s of wall time and 138.8 CPU-minutes (137.3 user, 1.5 system)
-   for everything that CI does: the layout and both extractions, the tests, and both configurations
-   whole with their planted faults. That is within the 180 CPU-minutes, and on two cores it comes
-   to about 70 minutes. The run folders of the main configuration split the time as below (wall
-   time of each run, eight runs at a time on the eight cores).
+   The CI run of 2026-12-20 on commit a8e7103 in a clean clone (``.ci/run`` under
+   ``/usr/bin/time``, eight cores, nothing else running) took 1,217 s of wall time and 119.9
+   CPU-minutes (118.7 user, 1.2 system) for everything that CI does: the layout and both
+   extractions, the tests, and both configurations whole with their planted faults. That is within
+   the 180 CPU-minutes, and on two cores it comes to about 60 minutes. The run folders of the main
+   configuration split the time as below (wall time of each run, eight runs at a time on the eight
+   cores).
 
    =========  ====  ========  ==========
    Bench      Runs  Each (s)  Sum (min)
    =========  ====  ========  ==========
-   idle       12    152       30.3
-   agreement  6     295       29.5
-   tone       6     252       25.2
-   asym       30    25        12.4
-   model      30    21        10.3
-   startup    6     86        8.6
-   loop       12    10        2.0
-   ac         12    3         0.6
-   noise      3     4         0.2
+   agreement  6     273       27.3
+   tone       6     239       23.9
+   idle       12    111       22.1
+   asym       30    25        12.5
+   model      30    17        8.3
+   startup    6     79        7.9
+   loop       12    5         1.1
+   ac         12    3         0.7
+   noise      3     3         0.2
    =========  ====  ========  ==========
 
-   The main configuration's spec check took 1,062 s of wall time and its two planted faults 150 s.
+   The main configuration's spec check took 911 s of wall time and its two planted faults 114 s.
    The driver fault reruns the 30 model runs and the Miller fault the 12 loop runs on a rebuilt
-   extraction. The core's configuration took 88 s for its loop runs and 40 s for DRC, LVS and
-   extraction. A model run takes about 21 CPU-seconds: 4 s for the driver deck, 6 to 11 s for the
-   network deck, 3 s for the slew deck and 5 s for the model on the long pattern with its Python
-   start. An agreement run takes one tone run and one model run. The tone and idle savings below
-   paid for both benches.
+   extraction. The core's configuration took 85 s for its loop runs and 33 s for DRC, LVS and
+   extraction. A model run takes about 17 CPU-seconds: 4 s for the driver deck, 6 to 11 s for the
+   network deck, 3 s for the slew deck and about 2 s for the model on the long pattern with its
+   Python start. An agreement run takes one tone run and one model run. The tone and idle savings
+   below paid for both benches. An earlier CI run of the same circuit and figures on commit
+   c2a2ae3, while the model still solved its whole periodic response at every iteration, took
+   1,427 s and 138.8 CPU-minutes.
 
 The circuit before the model
    Both configurations were run whole once more on the committed circuit, in the clean clone of

@@ -43,7 +43,7 @@ both sides and cancels in the differential pulse area. Only the mismatch between
 | function_tt | within 0.25 dB | -0.129 dB | 0.121 dB | tt, wide | extracted | met |
 | function | at most -60 dBc | -76.5 dBc | 16.5 dB | tt, narrow | extracted | met |
 
-Every figure above comes from the CI run of 2026-12-20 on commit c2a2ae3 in a clean clone (`.ci/run`, both
+Every figure above comes from the CI run of 2026-12-20 on commit a8e7103 in a clean clone (`.ci/run`, both
 configurations), at the corners tt, ss and ff of the locked limits and at -40 and 85 C where a row
 asks for them. The op-amp with its CMFB (bouts_ota) is drawn in Magic, and every row of the main configuration simulates its capacitance extraction, with
 each device's fingers merged into one multi-finger device (`make extracted`). The driver, the
@@ -58,7 +58,7 @@ judged on the model (bouts/model.py), whose terms come from block runs of the sa
 corner and mismatch sample, and the agreement row holds it to the whole circuit on the short
 pattern. The datasheet (doc/datasheet.rst) gives the schematic core's figures beside these. The
 stretch rows are printed and gate nothing. `signoff/pending`, which CI prints, lists no open item,
-and both configurations end SIGNOFF PASS. That CI run took 1,427 s on eight cores and 139
+and both configurations end SIGNOFF PASS. That CI run took 1,217 s on eight cores and 120
 CPU-minutes of simulation and builds in all.
 
 ## Set-up

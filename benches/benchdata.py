@@ -41,6 +41,12 @@ def setting(name):
     return value
 
 
+def sample_seed():
+    """The mismatch sample's seed. A nominal run has none and plays the noise sequence of seed 0."""
+    value = os.environ.get("SIGNOFF_SEED", "")
+    return int(value) if value else 0
+
+
 def pattern_file(kind, vdd):
     """The pattern that the encoder wrote for this supply, for example build/patterns/long_1v08.pat."""
     return Path(__file__).resolve().parent.parent / "build" / "patterns" / f"{kind}_{int(vdd)}v{round((vdd % 1) * 100):02d}.pat"

@@ -8,7 +8,7 @@ from numpy.polynomial import Polynomial
 
 import benchdata
 from benchdata import BenchError
-from bouts import model, stimulus
+from bouts import model, rational, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 BIT_PERIOD = benchdata.BIT_PERIOD
@@ -19,8 +19,12 @@ SWEEP = 0.64               # V, differential drive either side of zero
 FIT_SWING = 0.62           # V, output range of the op-amp's polynomial
 FIT_DEGREE = 9
 FIT_RESIDUAL = 2e-6        # V, largest input error of the polynomial against the sweep
+FIT_ORDERS = (12, 14, 16, 18, 20)
+FIT_TOLERANCE = 1e-3       # relative, closed-loop fit against the AC runs
+FIT_BAND = (10e3, 80e6)    # Hz, where the model is held to the transistors
+STOPBAND_POINTS = (20e6, 40e6, 80e6)
+OPERATING_OFFSET = 0.05    # V, outputs from vcm
 TONE_HZ = 250e3
-UNIT_HZ = 1e6
 SLEW_SPAN = 5e-9
 
 
@@ -55,7 +59,7 @@ def _fill(template, folder, name, fields):
     text = (ROOT / "benches" / "lib" / template).read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in re.sub(r"@n\.\S+", "", text):
+    if re.search(r"@[A-Z_]+@", text):
         raise BenchError(f"{template} has a field that the bench does not fill")
     path = Path(folder) / name
     path.write_text(text)
@@ -86,7 +90,6 @@ def driver_deck(folder):
 def block_decks(folder, drive_ohm):
     blocks = _fill("model_blocks.spice", folder, "blocks.sp", {
         **_common(),
-        "LEVELS": levels_file(folder),
         "DRIVE_OHM": f"{drive_ohm:.3f}",
         "SWEEP": f"{SWEEP:g}",
     })
@@ -179,33 +182,62 @@ def driver_terms(folder):
     return model.Driver(**{key: float(value) for key, value in values.items()}), float(resistance)
 
 
-# NETWORK
+# CLOSED LOOP
 
-def network_terms(folder, wide):
-    """The kit's rppd and cap_cmim at this corner, put together as the range sets them.
+def loop_terms(folder):
+    """The filter's closed loop from the AC runs of the drive and of an error in series with the
+    op-amp's input, fitted as one rational function with shared poles.
 
-    Wide bypasses one half of each resistor by its range switch. Narrow adds a second C1 pair and
-    C2, each through a series switch whose resistance is left out.
+    The order is the lowest of FIT_ORDERS that holds the worst relative error over the whole run
+    (absolute below a millionth of the peak) within FIT_TOLERANCE, or else the best of them. The figures that the model is held to are the
+    worst magnitude and phase errors of the drive's response from 10 kHz to 80 MHz, where the
+    filter sets the tone and the noise that folds into the ADC's band.
     """
     operating = _table(folder, "operating.txt")
+    for side in ("outp", "outn"):
+        offset = float(operating[f"v({side})"][0] - operating["v(vcm)"][0])
+        if abs(offset) > OPERATING_OFFSET:
+            raise BenchError(f"{side} sits {offset * 1e3:.1f} mV from vcm at the operating point")
+
     ac = _table(folder, "ac.txt")
-    long_half = 0.02 / float(-operating["i(vrlong)"][0])
-    short_half = 0.02 / float(-operating["i(vrshort)"][0])
-    unit_index = int(numpy.argmin(numpy.abs(ac["frequency"] - UNIT_HZ)))
-    unit = float(-ac["unit_im"][unit_index]) / (2 * math.pi * ac["frequency"][unit_index])
-    if not (2e3 < short_half < long_half < 2e4) or not 1e-12 < unit < 5e-12:
-        raise BenchError(f"element values out of range: {long_half:.1f} and {short_half:.1f} ohm, {unit:.4g} F")
-    if not wide:
-        return model.Network(2 * long_half, 2 * long_half, 2 * short_half, 8 * unit, 2 * unit)
+    frequency = ac["frequency"]
+    drive = ac["drive_re"] + 1j * ac["drive_im"]
+    error = ac["error_re"] + 1j * ac["error_im"]
+    if frequency[0] > FIT_BAND[0] or frequency[-1] < 2 * FIT_BAND[1]:
+        raise BenchError(f"the AC runs span {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, too little for the fit")
 
-    def bypassed(half, switch):
-        conductance = float(operating[switch][0])
-        if conductance <= 0:
-            raise BenchError(f"range switch {switch} does not conduct in the wide range")
-        return half + 1 / (1 / half + conductance)
+    responses = numpy.vstack([drive, error])
+    best = None
+    for order in FIT_ORDERS:
+        fit = rational.fit(frequency, responses, order)
+        worst = float(numpy.max(numpy.abs(fit(frequency) - responses) * rational.weights(responses)))
+        if best is None or worst < best[1]:
+            best = (fit, worst)
+        if worst < FIT_TOLERANCE:
+            break
+    fit, worst = best
+    loop = model.Loop.fitted(fit)
 
-    return model.Network(bypassed(long_half, "g_s1"), bypassed(long_half, "g_s2"),
-                         bypassed(short_half, "g_s3"), 4 * unit, unit)
+    band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
+    ratio = loop.response(frequency[band])[0] / drive[band]
+    # -3 dB corner on the fitted response, bisected between the AC points that bracket it
+    level = 10 ** (-3 / 20) * numpy.abs(drive[0])
+    below = numpy.flatnonzero(numpy.abs(drive) < level)
+    if below.size == 0 or below[0] == 0:
+        raise BenchError("the closed loop does not fall 3 dB inside the AC run")
+    low, high = frequency[below[0] - 1], frequency[below[0]]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if numpy.abs(loop.response([middle])[0][0]) > level else (low, middle)
+    corner = math.sqrt(low * high)
+    return loop, {
+        "fit_order": fit.poles.size, "fit_relative_error": worst,
+        "stopband_error_db": float(numpy.max(numpy.abs(20 * numpy.log10(numpy.abs(ratio))))),
+        "stopband_phase_deg": float(numpy.max(numpy.abs(numpy.degrees(numpy.angle(ratio))))),
+        "corner_hz": corner, "dc_gain": float(drive[0].real),
+        "stopband_db": {hz: float(20 * numpy.log10(numpy.abs(loop.response([hz])[0][0]) / numpy.abs(drive[0])))
+                        for hz in STOPBAND_POINTS},
+    }
 
 
 # OP-AMP
@@ -220,7 +252,7 @@ def opamp_terms(folder):
     low, high = _table(folder, "sweep_low.txt"), _table(folder, "sweep_high.txt")
     sweep = {name: numpy.concatenate((low[name][::-1], high[name][1:])) for name in low}
     output = sweep["v(outp)"] - sweep["v(outn)"]
-    needed = sweep["v(xdut.inp)"] - sweep["v(xdut.inn)"]
+    needed = sweep["v(coreinp)"] - sweep["v(coreinn)"]
     inside = numpy.abs(output) <= FIT_SWING
     if inside.sum() < 3 * FIT_DEGREE or output[inside].min() > -0.9 * FIT_SWING or output[inside].max() < 0.9 * FIT_SWING:
         raise BenchError(f"the DC sweep reaches only {output.min():.3f} to {output.max():.3f} V of output")
@@ -288,23 +320,25 @@ def noise_terms(folder):
     return model.Noise(columns["frequency"], columns["onoise_spectrum"] ** 2)
 
 
-def model_terms(folder, wide):
+def model_terms(folder):
     folder = Path(folder)
     driver, drive_ohm = run_blocks(folder)
-    network = network_terms(folder, wide)
-    opamp, checks = opamp_terms(folder)
-    checks["drive_ohm"] = drive_ohm
-    return driver, network, opamp, noise_terms(folder), checks
+    loop, checks = loop_terms(folder)
+    opamp, opamp_checks = opamp_terms(folder)
+    checks.update(opamp_checks, drive_ohm=drive_ohm)
+    return driver, loop, opamp, noise_terms(folder), checks
 
 
-def report(driver, network, opamp, checks):
+def report(driver, opamp, checks):
     print(f"driver levels p {driver.low_p:.4f} to {driver.high_p:.4f} V, n {driver.low_n:.4f} to {driver.high_n:.4f} V, "
           f"output resistance {checks['drive_ohm']:.1f} ohm")
     print(f"driver area delays (ps): rise p {driver.rise_p * 1e12:.2f}, fall p {driver.fall_p * 1e12:.2f}, "
           f"rise n {driver.rise_n * 1e12:.2f}, fall n {driver.fall_n * 1e12:.2f}; "
           f"lone-pulse asymmetry {100 * driver.asymmetry / BIT_PERIOD:.4f} % of a bit")
-    print(f"network R1 {network.r1:.0f}, R2 {network.r2:.0f}, R3 {network.r3:.0f} ohm, C1 {network.c1 * 1e12:.3f} pF "
-          f"(single-ended), C2 {network.c2 * 1e12:.3f} pF, ideal corner {network.corner_hz / 1e6:.4f} MHz")
+    print(f"closed loop: DC gain {checks['dc_gain']:.5f}, corner {checks['corner_hz'] / 1e6:.4f} MHz, "
+          + ", ".join(f"{level:.2f} dB at {hz / 1e6:g} MHz" for hz, level in checks["stopband_db"].items())
+          + f"; fitted with {checks['fit_order']} poles, worst relative error {checks['fit_relative_error']:.2e}, "
+          f"{checks['stopband_phase_deg']:.3f} deg from 10 kHz to 80 MHz")
     print(f"op-amp A0 {opamp.gain:.1f} (AC at 10 Hz {checks['low_frequency_gain']:.1f}), poles {opamp.dominant_hz:.1f} Hz "
           f"and {opamp.second_hz / 1e6:.1f} MHz, unity {checks['unity_hz'] / 1e6:.2f} MHz at "
           f"{checks['unity_phase_deg']:.1f} deg, |A| {checks['gain_at_tone']:.1f} at 250 kHz, "

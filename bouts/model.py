@@ -3,7 +3,6 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from numpy.polynomial import Polynomial
-from scipy.linalg import expm
 
 from bouts import _validate as check
 from bouts import spectrum
@@ -12,6 +11,7 @@ from bouts._validate import MeasurementError
 __all__ = [
     "ADC_DECIMATION",
     "Driver",
+    "Loop",
     "MeasurementError",
     "Network",
     "Noise",
@@ -26,7 +26,7 @@ __all__ = [
 
 ADC_DECIMATION = 8
 BAND_HZ = 10e6
-MAX_ITERATIONS = 60
+MAX_ITERATIONS = 100
 TOLERANCE = 1e-10      # V, change of the op-amp's error input between iterations
 
 
@@ -144,6 +144,10 @@ class OpAmp:
             if not (isinstance(value, float) and value == math.inf):
                 check.number(f"op-amp {name}", value, positive=True)
 
+    def linear(self):
+        """The same op-amp with no excess input and no slew limit."""
+        return OpAmp(self.gain, self.dominant_hz, self.second_hz, math.inf)
+
     @property
     def unity_omega(self):
         return 2 * math.pi * self.gain * self.dominant_hz
@@ -174,65 +178,113 @@ def _state_space(network, opamp):
     return a, b
 
 
-def _periodic_solver(a, b, step, length):
-    """Periodic steady state of dx/dt = A x + B u with u held over each of length steps, and impulses.
+@dataclass(frozen=True)
+class Loop:
+    """The filter's closed loop, vo(s) = H_drive(s) u(s) + H_error(s) e(s), as shared poles and residues.
 
-    The returned function takes the held inputs per column of B and, last, the impulse areas on
-    input 0, and gives the state at the start of every step, before that step's impulse.
+    u is the drive dp - dn, and e an error in series with the op-amp's input, which carries the
+    op-amp's excess input and its slew limit. Each H is its constant plus sum_i r_i / (s - p_i).
     """
-    size = a.shape[0]
-    state_step = expm(a * step)
-    held = np.linalg.solve(a, (state_step - np.eye(size)) @ b)
-    kicked = state_step @ b[:, :1]
-    drive = np.hstack([held, kicked])
 
+    poles: np.ndarray             # rad/s, conjugate pairs together
+    drive: np.ndarray
+    error: np.ndarray
+    drive_constant: float = 0.0
+    error_constant: float = 0.0
+
+    def __post_init__(self):
+        poles = np.asarray(self.poles, dtype=complex)
+        if poles.ndim != 1 or poles.size == 0 or not np.all(np.isfinite(poles)):
+            raise MeasurementError("the loop's poles are missing or not finite")
+        if np.any(poles.real >= 0):
+            raise MeasurementError("the loop has a pole that is not stable")
+        for name in ("drive", "error"):
+            residues = np.asarray(getattr(self, name), dtype=complex)
+            if residues.shape != poles.shape or not np.all(np.isfinite(residues)):
+                raise MeasurementError(f"the loop's {name} residues do not fit its poles")
+            object.__setattr__(self, name, residues)
+        object.__setattr__(self, "poles", poles)
+
+    @classmethod
+    def of_circuit(cls, network, opamp):
+        """The MFB half circuit around the two-pole op-amp, in modal form."""
+        a, b = _state_space(network, opamp)
+        poles, vectors = np.linalg.eig(a)
+        inputs = np.linalg.solve(vectors, b)
+        output = vectors[3]
+        return cls(poles, output * inputs[:, 0], output * inputs[:, 1])
+
+    @classmethod
+    def fitted(cls, fit):
+        """From a rational fit of the drive and error responses (bouts.rational)."""
+        return cls(fit.poles, fit.residues[0], fit.residues[1], float(fit.constants[0].real),
+                   float(fit.constants[1].real))
+
+    def response(self, frequency):
+        """H_drive and H_error at the given frequencies (Hz)."""
+        s = 2j * math.pi * np.asarray(frequency, dtype=float)
+        modes = 1 / (s[:, None] - self.poles[None, :])
+        return modes @ self.drive + self.drive_constant, modes @ self.error + self.error_constant
+
+
+def _periodic_solver(loop, step, length):
+    """Periodic steady state of the loop with its inputs held over each of length steps, and impulses.
+
+    Each mode x' = p x + r u steps exactly as x[m+1] = f (x[m] + r a[m]) + r g u[m], f = exp(p step),
+    g = (f - 1)/p, for an impulse of area a at the start of the step. The returned function takes the
+    held drive, the impulse areas on the drive and the held error, and gives vo at the start of every
+    step, before that step's impulse.
+    """
+    factor = np.exp(loop.poles * step)
+    gain = np.expm1(loop.poles * step) / loop.poles
     z = np.exp(2j * math.pi * np.arange(length // 2 + 1) / length)
-    system = z[:, None, None] * np.eye(size) - state_step
-    transfer = np.linalg.solve(system, np.broadcast_to(drive, (z.size, *drive.shape)))
+    modes = 1 / (z[:, None] - factor[None, :])
+    held_drive = modes @ (loop.drive * gain) + loop.drive_constant
+    kicked = modes @ (loop.drive * factor)
+    held_error = modes @ (loop.error * gain) + loop.error_constant
 
-    def respond(inputs):
-        states = np.einsum("mij,jm->mi", transfer, np.fft.rfft(inputs, axis=1))
-        return np.fft.irfft(states, length, axis=0).T
+    def respond(drive, impulses, error):
+        spectrum = held_drive * np.fft.rfft(drive) + kicked * np.fft.rfft(impulses) + held_error * np.fft.rfft(error)
+        return np.fft.irfft(spectrum, length)
 
     return respond
 
 
-def filter_output(held, impulses, step, network, opamp):
-    """Output and input of the op-amp at the start of every step, in the periodic steady state.
+def filter_output(held, impulses, step, loop, opamp):
+    """Output of the op-amp at the start of every step, in the periodic steady state.
 
-    The op-amp's excess input and its slew limit act as the error e, found by iteration.
+    The op-amp's excess input and its slew limit act as the error e, found by iteration. The slew
+    limit clips the output's rate over each step, and the rate that it takes away is put back as the
+    input error that the op-amp's gain-bandwidth turns into that rate.
     """
     held = check.samples("held drive", held, minimum=4)
     impulses = check.samples("edge areas", impulses, minimum=4)
     if held.size != impulses.size:
         raise MeasurementError("held drive and edge areas differ in length")
     step = check.number("step", step, positive=True)
-    a, b = _state_space(network, opamp)
     wu = opamp.unity_omega
-    respond = _periodic_solver(a, b, step, held.size)
+    respond = _periodic_solver(loop, step, held.size)
 
-    # The system is linear in its inputs, so the drive's own response is found once
+    # The loop is linear in its inputs, so the drive's own response is found once
     silent = np.zeros(held.size)
-    driven = respond(np.vstack([held, silent, impulses]))
-    error = silent
+    driven = respond(held, impulses, silent)
+    error = slewing = silent
     for iteration in range(MAX_ITERATIONS):
-        states = driven + respond(np.vstack([silent, error, silent]))
-        vi, vo = states[1], states[3]
+        vo = driven + respond(silent, silent, error)
         if vo.min() < opamp.swing[0] or vo.max() > opamp.swing[1]:
             raise MeasurementError(
                 f"the output swings from {vo.min():.4f} to {vo.max():.4f} V, outside the op-amp's "
                 f"characterised range {opamp.swing[0]:.4f} to {opamp.swing[1]:.4f} V")
 
-        # Slew: the first pole's rate is clipped, which is the same as a further input error
-        excess = -opamp.excess(vo)
-        rate = wu * (vi + excess - vo / opamp.gain)
-        limited = np.clip(rate, -opamp.slew, opamp.slew)
-        updated = excess + (limited - rate) / wu
+        # Slew: the rate that the output would have without the slewing part of the error
+        free = (np.roll(vo, -1) - vo) / step - wu * slewing
+        slewing = (np.clip(free, -opamp.slew, opamp.slew) - free) / wu
+        updated = slewing - opamp.excess(vo)
 
         change = float(np.max(np.abs(updated - error)))
         error = updated
         if change < TOLERANCE:
-            return vo, vi, iteration + 1
+            return vo, iteration + 1
     raise MeasurementError(f"the op-amp error did not settle in {MAX_ITERATIONS} iterations "
                            f"(last change {change:.3g} V)")
 
@@ -297,7 +349,7 @@ class Result:
     harmonics_dbc: dict
 
 
-def run(bits, tone_bin, driver, network, opamp, noise=None, seed=0, substeps=4,
+def run(bits, tone_bin, driver, loop, opamp, noise=None, seed=0, substeps=4,
         bit_period=spectrum.BIT_PERIOD):
     """The pattern through the driver, the filter and the op-amp, then sampled as the ADC does.
 
@@ -311,7 +363,7 @@ def run(bits, tone_bin, driver, network, opamp, noise=None, seed=0, substeps=4,
         raise MeasurementError(f"{bits.size} bits do not hold a whole number of ADC samples")
 
     held, impulses = driver_input(bits, driver, substeps)
-    output, _, iterations = filter_output(held, impulses, bit_period / substeps, network, opamp)
+    output, iterations = filter_output(held, impulses, bit_period / substeps, loop, opamp)
     midbit = output[substeps // 2 :: substeps].copy()
     if noise is not None:
         midbit += noise_sequence(noise, bits.size, 1 / bit_period, seed)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from numpy.polynomial import Polynomial
 
-from bouts import model, pattern, pulse, spectrum
+from bouts import model, pattern, pulse, rational, spectrum
 from bouts.model import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,10 @@ def short_pattern():
     return pattern.load(SHORT)
 
 
+def ideal_loop(corner_hz):
+    return model.Loop.of_circuit(model.Network.butterworth(corner_hz), model.OpAmp.ideal())
+
+
 def direct_midbit(bits, corner_hz, vdd, points_per_bit=32):
     """NRZ pattern on a fine grid through the Butterworth response by FFT, read in the middle of each bit."""
     fine = np.repeat(2.0 * np.asarray(bits, dtype=float) - 1.0, points_per_bit) * vdd
@@ -44,7 +48,7 @@ def direct_midbit(bits, corner_hz, vdd, points_per_bit=32):
 def test_ideal_terms_give_the_direct_floor_at_every_phase():
     tone = long_pattern()
     vdd, corner = 1.32, 1.19e6
-    result = model.run(tone.bits, tone.tone_bin, model.Driver.ideal(vdd), model.Network.butterworth(corner),
+    result = model.run(tone.bits, tone.tone_bin, model.Driver.ideal(vdd), ideal_loop(corner),
                        model.OpAmp.ideal(), substeps=2)
     _, _, direct = spectrum.worst_phase_sfdr(direct_midbit(tone.bits, corner, vdd), tone.tone_bin)
     assert len(result.phase_sfdr_dbc) == 8
@@ -56,7 +60,8 @@ def test_ideal_terms_give_the_direct_floor_at_every_phase():
 def test_ideal_terms_match_the_exact_midbit_samples():
     tone = short_pattern()
     network = model.Network.butterworth(1e6)
-    result = model.run(tone.bits, tone.tone_bin, model.Driver.ideal(1.2), network, model.OpAmp.ideal(), substeps=4)
+    result = model.run(tone.bits, tone.tone_bin, model.Driver.ideal(1.2), ideal_loop(1e6), model.OpAmp.ideal(),
+                       substeps=4)
     exact = spectrum.ideal_midbit_samples(tone.bits, network.corner_hz, vdd=1.2)
     assert np.abs(result.midbit - exact).max() < 2e-6
 
@@ -70,7 +75,8 @@ def flat_filter_output(excess, amplitude=0.5, cycles=5, steps=4096):
     """A sine through a network whose corner lies far above it, so only the op-amp's error distorts."""
     drive = amplitude * np.sin(2 * math.pi * cycles * np.arange(steps) / steps)
     opamp = model.OpAmp(1e9, 1e3, 1e15, math.inf, excess)
-    output, _, _ = model.filter_output(drive, np.zeros(steps), T / 4, model.Network.butterworth(200e6), opamp)
+    loop = model.Loop.of_circuit(model.Network.butterworth(200e6), opamp)
+    output, _ = model.filter_output(drive, np.zeros(steps), T / 4, loop, opamp)
     return spectrum.harmonics_dbc(output, cycles)[0]
 
 
@@ -87,6 +93,43 @@ def test_square_op_amp_error_gives_its_second_harmonic():
     assert levels[2] == pytest.approx(20 * math.log10(1e-4 * 0.5), abs=0.1)
 
 
+def test_compressive_cubic_lowers_the_tone_and_adds_a_third_in_phase():
+    # vo = u - 2 k3 vo^3: with u = A sin wt the tone falls to A (1 - 3 k3 A^2 / 2) and the third
+    # harmonic is +k3 A^3 / 2 sin 3wt, so a sign slip in the op-amp's error shows in both
+    cycles, steps, amplitude, k3 = 5, 4096, 0.5, 1e-3
+    drive = amplitude * np.sin(2 * math.pi * cycles * np.arange(steps) / steps)
+    lines = {}
+    for sign in (0, 1, -1):
+        opamp = model.OpAmp(1e9, 1e3, 1e15, math.inf, Polynomial([0, 0, 0, sign * k3]))
+        loop = model.Loop.of_circuit(model.Network.butterworth(200e6), opamp)
+        output, _ = model.filter_output(drive, np.zeros(steps), T / 4, loop, opamp)
+        lines[sign] = np.fft.rfft(output) / steps * 2
+    for sign in (1, -1):
+        tone, third = lines[sign][cycles], lines[sign][3 * cycles]
+        assert abs(tone) / abs(lines[0][cycles]) == pytest.approx(1 - sign * 1.5 * k3 * amplitude**2, abs=1e-6)
+        # For a sine and its third harmonic, -third / tone^3 times the tone's amplitude cubed is
+        # the harmonic's signed amplitude
+        assert -(third / tone**3).real * abs(tone) ** 3 == pytest.approx(sign * k3 * amplitude**3 / 2, rel=0.01)
+
+
+def test_fitted_loop_plays_like_the_circuit_it_was_sampled_from():
+    tone = short_pattern()
+    opamp = model.OpAmp(220.0, 110e3, 22e6, math.inf, Polynomial([0, 0, 0, 3e-4]))
+    circuit = model.Loop.of_circuit(model.Network.butterworth(1e6), opamp)
+    frequency = np.logspace(1, 10, 181)
+    fit = rational.fit(frequency, np.vstack(circuit.response(frequency)), 8)
+    fitted = model.Loop.fitted(fit)
+    direct = model.run(tone.bits, tone.tone_bin, model.Driver.ideal(1.2), circuit, opamp, substeps=4)
+    played = model.run(tone.bits, tone.tone_bin, model.Driver.ideal(1.2), fitted, opamp, substeps=4)
+    assert np.abs(played.output - direct.output).max() < 1e-5
+    assert played.harmonics_dbc[3] == pytest.approx(direct.harmonics_dbc[3], abs=0.05)
+
+
+def test_unstable_loop_is_refused():
+    with pytest.raises(MeasurementError, match="stable"):
+        model.Loop(np.array([1e6 + 0j]), np.array([1e6 + 0j]), np.array([1.0 + 0j]))
+
+
 def test_slew_limit_distorts_a_fast_output():
     # 9.5 MHz at 0.5 V peak needs 30 V/us. The op-amp has 100 MHz of gain-bandwidth, since an ideal
     # one would hide its input error in rounding.
@@ -96,7 +139,7 @@ def test_slew_limit_distorts_a_fast_output():
     levels = {}
     for slew in (math.inf, 0.8 * rate):
         opamp = model.OpAmp(1e4, 1e4, 1e9, slew)
-        output, _, _ = model.filter_output(drive, np.zeros(4096), T / 4, network, opamp)
+        output, _ = model.filter_output(drive, np.zeros(4096), T / 4, model.Loop.of_circuit(network, opamp), opamp)
         levels[slew] = spectrum.harmonics_dbc(output, 61)[0][3]
         # The clip holds at the start of each step, so the rate may pass it a little in between
         assert np.abs(np.diff(output)).max() / (T / 4) < 1.1 * min(slew, rate)
@@ -125,7 +168,7 @@ def test_driver_areas_give_the_lone_pulse_asymmetry():
 
 def hd2(driver):
     tone = short_pattern()
-    return model.run(tone.bits, tone.tone_bin, driver, model.Network.butterworth(1e6), model.OpAmp.ideal(),
+    return model.run(tone.bits, tone.tone_bin, driver, ideal_loop(1e6), model.OpAmp.ideal(),
                      substeps=2).harmonics_dbc[2]
 
 
@@ -175,13 +218,12 @@ def test_noise_sequence_has_the_density_it_was_given():
 
 def test_garbled_bits_are_refused():
     with pytest.raises(MeasurementError):
-        model.run("0110" * 4 + "2" + "0" * 15, 3, model.Driver.ideal(1.2), model.Network.butterworth(1e6),
-                  model.OpAmp.ideal())
+        model.run("0110" * 4 + "2" + "0" * 15, 3, model.Driver.ideal(1.2), ideal_loop(1e6), model.OpAmp.ideal())
 
 
 def test_missing_bits_are_refused():
     with pytest.raises(MeasurementError):
-        model.run(None, 3, model.Driver.ideal(1.2), model.Network.butterworth(1e6), model.OpAmp.ideal())
+        model.run(None, 3, model.Driver.ideal(1.2), ideal_loop(1e6), model.OpAmp.ideal())
 
 
 @pytest.mark.parametrize("values", [(1.2, 0.0, 1.2, float("nan")), (0.0, 1.2, 1.2, 0.0), ("high", 0.0, 1.2, 0.0)])
@@ -199,4 +241,4 @@ def test_output_beyond_the_characterised_swing_is_refused():
     tone = short_pattern()
     opamp = model.OpAmp(1e9, 1e3, 1e15, math.inf, Polynomial([0.0]), (-0.3, 0.3))
     with pytest.raises(MeasurementError, match="outside"):
-        model.run(tone.bits, tone.tone_bin, model.Driver.ideal(1.2), model.Network.butterworth(1e6), opamp)
+        model.run(tone.bits, tone.tone_bin, model.Driver.ideal(1.2), ideal_loop(1e6), opamp)

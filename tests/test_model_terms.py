@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model_blocks  # noqa: E402
 from benchdata import BenchError  # noqa: E402
+from bouts import model  # noqa: E402
 
 T = model_blocks.BIT_PERIOD
 
@@ -89,16 +90,12 @@ def opamp_folder(tmp_path, gain, dominant_hz, second_hz, cubic, slew, swing=0.64
         write_table(tmp_path / name, {
             "v-sweep": output[part][order],
             "v(outp)": 0.6 + output[part][order] / 2, "v(outn)": 0.6 - output[part][order] / 2,
-            "v(xdut.inp)": 0.6 + needed[part][order] / 2, "v(xdut.inn)": 0.6 - needed[part][order] / 2,
+            "v(coreinp)": 0.6 + needed[part][order] / 2, "v(coreinn)": 0.6 - needed[part][order] / 2,
         })
 
     frequency = np.logspace(1, 9, 161)
     response = gain / ((1 + 1j * frequency / dominant_hz) * (1 + 1j * frequency / second_hz))
-    zeros = np.zeros(frequency.size)
-    write_table(tmp_path / "ac.txt", {
-        "frequency": frequency, "gain_re": response.real, "gain_im": response.imag,
-        "closed_re": zeros, "closed_im": zeros, "unit_re": zeros, "unit_im": -2 * math.pi * frequency * 2.8e-12,
-    })
+    write_table(tmp_path / "ac.txt", {"frequency": frequency, "gain_re": response.real, "gain_im": response.imag})
 
     time = np.linspace(0, 200e-9, 2001)
     ramp = np.clip(-1.0 + slew * (time - 10e-9), -1.0, 1.0)
@@ -128,3 +125,48 @@ def test_garbled_sweep_fails(tmp_path):
     (folder / "sweep_high.txt").write_text("\n".join(text) + "\n")
     with pytest.raises((BenchError, ValueError)):
         model_blocks.opamp_terms(folder)
+
+
+# CLOSED LOOP
+
+def loop_folder(tmp_path, corner_hz=1e6, offset=0.0):
+    """AC runs of the MFB around a two-pole op-amp, as the model's own equations give them."""
+    opamp = model.OpAmp(220.0, 110e3, 22e6, math.inf)
+    circuit = model.Loop.of_circuit(model.Network.butterworth(corner_hz), opamp)
+    frequency = np.logspace(1, 10, 181)
+    drive, error = circuit.response(frequency)
+    write_table(tmp_path / "ac.txt", {
+        "frequency": frequency, "drive_re": drive.real, "drive_im": drive.imag,
+        "error_re": error.real, "error_im": error.imag,
+    })
+    write_table(tmp_path / "operating.txt", {
+        "v(outp)": np.array([0.6 + offset]), "v(outn)": np.array([0.6]), "v(vcm)": np.array([0.6]),
+    })
+    return tmp_path, circuit
+
+
+def test_closed_loop_comes_back_from_its_runs(tmp_path):
+    folder, circuit = loop_folder(tmp_path)
+    loop, checks = model_blocks.loop_terms(folder)
+    assert checks["stopband_error_db"] < 1e-3
+    fine = np.linspace(0.9e6, 1.0e6, 10001)
+    gain = np.abs(circuit.response(fine)[0]) / np.abs(circuit.response([10.0])[0][0])
+    assert checks["corner_hz"] == pytest.approx(fine[np.argmin(np.abs(gain - 10 ** (-3 / 20)))], rel=2e-3)
+    frequency = np.array([250e3, 20e6, 80e6])
+    assert np.allclose(loop.response(frequency)[0], circuit.response(frequency)[0], rtol=1e-4)
+    assert np.allclose(loop.response(frequency)[1], circuit.response(frequency)[1], rtol=1e-4)
+
+
+def test_closed_loop_off_its_operating_point_fails(tmp_path):
+    folder, _ = loop_folder(tmp_path, offset=0.08)
+    with pytest.raises(BenchError, match="from vcm"):
+        model_blocks.loop_terms(folder)
+
+
+def test_closed_loop_run_too_short_fails(tmp_path):
+    folder, _ = loop_folder(tmp_path)
+    columns = np.loadtxt(folder / "ac.txt", skiprows=1)
+    names = (folder / "ac.txt").read_text().splitlines()[0].split()
+    write_table(folder / "ac.txt", {name: columns[:120, index] for index, name in enumerate(names)})
+    with pytest.raises(BenchError, match="too little"):
+        model_blocks.loop_terms(folder)

@@ -1,81 +1,69 @@
-BOUTS model terms: loaded op-amp, noise and element values at one corner and sample
+BOUTS model terms: the filter's closed loop, the loaded op-amp and noise at one corner and sample
 .include @HEADER@
 .include @NETLIST@
-.include @LEVELS@
 .include @LIB@/adc_load.spice
 .include @LIB@/bench_sources.spice
+.include @LIB@/core_surroundings.spice
 
-* SUPPLY AND CONTROLS
-Vsup vdd 0 {vdd}
-Vrange range 0 {range*vdd}
-Vpd pd 0 0
-Vdriverpd driverpd 0 {vdd}
-Xiref iref vdd bench_reference
-Vclk clk 0 1.65                                      ; ADC switches held closed
+* CORE OUTPUTS AND SENSE CLOSED
+Vcorep outp corep 0
+Vcoren outn coren 0
+Vsensep sensp outp 0
+Vsensen sensn outn 0
 
-* CIRCUIT
+* FLOATING DRIVER
 * The driver floats in power-down, so the network still sees its output capacitance
-Xdriver vdd 0 vdd 0 driverpd fp fn bouts_driver
-Cwdp fp 0 30f
-Cwdn fn 0 30f
-Xdut vdd 0 fp fn range pd iref outp outn bouts_lowpass
-Xadcp outp clk 0 adc_load
-Xadcn outn clk 0 adc_load
-
-* DIFFERENTIAL DRIVE
-* Through the driver's output resistance from its own level run
-Vcm cm 0 {vdd/2}
-Vdiff diff 0 dc 0 ac 1
-Edp fpsource cm diff 0 0.5
-Edn fnsource cm diff 0 -0.5
-Rdrivep fpsource fp @DRIVE_OHM@
-Rdriven fnsource fn @DRIVE_OHM@
-
-* ELEMENT VALUES
-* The network's unit resistors and capacitor, biased near the 0.6 V of its nodes
-Vrlong rlonga 0 0.61
-Vrlongb rlongb 0 0.59
-XRlong rlonga rlongb 0 rppd w=2u l=77.1u b=0
-Vrshort rshorta 0 0.61
-Vrshortb rshortb 0 0.59
-XRshort rshorta rshortb 0 rppd w=2u l=38.4u b=0
-Vcunit cunita 0 dc 0.6 ac 1
-Vcunitb cunitb 0 0.6
-XCunit cunita cunitb cap_cmim w=43.3u l=43.3u
+Vdriverpd driverpd 0 {vdd}
+Xdriver vdd 0 vdd 0 driverpd dp dn bouts_driver
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* OPERATING POINT AND ELEMENTS
+* DRIVER OUTPUT RESISTANCE
+* From the driver's own level run at this corner and sample
+alter rdp = @DRIVE_OHM@
+alter rdn = @DRIVE_OHM@
+
+* OPERATING POINT
 op
-let g_s1 = @n.xdut.xmfb.xs1p.nsg13_lv_nmos[gds]
-let g_s2 = @n.xdut.xmfb.xs2p.nsg13_lv_nmos[gds]
-let g_s3 = @n.xdut.xmfb.xs3p.nsg13_lv_nmos[gds]
-let supply_ua = -i(vsup)*1e6
-wrdata operating.txt v(outp) v(outn) v(xdut.vcm) v(xdut.inp) v(xdut.inn) i(vrlong) i(vrshort) g_s1 g_s2 g_s3 supply_ua
+let supply_ua = -i(vdd)*1e6
+wrdata operating.txt v(outp) v(outn) v(vcm) v(coreinp) v(coreinn) supply_ua
 
 * LOADED OP-AMP
 * Tight tolerances, since the op-amp's input moves by microvolts. Each half starts from the
 * operating point at zero drive.
 option reltol=1e-5 vntol=1e-9
-dc vdiff 0 -@SWEEP@ -0.01
-wrdata sweep_low.txt v(outp) v(outn) v(xdut.inp) v(xdut.inn)
-dc vdiff 0 @SWEEP@ 0.01
-wrdata sweep_high.txt v(outp) v(outn) v(xdut.inp) v(xdut.inn)
+dc vdrive 0 -@SWEEP@ -0.01
+wrdata sweep_low.txt v(outp) v(outn) v(coreinp) v(coreinn)
+dc vdrive 0 @SWEEP@ 0.01
+wrdata sweep_high.txt v(outp) v(outn) v(coreinp) v(coreinn)
 option reltol=1e-4 vntol=1e-6
 
-ac dec 20 10 1g
-let gain_re = real((v(outp) - v(outn))/(v(xdut.inp) - v(xdut.inn)))
-let gain_im = imag((v(outp) - v(outn))/(v(xdut.inp) - v(xdut.inn)))
-let closed_re = real(v(outp) - v(outn))
-let closed_im = imag(v(outp) - v(outn))
-let unit_re = real(i(vcunit))
-let unit_im = imag(i(vcunit))
-wrdata ac.txt gain_re gain_im closed_re closed_im unit_re unit_im
+* CLOSED LOOP FROM AN ERROR IN SERIES WITH THE OP-AMP'S INPUT
+alter @verrorp[acmag] = 0.5
+alter @verrorn[acmag] = -0.5
+ac dec 20 10 10g
+let error_re = real(v(outp) - v(outn))
+let error_im = imag(v(outp) - v(outn))
+set errorplot = $curplot
+alter @verrorp[acmag] = 0
+alter @verrorn[acmag] = 0
+
+* CLOSED LOOP FROM THE DRIVE
+alter @vdrive[acmag] = 1
+ac dec 20 10 10g
+let gain_re = real((v(outp) - v(outn))/(v(coreinp) - v(coreinn)))
+let gain_im = imag((v(outp) - v(outn))/(v(coreinp) - v(coreinn)))
+let drive_re = real(v(outp) - v(outn))
+let drive_im = imag(v(outp) - v(outn))
+let error_re = {$errorplot}.error_re
+let error_im = {$errorplot}.error_im
+wrdata ac.txt gain_re gain_im drive_re drive_im error_re error_im
 
 * NOISE
-noise v(outp,outn) vdiff dec 20 1k 160meg
+alter @vdrive[acmag] = 1
+noise v(outp,outn) vdrive dec 20 1k 160meg
 setplot previous
 wrdata noise.txt onoise_spectrum
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -83,3 +84,35 @@ def bits(values, minimum=1):
     if array.size < minimum:
         raise MeasurementError(f"{array.size} bits given, at least {minimum} are needed")
     return array.astype(np.uint8)
+
+
+# OUTPUT FILES
+def _output_fault(path, error, own=False):
+    if isinstance(error, IsADirectoryError):
+        return f"{path} is a folder"
+    folders = [path, *path.parents] if own else list(path.parents)
+    blocker = next((folder for folder in folders if folder.is_file()), None)
+    if blocker is not None:
+        return f"{blocker} is a file, not a folder"
+    if isinstance(error, FileNotFoundError):
+        return f"the folder {path.parent} does not exist"
+    return error.strerror or str(error)
+
+
+def write_text(path, text, what, error=ValueError):
+    path = Path(path)
+    try:
+        path.write_text(text)
+    except OSError as fault:
+        fault = _output_fault(path, fault)
+        raise error(f"{path}: cannot write {what}: {fault}") from None
+
+
+def make_folder(path):
+    path = Path(path)
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except OSError as fault:
+        fault = _output_fault(path, fault, own=True)
+        raise ValueError(f"{path}: cannot create the folder: {fault}") from None
+    return path

@@ -2,12 +2,13 @@ import argparse
 import json
 import sys
 import time
-from pathlib import Path
 
+from bouts import _validate as check
 from bouts import encoder, pattern, stimulus
 
 SUPPLIES = {"1v08": 1.08, "1v20": 1.20, "1v32": 1.32}
 TONE_PEAK = 0.5
+TONE_RANGE = "narrow"   # both ranges play the same tone patterns
 SHORT = {"length": 2**11, "tone_bin": 3, "seeds": range(256), "harmonic_limit": -80.0}
 LONG = {"length": 2**16, "tone_bin": 103, "seeds": range(48), "harmonic_limit": None}   # 0.2 s a start
 LONE_HIGH_BIT = 32
@@ -31,7 +32,7 @@ def idle_bits(wake_bits, cycles=RECEIVER_CASES):
 def _tone_pattern(outdir, name, kind, vdd, command, subckt):
     amplitude = TONE_PEAK / vdd
     selection = encoder.select(kind["length"], kind["tone_bin"], amplitude, kind["seeds"],
-                               harmonic_limit=kind["harmonic_limit"])
+                               harmonic_limit=kind["harmonic_limit"], filter_range=TONE_RANGE)
     chosen = selection.chosen
     result = pattern.Pattern(selection.bits, kind["tone_bin"], amplitude, chosen.seed, selection.ntf.obg)
 
@@ -60,8 +61,7 @@ def _tone_pattern(outdir, name, kind, vdd, command, subckt):
 
 
 def build(outdir, command):
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
+    outdir = check.make_folder(outdir)
     contents = {"generated_by": command}
 
     # TONE PATTERNS
@@ -95,7 +95,7 @@ def build(outdir, command):
                              for cycle in range(RECEIVER_CASES)],
         }
 
-    (outdir / "patterns.json").write_text(json.dumps(contents, indent=2) + "\n")
+    check.write_text(outdir / "patterns.json", json.dumps(contents, indent=2) + "\n", "the pattern list")
     return contents
 
 
@@ -106,7 +106,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     started = time.perf_counter()
-    contents = build(arguments.outdir, f"python3 -m bouts.build {arguments.outdir}")
+    try:
+        contents = build(arguments.outdir, f"{parser.prog} {arguments.outdir}")
+    except (ValueError, OSError) as error:
+        print(f"{parser.prog}: error: {error}", file=sys.stderr)
+        return 1
     elapsed = time.perf_counter() - started
 
     for name, item in contents.items():

@@ -10,11 +10,15 @@ from bouts import spectrum
 from bouts._validate import MeasurementError
 
 __all__ = [
+    "MAX_AMPLITUDE",
+    "MIN_LOG2_LENGTH",
     "ORDER",
     "OUT_OF_BAND_GAIN",
+    "RANGE_CORNER_HZ",
     "Candidate",
     "NoiseTransfer",
     "Selection",
+    "check_request",
     "design_ntf",
     "encode",
     "harmonic_level",
@@ -32,6 +36,10 @@ DITHER = 0.5
 FLOOR_CORNER = 1.2e6
 HARMONIC_CORNER = 1e6
 GRID = 1 << 14
+MIN_LOG2_LENGTH = 11
+MAX_AMPLITUDE = 0.55   # 1.4 dB below the first overload found, at 0.65 of full scale with 2^16 bits
+MAX_QUANTIZER_INPUT = 8.0   # a stable loop stays below about 4, an overloaded one runs away past 1e5
+RANGE_CORNER_HZ = {"narrow": 1e6, "wide": 4e6}
 
 
 @dataclass(frozen=True)
@@ -119,6 +127,7 @@ def _modulate(inputs, ntf, state):
     d1, d2, d3 = ntf.denominator[1:]
     e1, e2, e3 = state
     bits = bytearray(len(inputs))
+    levels = [0.0] * len(inputs)
 
     for _ in range(PERIODS):
         for index, value in enumerate(inputs):
@@ -129,7 +138,8 @@ def _modulate(inputs, ntf, state):
             e2 = e1
             e1 = error
             bits[index] = output > 0
-    return np.frombuffer(bytes(bits), dtype=np.uint8).copy()
+            levels[index] = x
+    return np.frombuffer(bytes(bits), dtype=np.uint8).copy(), np.array(levels)
 
 
 def _start_state(seed, order):
@@ -137,29 +147,58 @@ def _start_state(seed, order):
     return [DITHER * (2 * generator.random() - 1) for _ in range(order)]
 
 
-def _check_request(length, tone_bin, amplitude, seed):
-    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
-        raise ValueError(f"seed {seed!r} is not an integer")
-    if length < 16 or length & (length - 1):
-        raise ValueError(f"pattern length {length} is not a power of two of at least 16")
+def _integer(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} {value!r} is not an integer")
+    return int(value)
+
+
+def check_request(length, tone_bin, amplitude, seed=0, filter_range=None):
+    _integer("seed", seed)
+    length = _integer("length", length)
+    tone_bin = _integer("tone bin", tone_bin)
+    if length < 2**MIN_LOG2_LENGTH or length & (length - 1):
+        raise ValueError(f"length {length} is not 2^n with n >= {MIN_LOG2_LENGTH}")
     if not is_prime(tone_bin) or 2 * tone_bin >= length:
         raise ValueError(f"tone bin {tone_bin} is not a prime below half the length {length}")
-    if not 0 < amplitude < 1:
-        raise ValueError(f"amplitude {amplitude} is not between 0 and full scale")
+    if not amplitude > 0:
+        raise ValueError(f"amplitude {amplitude} is not positive")
+    if amplitude > MAX_AMPLITUDE:
+        raise ValueError(f"amplitude {amplitude} is above the modulator's stable input "
+                         f"of {MAX_AMPLITUDE} of full scale")
+    if filter_range is None:
+        return
+    if filter_range not in RANGE_CORNER_HZ:
+        raise ValueError(f"range {filter_range!r} is not one of {', '.join(RANGE_CORNER_HZ)}")
+    frequency = tone_bin / (length * spectrum.BIT_PERIOD)
+    corner = RANGE_CORNER_HZ[filter_range]
+    if frequency > corner:
+        raise ValueError(f"tone at {frequency / 1e6:.3f} MHz (bin {tone_bin} of {length}) is above "
+                         f"the {filter_range} range's corner of {corner / 1e6:g} MHz")
 
 
-def encode(length, tone_bin, amplitude, seed=0, order=ORDER, obg=OUT_OF_BAND_GAIN, ntf=None):
-    _check_request(length, tone_bin, amplitude, seed)
+def _run(length, tone_bin, amplitude, seed, ntf):
+    inputs = _input(length, tone_bin, amplitude)
+    return _modulate(inputs, ntf, _start_state(int(seed), ORDER))
+
+
+def encode(length, tone_bin, amplitude, seed=0, order=ORDER, obg=OUT_OF_BAND_GAIN, ntf=None,
+           filter_range=None):
+    check_request(length, tone_bin, amplitude, seed, filter_range)
     if ntf is None:
         if order != ORDER:
             raise ValueError(f"the modulator is of order {ORDER}, not {order}")
         ntf = design_ntf(order, obg)
     elif len(ntf.poles) != ORDER:
         raise ValueError(f"the modulator is of order {ORDER}, not {len(ntf.poles)}")
-    inputs = _input(length, tone_bin, amplitude)
-    state = _start_state(int(seed), ORDER)
+    bits, levels = _run(length, tone_bin, amplitude, seed, ntf)
 
-    return _modulate(inputs, ntf, state)
+    # The amplitude bound holds for the default loop. Another out-of-band gain can overload below it.
+    peak = float(np.abs(levels).max())
+    if not peak <= MAX_QUANTIZER_INPUT:
+        raise ValueError(f"the loop overloads at amplitude {amplitude} and out-of-band gain {ntf.obg:.3f}: "
+                         f"its quantizer input reaches {peak:.3g}, more than {MAX_QUANTIZER_INPUT:g}")
+    return bits
 
 
 def worst_phase_floor(bits, tone_bin, corner_hz=FLOOR_CORNER, bit_period=spectrum.BIT_PERIOD):
@@ -179,7 +218,8 @@ def harmonic_level(bits, tone_bin, corner_hz=HARMONIC_CORNER, orders=(2, 3, 4, 5
     return max(levels)
 
 
-def select(length, tone_bin, amplitude, seeds, order=ORDER, obg=OUT_OF_BAND_GAIN, harmonic_limit=None):
+def select(length, tone_bin, amplitude, seeds, order=ORDER, obg=OUT_OF_BAND_GAIN, harmonic_limit=None,
+           filter_range=None):
     """Encode one candidate a seed and keep the lowest worst-phase floor, among the candidates
     whose harmonic level meets harmonic_limit when one is given."""
     ntf = design_ntf(order, obg)
@@ -188,7 +228,7 @@ def select(length, tone_bin, amplitude, seeds, order=ORDER, obg=OUT_OF_BAND_GAIN
     candidates = []
 
     for seed in seeds:
-        bits = encode(length, tone_bin, amplitude, seed, ntf=ntf)
+        bits = encode(length, tone_bin, amplitude, seed, ntf=ntf, filter_range=filter_range)
         floor, phase = worst_phase_floor(bits, tone_bin)
         harmonic = harmonic_level(bits, tone_bin)
         candidate = Candidate(seed, floor, phase, harmonic)

@@ -7,11 +7,11 @@ import numpy as np
 
 from bouts import _validate as check
 from bouts import encoder
+from bouts.encoder import MIN_LOG2_LENGTH
 from bouts.spectrum import BIT_PERIOD
 
 __all__ = ["MIN_LOG2_LENGTH", "Pattern", "PatternError", "dumps", "load", "write"]
 
-MIN_LOG2_LENGTH = 11
 LINE_WIDTH = 64
 KEYS = ("length", "tone_bin", "amplitude", "order", "obg", "seed", "bit_period")
 HEADER = re.compile(r"#\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
@@ -39,6 +39,7 @@ class Pattern:
 def dumps(pattern, command="bouts.pattern.write"):
     try:
         bits = check.bits(pattern.bits)
+        encoder.check_request(bits.size, pattern.tone_bin, pattern.amplitude, pattern.seed)
     except ValueError as error:
         raise PatternError(f"cannot write the pattern: {error}") from None
     text = (bits + ord("0")).tobytes().decode("ascii")
@@ -59,7 +60,7 @@ def dumps(pattern, command="bouts.pattern.write"):
 
 
 def write(path, pattern, command="bouts.pattern.write"):
-    Path(path).write_text(dumps(pattern, command))
+    check.write_text(path, dumps(pattern, command), "the pattern", PatternError)
 
 
 def _fail(path, fault):
@@ -126,12 +127,10 @@ def load(path):
     bit_period = _real(path, values, "bit_period")
 
     # PARAMETERS
-    if length < 2**MIN_LOG2_LENGTH or length & (length - 1):
-        _fail(path, f"length {length} is not 2^n with n >= {MIN_LOG2_LENGTH}")
-    if not encoder.is_prime(tone_bin) or 2 * tone_bin >= length:
-        _fail(path, f"tone bin {tone_bin} is not a prime below half the length")
-    if not 0 < amplitude < 1:
-        _fail(path, f"amplitude {amplitude} is not between 0 and full scale")
+    try:
+        encoder.check_request(length, tone_bin, amplitude, seed)
+    except ValueError as error:
+        _fail(path, error)
     if order != encoder.ORDER:
         _fail(path, f"order {order} is not the encoder's order {encoder.ORDER}")
     if bit_period <= 0:

@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 from bouts import _validate as check
 from bouts.spectrum import BIT_PERIOD
@@ -53,4 +52,4 @@ def write_subckt(path, name, bits, bit_period=BIT_PERIOD, edge=EDGE, periods=1,
     lines += _source("Vbit", "bit", points)
     lines += _source("Vbitb", "bitb", complement)
     lines.append(f".ends {name}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    check.write_text(path, "\n".join(lines) + "\n", "the stimulus")

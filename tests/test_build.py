@@ -1,4 +1,6 @@
 import json
+import subprocess
+import sys
 
 import pytest
 
@@ -48,3 +50,54 @@ def test_build_writes_every_file(tmp_path, monkeypatch):
     assert (tmp_path / "idle_narrow.inc").read_text().splitlines()[1] == ".subckt pattern_idle_narrow bit bitb"
     assert contents["idle_wide"]["release_bits"] == [240, 560, 880]
     assert contents["asym"]["lone_high_bit"] == 32 and contents["asym"]["lone_low_bit"] == 97
+
+
+@pytest.fixture
+def quick_build(monkeypatch):
+    monkeypatch.setattr(build, "SUPPLIES", {"1v20": 1.20})
+    monkeypatch.setitem(build.SHORT, "seeds", range(210, 211))   # one that meets the harmonic limit
+    monkeypatch.setitem(build.LONG, "seeds", range(1))
+
+
+def test_build_creates_its_folder(tmp_path, quick_build):
+    outdir = tmp_path / "new" / "patterns"
+    assert build.main([str(outdir)]) == 0
+    assert sorted(json.loads((outdir / "patterns.json").read_text())) == sorted(
+        ["short_1v20", "long_1v20", "asym", "idle_wide", "idle_narrow", "generated_by"])
+
+
+def test_build_reports_bad_folders(tmp_path, quick_build, capsys):
+    file = tmp_path / "file.txt"
+    taken = tmp_path / "taken" / "short_1v20.pat"
+    file.write_text("")
+    taken.mkdir(parents=True)
+    faults = {
+        file: f"{file}: cannot create the folder: {file} is a file, not a folder",
+        file / "patterns": f"{file / 'patterns'}: cannot create the folder: {file} is a file, not a folder",
+        tmp_path / "taken": f"{taken}: cannot write the pattern: {taken} is a folder",
+    }
+    with pytest.raises(ValueError, match="is a file, not a folder"):
+        build.build(file, "pytest")
+    for outdir, fault in faults.items():
+        assert build.main([str(outdir)]) == 1
+        captured = capsys.readouterr()
+        assert captured.out == ""
+        assert captured.err == f"python3 -m bouts.build: error: {fault}\n"
+
+
+def test_build_command_reports_a_bad_folder(tmp_path):
+    outdir = tmp_path / "file.txt"
+    outdir.write_text("")
+    finished = subprocess.run([sys.executable, "-m", "bouts.build", str(outdir)],
+                              capture_output=True, text=True, timeout=120)
+    assert finished.returncode == 1
+    assert finished.stdout == ""
+    assert finished.stderr == (f"python3 -m bouts.build: error: {outdir}: cannot create the folder: "
+                               f"{outdir} is a file, not a folder\n")
+
+
+def test_build_refuses_a_tone_above_the_narrow_corner(tmp_path, quick_build, monkeypatch, capsys):
+    monkeypatch.setitem(build.SHORT, "tone_bin", 13)
+    assert build.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().err == ("python3 -m bouts.build: error: tone at 1.016 MHz (bin 13 of 2048) "
+                                       "is above the narrow range's corner of 1 MHz\n")

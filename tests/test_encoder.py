@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from bouts import encoder, spectrum
+from bouts import encoder, pattern, spectrum
 
 
 @pytest.fixture(scope="module")
@@ -95,13 +95,101 @@ def test_worst_phase_floor_is_the_worst_of_eight(ntf):
 @pytest.mark.parametrize(
     "arguments, fault",
     [
-        ((3000, 3, 0.4), "power of two"),
+        ((3000, 3, 0.4), "length 3000 is not 2\\^n with n >= 11"),
+        ((1024, 3, 0.4), "length 1024 is not 2\\^n with n >= 11"),
+        ((2048.0, 3, 0.4), "length 2048.0 is not an integer"),
         ((2048, 9, 0.4), "prime"),
         ((2048, 1031, 0.4), "prime"),
         ((2048, 3, 1.2), "full scale"),
+        ((2048, 3, 0.56), "above the modulator's stable input of 0.55 of full scale"),
+        ((2048, 3, 0.0), "amplitude 0.0 is not positive"),
+        ((2048, 3, math.nan), "amplitude nan is not positive"),
         ((2048, 3, 0.4, 1.5), "integer"),
     ],
 )
 def test_encode_refuses_bad_requests(arguments, fault):
     with pytest.raises(ValueError, match=fault):
         encoder.encode(*arguments)
+
+
+def test_encoder_and_loader_share_the_minimum_length():
+    assert pattern.MIN_LOG2_LENGTH == encoder.MIN_LOG2_LENGTH == 11
+    assert encoder.encode(2**11, 3, 0.4).size == 2048
+
+
+# STABLE INPUT
+# A run is stable when its quantizer input stays below 8 (a stable loop peaks near 4 at most,
+# an overloaded one runs away past 1e5), its tone is within 0.1 dB of the asked amplitude and
+# its count of ones is within 2 of half the length.
+def instability(length, tone_bin, amplitude, seed, ntf):
+    bits, levels = encoder._run(length, tone_bin, amplitude, seed, ntf)
+    faults = []
+    peak = np.abs(levels).max()
+    if not peak < 8:
+        faults.append(f"quantizer input reaches {peak:.3g}")
+    level = spectrum.tone(2.0 * bits - 1, tone_bin)
+    error = 20 * math.log10(max(level, 1e-30) / amplitude)
+    if not abs(error) < 0.1:
+        faults.append(f"tone {error:+.3f} dB off")
+    excess = abs(2 * int(bits.sum()) - length) // 2
+    if excess > 2:
+        faults.append(f"{excess} bits off half")
+    return faults
+
+
+@pytest.mark.parametrize(
+    "length, tone_bin, seeds",
+    [(2**11, 2, range(16)), (2**11, 3, range(16)), (2**11, 5, range(16)), (2**11, 47, range(16)),
+     (2**16, 2, range(3)), (2**16, 103, range(3))],
+)
+def test_stable_up_to_the_bound(ntf, length, tone_bin, seeds):
+    for amplitude in (0.5 / 1.32, 0.5 / 1.08, encoder.MAX_AMPLITUDE):
+        for seed in seeds:
+            assert instability(length, tone_bin, amplitude, seed, ntf) == []
+
+
+# First failures of the sweep over start states
+@pytest.mark.parametrize(
+    "length, tone_bin, amplitude, seed",
+    [(2**11, 5, 0.66, 84), (2**11, 2, 0.665, 61), (2**11, 3, 0.67, 101),
+     (2**16, 2, 0.65, 32), (2**16, 3, 0.65, 9)],
+)
+def test_overloads_above_the_bound(ntf, length, tone_bin, amplitude, seed):
+    assert instability(length, tone_bin, amplitude, seed, ntf)
+    assert encoder.MAX_AMPLITUDE < amplitude
+    with pytest.raises(ValueError, match="stable input"):
+        encoder.encode(length, tone_bin, amplitude, seed)
+
+
+def test_encode_refuses_an_overloaded_loop():
+    fault = "the loop overloads at amplitude 0.5 and out-of-band gain 2.000: its quantizer input reaches"
+    with pytest.raises(ValueError, match=fault):
+        encoder.encode(2**11, 3, 0.5, seed=0, obg=2.0)
+
+
+# RANGE CORNER
+@pytest.mark.parametrize(
+    "length, tone_bin, filter_range, accepted",
+    [
+        (2**11, 11, "narrow", True),
+        (2**11, 13, "narrow", False),
+        (2**11, 47, "wide", True),
+        (2**11, 53, "wide", False),
+        (2**16, 409, "narrow", True),
+        (2**16, 419, "narrow", False),
+        (2**11, 53, None, True),
+    ],
+)
+def test_tone_against_the_range_corner(length, tone_bin, filter_range, accepted):
+    if accepted:
+        assert encoder.encode(length, tone_bin, 0.4, filter_range=filter_range).size == length
+    else:
+        with pytest.raises(ValueError, match=f"above the {filter_range} range's corner"):
+            encoder.encode(length, tone_bin, 0.4, filter_range=filter_range)
+
+
+def test_select_checks_the_range_corner():
+    with pytest.raises(ValueError, match="tone at 1.016 MHz \\(bin 13 of 2048\\) is above the narrow"):
+        encoder.select(2**11, 13, 0.4, range(2), filter_range="narrow")
+    with pytest.raises(ValueError, match="range 'medium' is not one of narrow, wide"):
+        encoder.encode(2**11, 3, 0.4, filter_range="medium")

@@ -11,6 +11,8 @@ BAD_CASES = {
     "short_by_8.pat": "length 65528 is not 2\\^n",
     "long_by_1.pat": "length 65537 is not 2\\^n",
     "symbol_2.pat": "'2' where only 0 and 1",
+    "length_1024.pat": "length 1024 is not 2\\^n with n >= 11",
+    "amplitude_0v8.pat": "amplitude 0.8 is above the modulator's stable input",
 }
 
 
@@ -113,6 +115,33 @@ def test_write_refuses_bad_bits(tmp_path, short_pattern):
     bad = pattern.Pattern(short_pattern.bits * 2, 3, 0.5 / 1.2, 7, 1.65)
     with pytest.raises(PatternError, match="0 or 1"):
         pattern.write(tmp_path / "bad.pat", bad)
+
+
+@pytest.mark.parametrize(
+    "bits, amplitude, fault",
+    [
+        (np.zeros(2**16, dtype=np.uint8), 0.8, "amplitude 0.8 is above the modulator's stable input"),
+        (np.tile([1, 0], 512), 0.4, "length 1024 is not 2\\^n with n >= 11"),
+    ],
+)
+def test_write_refuses_what_the_encoder_refuses(tmp_path, bits, amplitude, fault):
+    with pytest.raises(PatternError, match=f"cannot write the pattern: {fault}"):
+        pattern.write(tmp_path / "bad.pat", pattern.Pattern(bits, 3, amplitude, 0, 1.65))
+    assert not (tmp_path / "bad.pat").exists()
+
+
+def test_write_refuses_bad_paths(tmp_path, short_pattern):
+    (tmp_path / "file.txt").write_text("")
+    (tmp_path / "folder.pat").mkdir()
+    faults = {
+        tmp_path / "absent" / "short.pat": f"the folder {tmp_path / 'absent'} does not exist",
+        tmp_path / "folder.pat": f"{tmp_path / 'folder.pat'} is a folder",
+        tmp_path / "file.txt" / "short.pat": f"{tmp_path / 'file.txt'} is a file, not a folder",
+    }
+    for path, fault in faults.items():
+        with pytest.raises(PatternError) as raised:
+            pattern.write(path, short_pattern)
+        assert str(raised.value) == f"{path}: cannot write the pattern: {fault}"
 
 
 def test_refuses_missing_and_empty_files(tmp_path):

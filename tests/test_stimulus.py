@@ -75,3 +75,16 @@ def test_subckt_refuses_bad_arguments(tmp_path):
         stimulus.write_subckt(tmp_path / "bad.inc", "pattern bad", "0110")
     with pytest.raises(ValueError, match="periods"):
         stimulus.write_subckt(tmp_path / "bad.inc", "pattern_bad", "0110", periods=0)
+
+
+def test_subckt_refuses_bad_paths(tmp_path):
+    (tmp_path / "file.txt").write_text("")
+    faults = {
+        tmp_path / "absent" / "pattern.inc": f"the folder {tmp_path / 'absent'} does not exist",
+        tmp_path: f"{tmp_path} is a folder",
+        tmp_path / "file.txt" / "pattern.inc": f"{tmp_path / 'file.txt'} is a file, not a folder",
+    }
+    for path, fault in faults.items():
+        with pytest.raises(ValueError) as raised:
+            stimulus.write_subckt(path, "pattern_test", "0110")
+        assert str(raised.value) == f"{path}: cannot write the stimulus: {fault}"

@@ -14,7 +14,7 @@ PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot plots plot-ac plot-tone plot-wake plot-sfdr headroom \
-	crossed mismatch cm_step_check wake_phase_sweep receiver_leakage schematic_figures clean
+	crossed mismatch cm_step_check wake_phase_sweep receiver_leakage schematic_figures matched_caps clean
 
 all: tone-tt
 
@@ -49,11 +49,19 @@ $(LAYOUT)/bouts_ota.gds: layout/bouts_ota.tcl layout/extblock.py
 # The rows of the main configuration simulate Magic's extraction with the fingers of each device
 # merged into one multi-finger device, as in the schematic. ngspice then runs the long transients
 # about four times faster than with a device a finger.
+EXTRACTION = build/extracted/bouts_ota.spice
+
 extracted: $(LAYOUT)/bouts_ota_merged.spice
 
-$(LAYOUT)/bouts_ota_merged.spice: $(LAYOUT)/bouts_ota.gds layout/merge_fingers.py
+$(EXTRACTION): $(LAYOUT)/bouts_ota.gds
 	$(SIGNOFF) extract $(CORE_CONFIG) bouts_ota
-	python3 layout/merge_fingers.py build/extracted/bouts_ota.spice $@
+
+$(LAYOUT)/bouts_ota_merged.spice: $(EXTRACTION) layout/merge_fingers.py
+	python3 layout/merge_fingers.py $(EXTRACTION) $@
+
+# Capacitance of each matched net and of each coupling across the halves, from Magic's extraction
+matched_caps: $(EXTRACTION)
+	python3 layout/matched_caps.py $(EXTRACTION)
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/bouts_ota.gds doc/bouts_ota_layout.png

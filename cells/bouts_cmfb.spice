@@ -5,8 +5,12 @@ XMpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * COMMON-MODE SENSE
-XRsensep sensp sense vss rppd w=0.5u l=96u b=0                       ; 50 kohm, sense settles within 35 ns of an output step
-XRsensen sensn sense vss rppd w=0.5u l=96u b=0
+XRsensep sensp sensrp vss rppd w=0.5u l=96u b=0                      ; 50 kohm, sense settles within 35 ns of an output step
+XRsensen sensn sensrn vss rppd w=0.5u l=96u b=0
+* The sense opens in power-down, so that the receiver driving the outputs sees no DC path between
+* them. The switches are PMOS, since near vcm an NMOS barely conducts at ss, -40 C.
+XSsensep sensrp pd sense vdd sg13_lv_pmos w=12u l=0.25u ng=2           ; about 2 kohm at ss, -40 C, 4 % of the resistor
+XSsensen sensrn pd sense vdd sg13_lv_pmos w=12u l=0.25u ng=2
 XCsensep sensp sense cap_cmim w=16.3u l=16.3u                        ; 0.4 pF, passes fast output steps to the error pair
 XCsensen sensn sense cap_cmim w=16.3u l=16.3u
 

@@ -45,7 +45,10 @@ Xadc outp outn 0 bench_adc
 * Most time points lie just after the bit edges, where the default truncation tolerances hold the
 * step at a few picoseconds. These tolerances take 70 % less CPU time and keep the tone and power
 * figures (design notes, CPU time).
-.options klu reltol=1e-3 trtol=20 chgtol=1e-13
+* KLU is left out. With the first bit held at DC the outputs start near the rails, and at ss, -40 C
+* on the extracted core KLU found that operating point neither by gmin nor by source stepping, so
+* ngspice fell back to a transient. The default solver finds it by gmin stepping at every corner.
+.options reltol=1e-3 trtol=20 chgtol=1e-13
 .tran 0.1n {tstop} 0 0.5n
 
 .control

@@ -148,7 +148,8 @@ wake_phase_sweep: patterns extracted
 	$(PYTHON) benches/wake_phase_report.py build/signoff/wake_phase_sweep
 
 # RECEIVER LEAKAGE
-# BOUTS asleep with both outputs held at 0.6 V, at ff, 85 C and at tt, 27 C for the typical figures
+# BOUTS asleep with both outputs held at 0.6 V and then at 0.85 and 0.35 V, at ff, 85 C and at tt,
+# 27 C for the typical figures
 receiver_leakage: extracted
 	$(SIGNOFF) sim $(LEAKAGE) leakage --corner ff,tt --at range=0,1 -j $(JOBS) --out build/signoff/receiver_leakage
 

@@ -1,10 +1,12 @@
-BOUTS asleep on the receiver's ADC input: current into each output held at 0.6 V, and its capacitance
+BOUTS asleep on the receiver's ADC input: output currents at 0.6 V common and 0.5 V differential, and capacitance
 .include ../cells/bouts.spice
 .include lib/bench_sources.spice
 
 .param vdd=1.2
 .param range=1
 .param vhold=0.6
+.param vsplit=0.25
+.param tsplit=1m
 
 * SUPPLY AND CONTROLS
 * The transient enters power-down from active operation at 100 ns, while the operating point of
@@ -25,18 +27,20 @@ Xbs bit bs vsup bench_pin r=500
 Xbsb bitb bsb vsup bench_pin r=500
 
 * RECEIVER
-Voutp outp 0 dc {vhold} ac 1
-Voutn outn 0 dc {vhold} ac 0
+* Both outputs at vhold until tsplit, then outp 0.25 V above and outn 0.25 V below it for another
+* 1 ms. The operating point and the AC runs see the common case.
+Voutp outp 0 dc {vhold} ac 1 PWL(0 {vhold} {tsplit} {vhold} {tsplit + 1u} {vhold + vsplit})
+Voutn outn 0 dc {vhold} ac 0 PWL(0 {vhold} {tsplit} {vhold} {tsplit + 1u} {vhold - vsplit})
 
 * CIRCUIT
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 
 .control
-save v(pd) i(voutp) i(voutn) i(vsup)
-tran 10n 1m 0 2u
+save v(pd) v(outp) v(outn) i(voutp) i(voutn) i(vsup)
+tran 10n 2m 0 2u
 set wr_singlescale
 set wr_vecnames
-wrdata leakage_tran.txt v(pd) i(voutp) i(voutn) i(vsup)
+wrdata leakage_tran.txt v(pd) v(outp) v(outn) i(voutp) i(voutn) i(vsup)
 
 op
 wrdata leakage_op.txt v(pd) i(voutp) i(voutn) i(vsup)

@@ -88,12 +88,23 @@ XT2n inn narrow c2n vss sg13_lv_nmos w=40u l=1u
 
 * FLOATING C1
 * Each value is split into two antiparallel halves, so both X nodes carry the same bottom plate.
-XC1a1 xp xn cap_cmim w=43.3u l=43.3u                     ; 2 x 2.81p = 5.63p floating
-XC1a2 xn xp cap_cmim w=43.3u l=43.3u
-XC1b1 c1p c1n cap_cmim w=43.3u l=43.3u                   ; added in narrow
-XC1b2 c1n c1p cap_cmim w=43.3u l=43.3u
+* C1a gives up the input pole's 1.05p, which joins it through S1 in the wide range, and C1b takes
+* it back, so C1 is 5.63p wide and 11.26p narrow.
+XC1a1 xp xn cap_cmim w=39.03u l=39.03u                   ; 2 x 2.29p = 4.58p floating
+XC1a2 xn xp cap_cmim w=39.03u l=39.03u
+XC1b1 c1p c1n cap_cmim w=47.15u l=47.15u                 ; 2 x 3.33p = 6.67p floating, added in narrow
+XC1b2 c1n c1p cap_cmim w=47.15u l=47.15u
 XT1p xp narrow c1p vss sg13_lv_nmos w=100u l=1u          ; two in series with C1b, 100u keeps the zero far
 XT1n xn narrow c1n vss sg13_lv_nmos w=100u l=1u
+
+* INPUT POLE
+* Above its crossover the op-amp keeps a gain near one, set by its nulling resistor's zero, so from
+* 20 MHz on the stopband fell only with R1 and C1, 20 dB a decade. A capacitor at the middle of R1
+* adds a pole at about 15 MHz in the narrow range, ahead of the loop, 10 kohm from the driver. No
+* switch may sit in series with it, since its node carries the bitstream's edges. In the wide range
+* S1 puts it on X, so it is taken out of C1a there and put into C1b.
+XCpa r1p r1n cap_cmim w=18.7u l=18.7u                    ; 2 x 0.52p floating, 15 MHz against 10k || 10k
+XCpb r1n r1p cap_cmim w=18.7u l=18.7u
 
 * PLATE TIES
 * In the wide range C1b and C2b are cut off by open switches and their free plates would float,

@@ -98,7 +98,7 @@ plot-wake: patterns extracted
 
 plot-sfdr: patterns extracted
 	rm -rf $(PLOT_RUNS)/model
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --at range=0 --samples 10 -j $(JOBS) --out $(PLOT_RUNS)/model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --at range=0 --at temp=-40,85 --samples 10 -j $(JOBS) --out $(PLOT_RUNS)/model
 	$(PLOT) sfdr $(PLOT_RUNS)/model doc/sfdr_model.png
 
 # RECORDED RUNS

@@ -170,6 +170,7 @@ def model_run(path):
     try:
         record = json.loads(path.read_text())
         corner = record["corner"]
+        temp = float(record["temp"])
         sample = record["sample"]
         worst = float(record["sfdr_dbc"])
         phase = record["worst_phase"]
@@ -182,7 +183,7 @@ def model_run(path):
         raise benchdata.BenchError(f"{path} names no corner")
     if not isinstance(sample, int) or isinstance(sample, bool) or sample < 0:
         raise benchdata.BenchError(f"{path} gives the sample as {sample!r}")
-    if not all(math.isfinite(value) for value in [worst, *phases, *harmonics.values()]):
+    if not all(math.isfinite(value) for value in [temp, worst, *phases, *harmonics.values()]):
         raise benchdata.BenchError(f"{path} holds a level that is not finite")
     if len(phases) != PHASES or not isinstance(phase, int) or not 0 <= phase < PHASES:
         raise benchdata.BenchError(f"{path} gives {len(phases)} phases and worst phase {phase!r}")
@@ -191,7 +192,7 @@ def model_run(path):
         raise benchdata.BenchError(f"{path}: sfdr_dbc {worst} is not the least of phase_sfdr_dbc {phases}")
     if sorted(harmonics) != [str(order) for order in HARMONICS]:
         raise benchdata.BenchError(f"{path} lists harmonics {sorted(harmonics)}, not 2 to 5")
-    return {"corner": corner, "sample": sample, "sfdr_dbc": worst, "path": path}
+    return {"corner": corner, "temp": temp, "sample": sample, "sfdr_dbc": worst, "path": path}
 
 
 def plot_sfdr(runs_folder, target):
@@ -204,15 +205,16 @@ def plot_sfdr(runs_folder, target):
     runs = [model_run(path) for path in found]
     seen = {}
     for run in runs:
-        key = (run["corner"], run["sample"])
+        key = (run["corner"], run["temp"], run["sample"])
         if key in seen:
-            raise benchdata.BenchError(f"{seen[key]} and {run['path']} are both {key[0]}, sample {key[1]}")
+            raise benchdata.BenchError(f"{seen[key]} and {run['path']} are both {key[0]}, {key[1]:g} C, sample {key[2]}")
         seen[key] = run["path"]
 
-    corners = sorted({run["corner"] for run in runs}, key=corner_order)
+    groups = sorted({(run["corner"], run["temp"]) for run in runs}, key=lambda group: (corner_order(group[0]), group[1]))
     figure, axes = pyplot.subplots(figsize=SIZE)
-    for position, corner in enumerate(corners):
-        chosen = sorted((run for run in runs if run["corner"] == corner), key=lambda run: run["sample"])
+    for position, (corner, temp) in enumerate(groups):
+        chosen = sorted((run for run in runs if (run["corner"], run["temp"]) == (corner, temp)),
+                        key=lambda run: run["sample"])
         offsets = numpy.linspace(-0.25, 0.25, len(chosen)) if len(chosen) > 1 else numpy.zeros(1)
         axes.plot(position + offsets, [run["sfdr_dbc"] for run in chosen], "o", markersize=4,
                   color=COLOURS.get(corner, "black"))
@@ -221,9 +223,9 @@ def plot_sfdr(runs_folder, target):
 
     levels = [run["sfdr_dbc"] for run in runs] + [SFDR_LIMIT, SFDR_STRETCH]
     axes.set_ylim(math.floor(min(levels)) - 2, math.ceil(max(levels)) + 2)
-    axes.set_xlim(-0.6, len(corners) - 0.4)
-    axes.set_xticks(range(len(corners)), corners)
-    axes.set_xlabel("corner, a point per mismatch sample")
+    axes.set_xlim(-0.6, len(groups) - 0.4)
+    axes.set_xticks(range(len(groups)), [f"{corner}, {temp:g} C" for corner, temp in groups])
+    axes.set_xlabel("corner and temperature, a point per mismatch sample")
     axes.set_ylabel("worst-phase SFDR (dBc)")
     axes.grid(True, axis="y", alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")

@@ -10,7 +10,7 @@ PHASES = [71.0, 70.5, 70.12, 70.9, 71.3, 70.8, 71.1, 70.6]
 
 
 def model_run(folder, corner, sample, **changes):
-    record = {"corner": corner, "sample": sample, "sfdr_dbc": 70.12, "worst_phase": 2, "phase_sfdr_dbc": PHASES,
+    record = {"corner": corner, "temp": 85.0, "sample": sample, "sfdr_dbc": 70.12, "worst_phase": 2, "phase_sfdr_dbc": PHASES,
               "harmonics_dbc": {"2": -90.1, "3": -78.2, "4": -95.0, "5": -88.0}}
     record.update(changes)
     run = folder / f"{corner}_range_0_sample_{sample}"

@@ -47,7 +47,7 @@ def main():
     model_blocks.report(driver, opamp, checks)
 
     # TRANSISTORS
-    tone_post.check_operating_point(model_blocks.ngspice(transistor_deck(folder), folder))
+    model_blocks.ngspice(transistor_deck(folder), folder)
     transistors = tone_post.measure(benchdata.read_columns(folder / "tone.txt"), vdd, wide)
     sampled = spectrum.sfdr_dbc(transistors["samples"], tone_post.TONE_BIN, ADC_RATE, model.BAND_HZ)
 

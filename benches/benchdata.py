@@ -41,6 +41,13 @@ def setting(name):
     return value
 
 
+def check_operating_point(log):
+    """ngspice falls back to a transient when gmin and source stepping fail, and the run then starts
+    wherever that ended, so such a run gives no figure at all."""
+    if "Transient op started" in log:
+        raise BenchError("the operating point converged only through ngspice's transient fallback")
+
+
 def sample_seed():
     """The mismatch sample's seed. A nominal run has none and plays the noise sequence of seed 0."""
     value = os.environ.get("SIGNOFF_SEED", "")

@@ -63,10 +63,11 @@ Srxn rxn outn rxon 0 receiver_switch
 Xdut vdd 0 bs bsb range pd iref outp outn bouts
 Xadc outp outn 0 bench_adc
 
-* reltol 1e-3 took 40 % less CPU time than 1e-4, and KLU with chgtol 1e-13 takes 43 % less again.
-* Both keep the wake and sleep figures (design notes, CPU time). A looser trtol moves the sleep
-* current.
-.options klu reltol=1e-3 chgtol=1e-13
+* reltol 1e-3 took 40 % less CPU time than 1e-4, and chgtol 1e-13 takes much of the rest. Both
+* keep the wake and sleep figures (design notes, CPU time). A looser trtol moves the sleep current.
+* KLU is left out, since at ss, -40 C in the wide range it missed the operating point and ngspice
+* fell back to a transient, while the default solver finds it by gmin stepping.
+.options reltol=1e-3 chgtol=1e-13
 .tran 0.1n {tstop} 0 1n
 
 .control

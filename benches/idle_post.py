@@ -16,6 +16,7 @@ def crossings(time, values, level, rising):
 
 
 def main():
+    benchdata.check_operating_point(benchdata.run_file("run.log").read_text())
     columns = benchdata.read_columns(benchdata.run_file("idle.txt"))
     time = columns["time"]
     pd = columns["v(pd)"]

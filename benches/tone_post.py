@@ -41,17 +41,8 @@ def measure(columns, vdd, wide):
     }
 
 
-def check_operating_point(log):
-    """ngspice falls back to a transient when gmin and source stepping fail, and the run then starts wherever that ended.
-
-    Such a run fails as a whole, power included, which ngspice itself prints.
-    """
-    if "Transient op started" in log:
-        raise benchdata.BenchError("the operating point converged only through ngspice's transient fallback")
-
-
 def main():
-    check_operating_point(benchdata.run_file("run.log").read_text())
+    benchdata.check_operating_point(benchdata.run_file("run.log").read_text())
     vdd = float(benchdata.setting("vdd"))
     wide = int(float(benchdata.setting("range")))
     result = measure(benchdata.read_columns(benchdata.run_file("tone.txt")), vdd, wide)

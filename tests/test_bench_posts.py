@@ -52,6 +52,18 @@ def test_tone_after_the_transient_fallback_fails(tmp_path):
     assert not figures(result.stdout)
 
 
+# IDLE
+def test_idle_after_the_transient_fallback_fails(tmp_path):
+    time = numpy.linspace(0, 1e-6, 101)
+    write_columns(tmp_path / "idle.txt", {"time": time, "v(xadc.xadcp.hold)": 0.6 + 0 * time,
+                                         "v(xadc.xadcn.hold)": 0.6 + 0 * time, "v(pd)": 0 * time})
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    result = post("idle_post.py", tmp_path, vdd=1.08, range=1, res="wcs", temp=-40)
+    assert result.returncode != 0
+    assert "transient fallback" in result.stderr
+    assert not figures(result.stdout)
+
+
 # RECEIVER LEAKAGE
 # Each output leaks a fixed current and a conductance to ground, and a resistor joins the outputs
 LEAK = 120e-9

@@ -97,7 +97,8 @@ def block_decks(folder, drive_ohm):
 
 
 def ngspice(deck, folder):
-    """Run one deck in batch mode. A failed run, an error line or a failed measure stops the bench."""
+    """Run one deck in batch mode. A failed run, an error line, a failed measure or an operating point
+    from the transient fallback stops the bench."""
     log = Path(folder) / (Path(deck).stem + ".log")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -108,6 +109,7 @@ def ngspice(deck, folder):
     if result.returncode != 0 or problems:
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): "
                          f"{problems[0].strip() if problems else 'see ' + str(log)}")
+    benchdata.check_operating_point(output)
     return output
 
 

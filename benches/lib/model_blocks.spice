@@ -20,6 +20,11 @@ Xdriver vdd 0 vdd 0 driverpd dp dn bouts_driver
 set wr_singlescale
 set wr_vecnames
 
+* The extraction holds metal-only nets with no DC path. At ss, -40 C the DC sweep's tight
+* tolerances then found no solution by gmin or source stepping and fell back to a transient.
+* 1e12 ohm from every node gives them one and moves the swept input by under 0.01 uV.
+option rshunt=1e12
+
 * DRIVER OUTPUT RESISTANCE
 * From the driver's own level run at this corner and sample
 alter rdp = @DRIVE_OHM@

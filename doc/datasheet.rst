@@ -88,8 +88,15 @@ narrow range no switch carries signal current through a resistor. In the wide ra
 of the switched-out capacitors are tied to vss while BOUTS is awake. The op-amp and CMFB bias is
 four times higher in the wide range.
 
+Above its crossover the op-amp keeps a gain near one, so a capacitor between the middles of the
+two R1 adds a pole near 15 MHz in the narrow range. With it the stopband from 20 to 80 MHz, where
+the noise that folds into the ADC's band comes from, lies 2 to 8 dB below that of the ideal
+Butterworth of the same corner. No switch sits in series with it. In the wide range the range
+switch puts it on the X node as part of C1.
+
 The output common mode is set by a resistive-sense CMFB against vcm, which the bias block makes as a
 mirrored current into an rppd resistor. vcm therefore follows the resistor corner by about 10 %.
+The sense resistors reach the sense node through PMOS switches that open in power-down.
 
 Power-down
 ----------
@@ -127,20 +134,23 @@ Input timing at wake
    sampling instants while the release moves.
 
 What the receiver sees
-   Asleep, the outputs are high impedance. With both outputs held at 0.6 V by the receiver and the
-   bitstream static, each output draws the current and shows the capacitance below, the same in both
-   ranges within 1 nA and 1 fF (``make receiver_leakage``, extracted core, 2026-12-20). A positive
-   current flows into BOUTS.
+   Asleep, the outputs are high impedance. With the outputs held by the receiver and the bitstream
+   static, each output draws the current and shows the capacitance below, the same in both ranges
+   within 1 nA and 1 fF (``make receiver_leakage``, extracted core, 2026-12-20). A positive current
+   flows into BOUTS. The split case holds outp at 0.85 V and outn at 0.35 V.
 
-   ======================  ==============  ==================  ==================
-   Corner                  DC current      At 1 MHz            At 10 MHz
-   ======================  ==============  ==================  ==================
-   tt, 1.2 V, 27 C         -0.87 nA        5.76 pF, 23.8 uS    3.75 pF, 86.7 uS
-   ff, 1.32 V, 85 C        -122 nA         5.67 pF, 24.1 uS    3.71 pF, 80.9 uS
-   ======================  ==============  ==================  ==================
+   ======================  ======================  ======================  ==================
+   Corner                  Both at 0.6 V           Split, outp / outn      At 1 MHz
+   ======================  ======================  ======================  ==================
+   tt, 1.2 V, 27 C         -0.83 to -0.88 nA       -0.24 / -1.59 nA        5.74 pF, 13.6 uS
+   ff, 1.32 V, 85 C        -121 to -122 nA         -95 / -150 nA           5.65 pF, 13.0 uS
+   ======================  ======================  ======================  ==================
 
-   Between the two outputs the receiver sees 3.99 pF with 24 uS at 1 MHz and 2.12 pF with 69 to
-   71 uS at 10 MHz, and a differential current below 0.5 nA.
+   Between the two outputs the receiver sees a DC resistance of 18 Mohm at ff, 85 C and 0.77 Gohm at
+   tt, 27 C, through the leakage of the off output devices to the supplies, since no path crosses
+   between the outputs asleep. The supply current stays at 0.52 to 0.55 uA at ff and 7 nA at tt in
+   both cases. At 1 MHz the outputs show 3.97 pF with 13 uS between them, and at 10 MHz 2.12 pF with
+   56 to 59 uS.
 
 Cells
 -----
@@ -157,13 +167,15 @@ Cells
      - per side a NAND gate with pd and an output inverter behind a short-channel header and footer
    * - bouts_mfb
      - vdd vss dp dn inp inn outp outn range pd
-     - R1, R2, R3, floating C1, C2, range switches, and the wake clamp with its pulse logic
+     - R1, R2, R3, floating C1, C2, the input pole's floating capacitor, range switches, and the wake
+       clamp with its pulse logic
    * - bouts_opamp
      - vdd vss inp inn outp outn cmc ibias range pd
      - two-stage Miller op-amp, NMOS input pair, nulling resistor, bias diode
    * - bouts_cmfb
      - vdd vss sensp sensn vcm cmc ibias pd
-     - resistive sense with parallel capacitors and an error pair driving cmc
+     - resistive sense with parallel capacitors and power-down switches, and an error pair driving
+       cmc
    * - bouts_ota
      - vdd vss inp inn outp outn sensp sensn vcm ibias range pd
      - op-amp and CMFB, drawn in Magic (layout/bouts_ota.tcl)
@@ -187,10 +199,11 @@ columns come from three sources:
 * Schematic: the core's hand-written schematic, with the driver, network and bias schematics and
   estimated wire loads (``make schematic_figures``, 2026-12-20).
 * Extracted: the same with the drawn core's capacitance extraction, from the CI run of 2026-12-20
-  on commit a8e7103 (``.ci/run`` in a clean clone). Every locked row is judged on this column or on
-  the model.
-* Model: ``bouts/model.py`` with its terms from block runs of the extracted core at the same corner
-  and mismatch sample (model and agreement benches of the same CI run).
+  on commit 307ef36 (``.ci/run`` in a clean clone). Every locked row is judged on this column or
+  on the model.
+* Model: ``bouts/model.py``, with its closed loop fitted to the AC runs of the extracted core at the
+  same corner and mismatch sample and its other terms from block runs of the same netlists (model
+  and agreement benches of the same CI run).
 
 .. list-table::
    :header-rows: 1
@@ -204,72 +217,87 @@ columns come from three sources:
    * - Differential loop phase margin
      - at least 55 deg
      - 81.8 deg
-     - 78.0 deg
+     - 77.9 deg
      -
    * - Common-mode loop phase margin
      - at least 55 deg
-     - 60.0 deg
-     - 59.0 deg
+     - 59.8 deg
+     - 58.8 deg
      -
    * - -3 dB corner, narrow range
      - 0.7 to 1.3 MHz
-     - 0.783 to 1.204 MHz
-     - 0.787 to 1.209 MHz
+     - 0.779 to 1.199 MHz
+     - 0.782 to 1.204 MHz
      -
    * - -3 dB corner, wide range
      - 2.8 to 5.2 MHz
-     - 2.959 to 4.741 MHz
-     - 2.975 to 4.765 MHz
+     - 2.953 to 4.738 MHz
+     - 2.969 to 4.763 MHz
      -
    * - Output noise, 100 Hz to 4 MHz, wide, 85 C (from .noise)
      - at most 150 uV
-     - 122.5 uV
-     - 122.8 uV
+     - 121.7 uV
+     - 122.0 uV
      -
-   * - SFDR of the 2^16-bit pattern at the ADC, narrow, worst sample and phase
+   * - SFDR of the 2^16-bit pattern at the ADC, narrow, worst sample, phase and temperature end
      - at least 66 dBc (stretch 74 dBc)
      -
      -
-     - 71.0 dBc
+     - 71.4 dBc (ss, 1.08 V, 85 C)
+   * - Model's closed loop against the transistors' AC run, 10 kHz to 80 MHz
+     - within 1 dB
+     -
+     -
+     - 0.0011 dB
+   * - SFDR lost to the stopband against the ideal Butterworth of the same corner
+     - at most 0.5 dB
+     -
+     -
+     - -1.3 dB (a gain)
    * - Tone amplitude against the ideal, short pattern, tt
      - within 0.25 dB
      - -0.129 dB
-     - -0.129 dB
-     - -0.107 dB
-   * - Model against transistors, tone amplitude, short pattern
-     - within 0.25 dB
+     - -0.130 dB
+     -
+   * - Model against transistors, short pattern: tone amplitude / hd3 (narrow) / ADC-view SFDR
+     - 0.25 dB / 2 dB / 1 dB
      -
      -
-     - -0.029 to +0.029 dB
-   * - Largest of hd2 to hd5, short pattern
+     - -0.059 to -0.032 dB / -1.61 to +0.21 dB / -0.13 to +0.25 dB
+   * - Largest of hd2 to hd5, short pattern, locked corners
      - at most -60 dBc
-     - -76.5 dBc
-     - -76.5 dBc
-     - -77.0 dBc
+     - -76.3 dBc (ff, narrow)
+     - -76.2 dBc (tt, narrow)
+     - -78.2 dBc (ff, narrow)
+   * - Largest of hd2 to hd5, short pattern, ss, 1.08 V, 85 C
+     -
+     - -71.4 dBc (hd3, narrow)
+     -
+     - -74.1 to -71.4 dBc (hd3, long pattern)
    * - Driver pulse-area asymmetry, abs(mean) + 3 sigma of 30 samples
      - at most 0.25 %
      -
-     - 0.090 %
+     - 0.088 %
      -
    * - Power, short pattern, tt, narrow / wide
      - 1 mW / 3 mW
-     - 0.528 / 1.575 mW
-     - 0.527 / 1.570 mW
+     - 0.556 / 1.575 mW
+     - 0.555 / 1.571 mW
      -
    * - Power-down current at 85 C, every pin but iref
      - at most 2 uA
-     - 0.726 uA
-     - 0.636 uA
+     - 0.719 uA
+     - 0.626 uA
      -
    * - Wake, narrow range
      - at most 1500 ns
-     - 1003.0 ns
+     - 952.9 ns
      - 952.9 ns
      -
    * - Wake, wide range
      - at most 400 ns (stretch 200 ns)
      - 302.9 ns
-     - 302.9 ns
+     - 302.8 ns
      -
    * - Start-up from a 1 us supply ramp
      - at most 3 us
@@ -280,17 +308,18 @@ columns come from three sources:
 The wake figures are the worst of three receiver levels left on the outputs during sleep. The
 driver asymmetry does not depend on the core, so it was not run on the schematic core. The model
 gives no corner, margin or wake, since it is built for the long pattern's linearity. Its SFDR is
-set at ff by the pattern's own shaped noise: the same network with ideal driver and op-amp reads
-70.35 dBc there, and the model meets the 74 dBc stretch at tt and ss only. The schematic column
-was run before the plate ties of the switched-out capacitors opened in power-down (0.003 to 0.031 uA
-of power-down current) and before the tone and idle benches took their present solver tolerances.
+set at ss, 85 C by the op-amp's hd3, which the short pattern's tone bench reads at -71.4 dBc there
+(``make headroom``, schematic core), and at ff by the pattern and the filter: the pattern alone
+through the same closed loop reads 73.2 to 73.5 dBc. The stretch row is met at tt and at ss, -40 C.
+The negative stopband loss means that the circuit's stopband, with its input pole, gives more SFDR
+than the ideal Butterworth of the same corner. The locked tone rows run each corner at its own
+temperature, so ss, 85 C is given from its recorded run.
 
 Typical values
-   At tt, 1.2 V, 27 C on the extracted core: -3 dB corner 0.952 to 0.981 MHz (narrow) and 3.60 to
-   3.85 MHz (wide), tone amplitude -0.068 dB (narrow) and -0.129 dB (wide) from the ideal, largest
-   harmonic -76.5 dBc (narrow) and -79.7 dBc (wide), power-down current 0.23 to 0.30 uA at 85 C,
-   wake up to 703 ns (narrow) and 253 ns (wide), and an SFDR of 75.1 to 75.8 dBc on the model over
-   ten samples.
+   At tt, 1.2 V, 27 C on the extracted core: -3 dB corner 0.947 to 0.977 MHz (narrow) and 3.59 to
+   3.85 MHz (wide), tone amplitude -0.057 dB (narrow) and -0.130 dB (wide) from the ideal, largest
+   harmonic -76.2 dBc (narrow) and -79.8 dBc (wide), power-down current 0.23 to 0.31 uA at 85 C,
+   and an SFDR of 74.9 to 77.9 dBc on the model over ten samples at -40 and 85 C.
 
 Figures
 -------
@@ -309,14 +338,14 @@ bias as schematics, and the SFDR from the model built on them.
    Spectrum of the short pattern in the narrow range at tt over one pattern period, without a
    window: the ADC's 256 held samples above, the continuous output below (tone bench at tt, run of
    2026-12-20). The sampled floor is the short pattern's own shaped noise, folded from above 10 MHz.
-   Its largest spur lies 63.6 dBc below the tone (same samples), so this pattern is too short to
+   Its largest spur lies 66.3 dBc below the tone (same samples), so this pattern is too short to
    show the SFDR of the specification.
 
 .. figure:: sfdr_model.png
 
    Worst-phase SFDR of the 2^16-bit pattern at the ADC in the narrow range, one point for each of
-   ten mismatch samples at each corner, with the 66 dBc limit and the 74 dBc stretch line (model
-   bench in the CI run of 2026-12-20).
+   ten mismatch samples at each corner and temperature end, with the 66 dBc limit and the 74 dBc
+   stretch line (model bench in the CI run of 2026-12-20 on commit 307ef36).
 
 .. figure:: wake_tt_wide.png
 
@@ -327,6 +356,7 @@ bias as schematics, and the SFDR from the model built on them.
 
 .. figure:: bouts_ota_layout.png
 
-   Layout of the core (bouts_ota, 40,980 um2) as layout/bouts_ota.tcl draws it: the common-centroid
-   input pair with its dummies, the halves mirrored about the vertical axis, and the Miller
-   capacitors and nulling resistors placed symmetrically (``make layout-plot``).
+   Layout of the core (bouts_ota, 42,313 um2) as layout/bouts_ota.tcl draws it: the common-centroid
+   input pair with its dummies, the halves and their wiring mirrored about the vertical axis with the
+   matched pairs crossing in the centre gutter, and the Miller capacitors, nulling resistors and
+   sense switches placed symmetrically (``make layout-plot``).

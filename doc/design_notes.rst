@@ -38,6 +38,88 @@ DC operating point at ss, -40 C
    in both ranges (each deck cut to a 5 ns transient, schematic). The ac figures did not move:
    0.808 and 3.117 MHz before, 0.808 and 3.119 MHz after (ac bench, ss, -40 C, schematic).
 
+Stopband
+   The noise that folds into the ADC's band comes from 10 to 80 MHz. Once the model took the
+   transistors' own closed loop (Linearity model), the pattern alone through it read 1 to 4 dB less
+   SFDR than through the ideal Butterworth of the same corner. The closed loop fell at 20 dB a
+   decade from about 20 MHz on: -51.4, -60.6 and -70.2 dB at 20, 40 and 80 MHz at tt against the
+   ideal -52.7, -64.7 and -76.8 dB.
+
+   To find what sets it, a scratch copy of the model's AC deck put zero-volt sources in the network's
+   output connections, in the core's outputs and in the ADC branches (network, core and bias as
+   built then, extracted core, narrow range, each corner at its own temperature, 2026-12-20). The
+   currents are per side, into the output node:
+
+   ======  =====  ========  ========  ========  ===========  ===========  ==========
+   Corner  f      vo        vX        vi        Network      Core         ADC branch
+   ======  =====  ========  ========  ========  ===========  ===========  ==========
+   tt      20 M   -51.5 dB  -35.7 dB  -55.1 dB  1.10 uA      1.29 uA      0.17 uA
+   tt      40 M   -60.7 dB  -41.6 dB  -60.7 dB  0.53 uA      0.59 uA      0.12 uA
+   tt      80 M   -70.2 dB  -47.3 dB  -68.6 dB  0.24 uA      0.21 uA      0.08 uA
+   ss      40 M   -64.3 dB  -42.9 dB  -64.6 dB  0.44 uA      0.51 uA      0.09 uA
+   ff      40 M   -57.0 dB  -40.0 dB  -56.8 dB  0.65 uA      0.71 uA      0.17 uA
+   ======  =====  ========  ========  ========  ===========  ===========  ==========
+
+   The levels are for a drive of 1 V between dp and dn. Above 20 MHz the output equals the op-amp's
+   own input within 1 to 3 dB (vo/vi reads 1.50, 1.01 and 0.83 at 20, 40 and 80 MHz at tt): the
+   nulling resistor's zero leaves the op-amp a gain near one above its 40 MHz crossover. Its input
+   follows the X node through R3 and C2, and the X node falls only with R1 and C1. The network's
+   feedthrough current into the output and the core's current nearly cancel, within 15 to 30 %, and
+   the ADC's 1 pF turns the rest into the output voltage. Neither the ADC branch nor the second
+   stage sets the slope. Everything above 20 MHz passes through the X node, so a pole ahead of it
+   lowers every path alike and leaves the loop alone.
+
+   The sfdr row before any change, on the model that takes the transistors' closed loop (model
+   bench, ten samples at each corner and temperature end, extracted core as built then,
+   2026-12-20):
+
+   ======  =====  ======================================================  ============  ===========
+   Corner  Temp   SFDR of samples 1 to 10 (dBc)                           Loop alone    Butterworth
+   ======  =====  ======================================================  ============  ===========
+   tt      -40 C  73.2 73.6 73.3 73.3 73.2 73.5 73.3 73.7 73.2 73.3       73.3 to 73.6  75.4 to 75.5
+   tt      85 C   73.0 73.0 73.0 72.8 72.7 73.1 72.8 73.2 72.9 72.8       72.9 to 73.2  75.9 to 76.0
+   ss      -40 C  76.2 76.0 76.3 76.5 76.1 76.4 76.1 76.3 76.5 75.5       76.3 to 76.6  78.8 to 78.9
+   ss      85 C   72.4 71.5 70.4 72.0 72.2 72.1 72.9 71.8 71.5 72.4       75.2 to 75.4  79.3 to 79.4
+   ff      -40 C  69.4 69.5 69.4 69.4 69.3 69.7 69.2 69.6 69.3 69.4       69.3 to 69.8  70.4 to 70.5
+   ff      85 C   68.5 68.5 68.5 68.3 68.3 68.6 68.4 68.7 68.4 68.4       68.4 to 68.7  71.0 to 71.1
+   ======  =====  ======================================================  ============  ===========
+
+   Loop alone is the pattern through the closed loop with an ideal drive, a linear op-amp and no
+   noise, and Butterworth the same through the ideal filter of the same corner. The SFDR lost to
+   the stopband was 0.7 to 4.1 dB, and the worst figure 68.3 dBc (ff, 85 C, sample 5). At ss, 85 C
+   the op-amp's hd3 (-72 to -74 dBc) already set the figure.
+
+   Three placements of the pole were tried, each aimed at about 15 MHz in the narrow range (model
+   and tone benches, extracted core, 2026-12-20):
+
+   1. R1a split into two 5 kohm halves, 1.4 pF floating between the p and n middles, no switch.
+      The pole lay near 15 MHz narrow and 21 MHz wide, and the sfdr row read 71.6 dBc at worst (ss,
+      85 C, sample 5) and 72.9 to 73.5 dBc at ff, with the stopband 1.3 to 3.8 dB better than the
+      ideal Butterworth. But the tone bench's hd3 at tt, narrow rose from -76.5 to -75.1 dBc, and the
+      same run with a linear 100 ohm driver read -76.6 dBc: the driver's edge currents into 5 kohm
+      were four times those into R1, and its output resistance is not linear. The wide corner also
+      fell to 2.91 MHz at ss. Undone.
+   2. The capacitor at the middle of R1, 10 kohm from the driver, behind long-channel NMOS switches
+      in the narrow range only, with plate ties as for C1b. The tone bench at ss, narrow then read
+      hd3 at -65.0 dBc (amplitude -0.046 dB). The switch's node carries the bitstream under a 12 MHz
+      pole, a few hundred millivolts, and at ss, -40 C its gate drive and so its resistance
+      (about 370 ohm) follow that node. Undone.
+   3. The capacitor at the middle of R1 with no switch. In the wide range S1 puts it on X, so it is
+      taken out of C1a (2 x 2.29 pF) and added to C1b (2 x 3.34 pF), and C1 stays 5.63 pF wide and
+      11.26 pF narrow. This is the network as built. The tone at ss reads -77.3 dBc narrow and
+      -76.7 dBc wide, the corners 0.782 to 1.204 MHz and 2.969 to 4.763 MHz, and the closed loop
+      -56.3, -70.4 and -84.9 dB at 20, 40 and 80 MHz at tt, -40 C, below the ideal filter's -52.5,
+      -64.5 and -76.5 dB (model bench, sample 1).
+
+   With the network as built the stopband gives 1.3 to 3.7 dB more SFDR than the ideal Butterworth
+   at every corner, temperature end and sample, and the sfdr row reads 71.4 dBc at worst (ss, 85 C,
+   sample 7). The 74 dBc stretch row is met at tt and at ss, -40 C, and missed at ff (73.0 to
+   73.6 dBc) and at ss, 85 C (71.4 to 73.3 dBc). At ff the full model lies within 0.4 dB of the
+   pattern alone through its own closed loop (73.2 to 73.5 dBc), so the pattern and the filter set
+   the figure there. At ss, 85 C the op-amp's hd3 (-71.4 to -74.1 dBc) sets it, 9 to 11 dB below the
+   pattern alone. The figures are those of the CI run (CPU time, With the drawn stopband), which
+   repeats the model runs made here.
+
 Core
 ----
 
@@ -93,18 +175,20 @@ Output headroom at ss, 85 C
         - 166 mV
         - 131 mV
         - 35 mV
-        - -86.3 dBc
-        - -71.7 dBc
+        - -85.4 dBc
+        - -71.4 dBc
       * - Wide, 1.08 V
-        - 0.914 V
-        - 162 mV
+        - 0.913 V
+        - 163 mV
         - 135 mV
-        - 27 mV
-        - -92.5 dBc
-        - -74.9 dBc
+        - 28 mV
+        - -91.7 dBc
+        - -74.4 dBc
 
-   These come from ``make headroom`` on the schematic of the core as built, with the tone bench's
-   0.5 ns step (2026-12-20). The short pattern peaks 0.247 V above the output common mode, not
+   These come from ``make headroom`` on the schematic of the core as built, with the input pole and
+   the sense switches, and the tone bench's 0.5 ns step (2026-12-20). Before those two changes the
+   same run read the same margins with hd3 at -71.7 and -74.9 dBc. The short pattern peaks 0.247 V
+   above the output common mode, not
    0.27 V, so the output stays near 0.914 V. A first run of the target with the 1 ns step read the
    same margins, but -61.4 and -62.5 dBc in the wide range, which was the numerical error of the
    second harmonic note below. Its check at 1.2 V (-61.7 and -63.3 dBc) carried the same error and
@@ -120,9 +204,10 @@ Output headroom at ss, 85 C
    - vcm is within 0.7 % of its intended value (5 mV), and the CMFB keeps the output common mode a
      few millivolts below vcm.
 
-   The narrow range's hd3 of -71.7 dBc at ss, 85 C is the largest harmonic of both runs. Whether the
-   output stage's margin or the op-amp's gain sets it is for the model's DC sweep of the loaded
-   op-amp to show, and the sfdr row will hold it.
+   The narrow range's hd3 of -71.4 dBc at ss, 85 C is the largest harmonic of both runs, and the
+   largest of every tone run on BOUTS. The model's DC sweep of the loaded op-amp gives -71.4 to
+   -74.1 dBc there on the long pattern over ten samples, and that hd3 sets the sfdr row's worst
+   figure (Linearity model).
 
 Second harmonic in the wide range
    The tone bench read hd2 at -64.6 dBc at tt and -65.2 dBc at ff in the wide range, against -86.9
@@ -253,6 +338,28 @@ Sleep current read on the release edge
    pd, bs and bsb currents as well as vdd, and the bench prints each pin's share. About 0.09 uA of it
    at tt, 85 C is the wake-clamp delay capacitor still charging from pd 0.8 us into the power-down.
 
+Tone bench operating point at ss
+   At ss, -40 C the tone bench on the extracted core failed gmin and source stepping in both ranges
+   and started from ngspice's transient fallback, although case d of the design review had cleared
+   the other benches. The first bit of the pattern is held at DC, so the operating point is a
+   saturated one (outp 0.03 V, outn 1.076 V). KLU, which the bench had asked for, did not find it,
+   while the default solver finds the same point by gmin stepping, and with it every op-only copy of
+   the deck converges at tt, ss and ff, -40, 27 and 85 C, in both ranges, on both cores. The 26
+   metal-only nets of the extraction were ruled out by holding them with 1 Gohm. The bench now runs
+   without KLU, and its post script fails a run whose log shows the transient fallback. The figures
+   at tt, narrow did not move (amplitude within 1e-6 dB, power within 6e-5 %, largest harmonic within
+   0.001 dB) and ss reads the same figures as from the fallback (tone benches, extracted core,
+   2026-12-20). A whole tone run costs about the same with either solver.
+
+   The first CI run with the drawn sense switches (commit 42237ea) showed the same fallback in the
+   idle bench at ss, -40 C in the wide range, again with KLU, and in the model's network deck of the
+   agreement bench at ss, where the DC sweep's tight tolerances (reltol 1e-5, vntol 1e-9) met the
+   extraction's metal-only nets, which have no DC path. The idle bench now runs without KLU and reads
+   the same figures at that point (wake 202.9 to 252.9 ns, sleep 0.201 to 0.211 uA). The network deck
+   puts 1e12 ohm from every node, which moves the swept input by under 0.01 uV, and converges by
+   gmin stepping. The idle and tone post scripts and the model's decks now fail a run that started
+   from the fallback.
+
 Power-down
 ----------
 
@@ -293,6 +400,21 @@ Capacitor plate ties leaking into the outputs
    (202.8, 152.8, 202.8 ns), and the startup bench at tt reads 0.753 us in the wide range both
    times. The sleep current fell by 0.003 to 0.031 uA, to 0.639 uA at worst at ff, 85 C. The narrow
    range does not change, since its ties were already off.
+
+CMFB sense across the receiver's inputs
+   The CMFB sense resistors (2 x 50 kohm) stayed across outp and outn in power-down, so the receiver
+   saw about 100 kohm between its ADC inputs while BOUTS slept (89 kohm at ff and 99 kohm at tt in
+   the leakage bench's split case, extracted core as built then). Each sense resistor now reaches
+   the sense node through a PMOS switch whose gate is pd. The sense node sits near vcm, where an
+   sg13_lv NMOS barely conducts at ss, -40 C (17 kohm for 4/1 um, 24 kohm for 4/0.5 um at 0.65 V
+   with 1.08 V on its gate), while a PMOS of 4/0.25 um gives 5.9 kohm (scratch DC run, 2026-12-20).
+   The switches are 12/0.25 um in two fingers, about 2 kohm at ss, -40 C by the same run scaled to
+   their width, which is 4 % of the sense resistor. The parallel capacitors still pass fast output
+   steps, and the switches sit where both their ends are at the common mode, so they carry only the
+   sense current. The common-mode margin moved by 0.13 degrees (60.00 to 59.87 degrees at ff, wide,
+   -40 C, loop bench, schematic), and the idle bench on the schematic core read 302.9 ns (wide) and
+   1002.9 ns (narrow) at worst, as before. Asleep the receiver now sees 18 Mohm between the outputs
+   at ff, 85 C and 0.77 Gohm at tt (Recorded runs, Receiver leakage).
 
 Wake after the receiver held the outputs
    With the receiver holding the outputs during sleep, the charge left on C1 and C2 rings out
@@ -420,62 +542,110 @@ Floorplan
    * output PMOS, shared output header, first-stage loads and trims
    * CMFB diodes and the PMOS of the power-down logic
    * nulling resistors beside the Miller capacitors, load-averaging resistors and capacitors, CMFB
-     sense resistors and capacitors
+     sense resistors with their power-down switches, and the sense capacitors
 
    The p half of the circuit lies left of the centre line and the n half is its mirror image. A
    device that serves both halves (tail, bias diode, output header and their footers) is split into
    two mirrored halves of its fingers. A device with no partner (power-down logic, bias clamp)
    leaves its mirror place empty. Each half of the input pair is one diffusion of ten 10 um
-   fingers on the common tail: a dummy finger at each end and pairs of fingers sharing a drain in
-   the order A B B A (A is Minp, B is Minn). Both devices have their centroid in the middle of each
-   half and, by the mirror, on the centre line. The CMFB pair is drawn the same way in the order
-   A B (A is Msense, B is Mref), so its two Mref finger pairs lie next to the centre line.
+   fingers on the common tail: a dummy finger at each end and pairs of fingers sharing a drain, in
+   the order A B B A on the left and B A A B on the right (A is Minp, B is Minn), so the mirror maps
+   every Minp finger onto a Minn finger. Both devices have their centroid on the centre line. The
+   CMFB pair is drawn in the order A B (A is Msense, B is Mref), so its two Mref finger pairs lie
+   next to the centre line. The two sense switches (12/0.25 um, two fingers) sit beside their
+   resistors, each in its own n-well tied to vdd.
 
 Wiring
    Every transistor and resistor has its own guard ring, tied to vss or, for an n-well, to vdd.
    Each source and drain strip, each gate rail (each gate in the pairs) and each ring drops on
-   Metal4 to its net's Metal3 track in the channel under its row. The nets with the most drops lie nearest the row, and a p net shares its
-   track with its n partner where their spans do not meet. Nets found in more than one channel are
-   joined by Metal4 trunks: shared nets in a gutter on the centre line, the p and n nets in gutters
-   at the two outer edges. The ports are labelled on their tracks. range reaches no device of the
-   core and is labelled on a lone stub. Every inner net carries a label with its name in the
-   flattened schematic (xopamp_tailfoot, for example), so that a bench can still probe it when a
-   planted fault keeps the layout from matching.
+   Metal4 to its net's Metal3 track in the channel under its row. The nets with the most drops lie
+   nearest the row. Every p net's track is the mirror image of its n partner's, and where a pair
+   has pins in both halves its two tracks cross over in the centre gutter. Each such group of four
+   tracks lies between tracks of shared nets or at the edge of a channel, so that a crossing sees
+   only its own pair. Shared nets run across both halves, and a device with no partner leaves stubs
+   of its drops in its mirror place, so the tracks below it cross the same metal on both sides.
+   Nets found in more than one channel are joined by Metal4 trunks: shared nets in a gutter on the
+   centre line, the p and n nets in gutters at the two outer edges. The ports are labelled on their
+   tracks. range reaches no device of the core and is labelled on a lone stub. Every inner net
+   carries a label with its name in the flattened schematic (xopamp_tailfoot, for example), so that
+   a bench can still probe it when a planted fault keeps the layout from matching.
 
    ====================  ============  ======================================================
    Figure                Value         Run
    ====================  ============  ======================================================
-   Area                  40,980 um2    lvs of the core configuration, CI run of 2026-12-20
-   Wiring capacitance    3,432 fF      pex of the core configuration, CI run of 2026-12-20
+   Area                  42,313 um2    lvs of the core configuration, CI run of 2026-12-20
+   Wiring capacitance    3,545 fF      pex of the core configuration, CI run of 2026-12-20
    ====================  ============  ======================================================
 
-   Most of the wiring capacitance is between each output and outsupply (642 fF a side), along the
-   alternating source and drain strips of the 120-finger output PMOS. gatep and gaten carry 323
-   and 313 fF, inp and inn 39 and 37 fF.
+   Most of the wiring capacitance is between each output and outsupply, along the alternating
+   source and drain strips of the 120-finger output PMOS. The mirrored wiring and the sense switches
+   took the area from 40,980 to 42,313 um2 and the wiring capacitance from 3,432 to 3,545 fF.
+
+Matched nets of the core
+   The first layout mirrored the devices but not every track, and its extraction read inp at
+   40.5 fF against inn at 38.4 fF and inp to gaten at 4.67 fF against inn to gatep at 0.045 fF.
+   ``make matched_caps`` (layout/matched_caps.py) prints each matched pair's capacitance from
+   Magic's extraction of the core and the couplings across the halves. Before and after the
+   mirrored wiring (2026-12-20), in fF, the difference against the mean of each pair:
+
+   =================================  ======  ======  ========  ======  ======  =======
+   Pair                               Before                    After
+   ---------------------------------  ------------------------  -----------------------
+   p / n                              p       n       diff      p       n       diff
+   =================================  ======  ======  ========  ======  ======  =======
+   inp / inn                          40.544  38.409  +5.41 %   37.813  37.891  -0.21 %
+   gatep / gaten                      332.21  321.93  +3.14 %   323.91  323.96  -0.02 %
+   outp / outn                        784.21  780.74  +0.44 %   786.88  786.87  0.00 %
+   millerp / millern                  10.843  10.839  +0.03 %   12.270  12.267  +0.03 %
+   sensp / sensn                      9.333   9.333   0.00 %    9.492   9.492   0.00 %
+   sensrp / sensrn                                              11.987  11.988  -0.01 %
+   inp-gatep / inn-gaten              9.015   8.319   +8.03 %   9.192   9.192   0.00 %
+   inp-gaten / inn-gatep              4.670   0.045   +196 %    0.213   0.208   +2.02 %
+   gatep-outp / gaten-outn            55.162  55.301  -0.25 %   54.251  54.251  0.00 %
+   gatep-millerp / gaten-millern      2.138   2.138   0.00 %    2.164   2.164   0.00 %
+   outp-sensp / outn-sensn            1.279   1.279   0.00 %    0.231   0.231   0.00 %
+   =================================  ======  ======  ========  ======  ======  =======
+
+   Every matched total now lies within 0.21 % of its partner. The one coupling left 2 % apart,
+   inp to gaten against inn to gatep (5 aF), comes from the input pair's crossover, where one net of
+   the pair has a longer via column on the side nearer the gate tracks. Swapping the order of the
+   two crossing tracks only flipped its sign. outp to gaten and outn to gatep are zero before and
+   after. Three attempts met on the way:
+
+   - The first mirrored tracks read inp to gaten at 1.72 fF against 1.96 fF and inp to vss at
+     16.41 against 16.12 fF, since each crossing saw the tracks beyond its own pair through the gap
+     at the centre line while two groups of four were stacked side by side. The groups now sit
+     between tracks of shared nets.
+   - pd, sleep and ibias ran only to the power-down devices, which sit on the left, and gatep saw
+     5.86 fF to sleep against 0.03 fF on gaten. Shared tracks now run across both halves, and the
+     stubs of the devices without a partner took the last 0.57 fF off outp.
+   - The Miller-swap fault's copy of the layout stopped in Magic, since its swapped outputs cross in
+     the top row and no shared track lay beyond them. A crossing now takes the nearest free place
+     between shared tracks or at an edge, and the fault's copy passes DRC and LVS (phase margin 9.2
+     to 9.5 degrees at tt, narrow, loop bench).
 
 Phase margin after extraction
    The loop bench on the drawn core as built, in degrees, from the CI run of 2026-12-20 in a clean
    clone: Magic's extraction in the core configuration, and the merged extraction in the main
-   configuration. On the schematic the same core reads at least 82.3 degrees and 63.2 degrees of
-   common-mode margin (ff, -40 C), so extraction takes 2 to 4 degrees off each loop. The
-   common-mode loop of the wide range at ff is the closest to its limit. The core configuration
-   prints its common-mode margin without a row.
+   configuration. The common-mode loop of the wide range at ff is the closest to its limit. The core
+   configuration prints its common-mode margin without a row. Before the sense switches and the
+   mirrored wiring the same runs read 78.0 and 59.0 degrees at worst on the merged extraction.
 
    ======  ======  =====  ===========  ===========  ==============  ==============
    Corner  Range   Temp   PM, Magic    PM, merged   CM PM, Magic    CM PM, merged
    ======  ======  =====  ===========  ===========  ==============  ==============
-   tt      narrow  -40 C  81.5         80.9         62.9            63.6
-   tt      narrow  85 C   82.3         81.1         63.3            63.7
-   tt      wide    -40 C  90.4         90.7         61.5            62.5
-   tt      wide    85 C   90.8         90.5         61.7            62.5
-   ss      narrow  -40 C  83.6         83.6         65.2            66.0
-   ss      narrow  85 C   83.7         83.0         65.2            65.9
-   ss      wide    -40 C  92.5         92.9         64.8            66.2
-   ss      wide    85 C   92.8         93.1         64.7            65.8
-   ff      narrow  -40 C  79.2         78.0         60.7            61.1
-   ff      narrow  85 C   81.1         79.3         61.4            61.4
-   ff      wide    -40 C  88.4         88.1         58.3            59.0
-   ff      wide    85 C   88.6         87.7         58.8            59.3
+   tt      narrow  -40 C  81.4         80.8         61.6            62.5
+   tt      narrow  85 C   82.2         81.0         61.6            62.1
+   tt      wide    -40 C  90.4         90.6         61.2            62.3
+   tt      wide    85 C   90.7         90.4         61.1            62.0
+   ss      narrow  -40 C  83.5         83.5         64.0            65.0
+   ss      narrow  85 C   83.6         82.9         63.7            64.4
+   ss      wide    -40 C  92.4         92.8         64.5            66.0
+   ss      wide    85 C   92.7         93.0         64.2            65.4
+   ff      narrow  -40 C  79.1         77.9         59.4            60.0
+   ff      narrow  85 C   80.9         79.2         59.6            59.8
+   ff      wide    -40 C  88.3         88.0         58.2            59.0
+   ff      wide    85 C   88.5         87.6         58.2            58.8
    ======  ======  =====  ===========  ===========  ==============  ==============
 
 CPU time of the core
@@ -546,6 +716,32 @@ Tail current probe
    At ff in the narrow range (schematic, 2026-12-20) the device probe read +9.7 % and +21.8 % at
    -40 and 85 C, and the footer ratio +8.8 % and +20.6 %.
 
+Encoder
+-------
+
+Stable input of the modulator
+   The encoder took any amplitude below full scale. A run of the third-order loop (out-of-band gain
+   1.65) counts as stable when its quantizer input stays below 8, the tone comes out within 0.1 dB
+   of the asked amplitude and the count of ones lies within 2 of half the length. Stable runs peak
+   at 4.2 and overloaded ones run away past 1e5. Swept over start states and tone bins (scratch
+   sweeps of ``bouts.encoder``, 2026-12-20):
+
+   ======  =================  ============  ===================  ========================================
+   Length  Tone bins          Start states  Amplitudes           First overload
+   ======  =================  ============  ===================  ========================================
+   2^11    2, 3, 5, 47        128           0.55 to 0.75         0.66 (bin 5), 0.665 (bin 2), 0.67 (bin 3)
+   2^16    2, 103, 1637       16            0.55 to 0.75         0.66 (bin 2), 0.67 (bin 103)
+   2^16    2, 3, 5, 103       64            0.60 to 0.66         0.65 (bins 2 and 3), 0.66 (5 and 103)
+   ======  =================  ============  ===================  ========================================
+
+   Low tone bins overload first. The encoder now refuses amplitudes above 0.55 of full scale, 1.4 dB
+   below the first overload, and at 0.55 every one of 1,024 start states at 2^11 and 128 at 2^16
+   stays below a quantizer input of 2.0. The product's 0.5 V / vdd (0.379 to 0.463) keeps 1.5 dB to
+   the bound. Another out-of-band gain can overload below 0.55 (2.0 does at 0.4), so every encoding
+   also checks its quantizer input. A tone above the corner of a named range is refused, encoder and
+   loader share the 2^11 minimum length, and a missing output folder or a path that is a folder gives
+   a one-line message from the library and from ``python3 -m bouts.build``.
+
 Linearity model
 ---------------
 
@@ -558,112 +754,180 @@ those of the sign-off netlist (extracted core), in three short decks under ``ben
   operating levels. A DC run of bs low and high gives each side's levels under that load and the
   output resistance, and a 200 ns run of 1001 cycles gives the area delay of every edge of each
   side, read over the last four of eight cycles.
-* ``model_blocks.spice``: network, core, bias and ADC load, with the driver floating in power-down
-  and a differential source through the driver's output resistance. A DC sweep from -0.64 to
-  +0.64 V (reltol 1e-5) gives the input that the loaded op-amp needs for each output, an AC run
-  gives A(s) = vo/vi of the loaded op-amp, and .noise the output noise density up to 160 MHz. All
-  of them run on one netlist, so they see the same mismatch draw. Copies of the network's unit rppd
-  and cap_cmim give the element values, and the range switches' conductance at the operating point
-  gives the bypassed halves in the wide range.
+* ``model_blocks.spice``: network, core, bias and ADC load in the loop bench's surroundings
+  (``core_surroundings.spice``), driven through the driver's output resistance, with the driver
+  floating in power-down. Two AC runs from 10 Hz to 10 GHz give the closed loop from the drive
+  dp - dn and from a source in series with the op-amp's input, which the surroundings hold at zero
+  otherwise. A DC sweep from -0.64 to +0.64 V (reltol 1e-5) gives the input that the loaded op-amp
+  needs for each output, and .noise the output noise density up to 160 MHz. All of them run on one
+  netlist, so they see the same mismatch draw.
 * ``model_slew.spice``: a second core and bias in an inverting stage of gain one, stepped by 1 V,
   give the slew rate as the steepest output rate over 5 ns.
 
-The model then reads like its block equations. The driver is an NRZ difference of the two sides'
-levels, and every edge adds its swing times its area delay. The filter is the MFB half circuit with
-an op-amp A0 / ((1 + s/wa)(1 + s/w2)), where A0 is the sweep's slope at zero output, wa puts abs(A)
-right at 250 kHz and w2 puts the phase right where abs(A) crosses one. What the op-amp needs beyond
-vo/A0 (a ninth-order fit of the sweep, within 0.7 uV) and the slew limit act as an error in series
-with its input, found by iteration on the exact periodic solution of the linear part. Noise is a
-Gaussian sequence seeded by the sample and shaped to the .noise density, added to the mid-bit
-samples. The ADC takes every eighth mid-bit sample at each of the eight phases, and the SFDR is read
-over 0 to 10 MHz with no window at the worst phase.
+The model then reads like its block equations:
+
+* The driver is an NRZ difference of the two sides' levels, and every edge adds its swing times its
+  area delay.
+* The filter is the transistors' closed loop, vo(s) = H_drive(s) u(s) + H_error(s) e(s), with both
+  responses fitted by one rational function with shared poles (``bouts/rational.py``, vector
+  fitting). Its periodic steady state is solved exactly mode by mode for the held drive and the
+  edge impulses. The fit takes the lowest of 12 to 20 poles that holds it within 1e-3 of both runs,
+  relative down to a millionth of each response's peak, and the bench prints its worst error from
+  10 kHz to 80 MHz (``stopband_error_db``).
+* e is the op-amp's own error: what the loaded op-amp needs beyond vo/A0 at each output (a
+  ninth-order fit of the DC sweep), and the slew limit, which clips the output's rate over each step
+  and puts the rate that it takes away back as an input error through the gain-bandwidth. e is
+  found by iteration on the periodic solution.
+* Noise is a Gaussian sequence seeded by the sample (seed 0 in a nominal run) and shaped to the
+  .noise density, added to the mid-bit samples.
+* The ADC takes every eighth mid-bit sample at each of the eight phases, and the SFDR is read over
+  0 to 10 MHz with no window at the worst phase.
+
+The bench also plays the pattern alone, with an ideal drive, a linear op-amp and no noise, through
+the closed loop and through the ideal Butterworth of the loop's own -3 dB corner, and prints the
+difference as ``stopband_loss_db``. Rows of the project's own hold the fit within 1 dB
+(``stopband_error``) and the loss within 0.5 dB (``stopband_loss``) at every corner, temperature
+end and sample.
 
 Model terms in the narrow range, sample 1 (model bench in the CI run of 2026-12-20, extracted core):
 
-======  ===========  ========================  ====  ===========  ===========  ==========  ========
-Corner  Driver Ron   Rise/fall p, n (ps)       A0    Poles        Unity gain   Slew        Corner
-======  ===========  ========================  ====  ===========  ===========  ==========  ========
-tt      100.9 ohm    147.2/149.6, 147.9/149.9  222   113 kHz,     39.1 MHz,    15.7 V/us   0.998
-                                                     22.3 MHz     -150 deg                 MHz
-ss      121.9 ohm    183.5/186.0, 183.9/187.2  287   91 kHz,      42.2 MHz,    15.2 V/us   0.833
-                                                     28.2 MHz     -146 deg                 MHz
-ff      90.3 ohm     129.7/130.2, 130.2/130.1  172   144 kHz,     36.8 MHz,    16.8 V/us   1.217
-                                                     19.0 MHz     -153 deg                 MHz
-======  ===========  ========================  ====  ===========  ===========  ==========  ========
+======  =====  ======  ==================  ===  ==============  ========  =======  ======================
+Corner  Temp   Driver  Rise/fall p, n      A0   Unity gain      Slew      Corner   Closed loop at 20, 40,
+               Ron     (ps)                                               (MHz)    80 MHz (dB)
+======  =====  ======  ==================  ===  ==============  ========  =======  ======================
+tt      -40 C  92 ohm  155.6/157.1,        308  52.0 MHz,       15.6      0.977    -56.3, -70.4, -84.9
+                       156.4/157.5              -151 deg        V/us
+tt      85 C   110     155.5/158.2,        186  34.9 MHz,       14.9      0.947    -55.8, -69.4, -84.6
+                       156.4/158.5              -151 deg
+ss      -40 C  122     191.0/192.8,        298  45.0 MHz,       14.6      0.807    -60.6, -74.6, -87.9
+                       191.5/194.0              -147 deg
+ss      85 C   142     187.7/191.1,        183  30.7 MHz,       13.8      0.782    -59.9, -73.2, -87.2
+                       188.5/192.0              -147 deg
+ff      -40 C  74      135.9/137.7,        307  56.8 MHz,       16.9      1.203    -51.7, -65.3, -80.2
+                       136.7/137.7              -154 deg
+ff      85 C   90      137.6/140.7,        179  38.5 MHz,       16.3      1.166    -51.3, -64.6, -80.5
+                       138.5/140.6              -153 deg
+======  =====  ======  ==================  ===  ==============  ========  =======  ======================
 
-The corner is that of the network with an ideal op-amp. At tt the op-amp's input beyond vo/A0 moves
-by -65 and +76 uV between zero and -0.5 and +0.5 V of output, mostly cubic from the output stage,
-with an even part from the sample's mismatch. The ninth-order fit holds every sweep of the CI run
-within 0.16 uV.
+The corner is the closed loop's own -3 dB point on the fit, and the closed loop lies 1.9 to 8.3 dB
+below the ideal Butterworth of that corner at 20 to 80 MHz, least at 20 MHz at ff, 85 C (-51.3
+against -49.4 dB). Every fit of the 60 runs took 12 poles and lies within 1e-3 of both AC runs
+(9.6e-4 at worst, relative down to a millionth of each response's peak). At tt, -40 C the op-amp's
+input beyond vo/A0 moves by about -54 and +51 uV between zero and -0.5 and +0.5 V of output in
+sample 1, mostly cubic from the output stage, about an offset of -0.50 mV from the sample's
+mismatch.
 
-SFDR (CI run of 2026-12-20, ten samples a corner):
+SFDR (CI run of 2026-12-20, ten samples at each corner and temperature end):
 
-======  ===============  ============================  =============================
-Corner  SFDR (dBc)       hd2 of the continuous output  hd3 of the continuous output
-======  ===============  ============================  =============================
-tt      75.1 to 75.8     -88.2 to -113.9 dBc           -78.9 to -80.7 dBc
-ss      78.2 to 79.0     -80.9 to -103.4 dBc           -79.5 to -80.6 dBc
-ff      71.0 to 71.5     -85.1 to -102.4 dBc           -76.7 to -79.2 dBc
-======  ===============  ============================  =============================
+======  =====  ============  ============  ============  =============  ===============  =============
+Corner  Temp   SFDR (dBc)    Loop alone    Butterworth   Stopband loss  hd2 (dBc)        hd3 (dBc)
+======  =====  ============  ============  ============  =============  ===============  =============
+tt      -40 C  77.0 to 77.9  77.5 to 77.5  75.5 to 75.5  -2.0 to -2.0   -107.6 to -81.2  -81.8 to -80.0
+tt      85 C   74.9 to 77.1  77.3 to 77.6  76.0 to 76.1  -1.6 to -1.3   -117.8 to -83.2  -77.8 to -76.6
+ss      -40 C  77.5 to 78.8  82.6 to 82.7  78.9 to 78.9  -3.8 to -3.6   -101.0 to -78.6  -79.9 to -78.5
+ss      85 C   71.4 to 73.3  82.4 to 82.5  79.4 to 79.5  -3.1 to -2.9   -122.0 to -80.6  -74.1 to -71.4
+ff      -40 C  73.2 to 73.6  73.4 to 73.5  70.5 to 70.6  -2.9 to -2.8   -104.7 to -83.3  -82.6 to -79.5
+ff      85 C   73.0 to 73.6  73.2 to 73.4  71.1 to 71.1  -2.3 to -2.0   -107.6 to -85.0  -77.8 to -75.9
+======  =====  ============  ============  ============  =============  ===============  =============
 
-The worst figure, 70.96 dBc at ff (sample 6, phase 2), is set by the pattern's own shaped noise
-folded into the band. With ideal driver and op-amp terms the same network gives 70.35 dBc, and
-without the noise sequence the model reads 71.10 dBc, so circuit noise costs 0.15 dB. The real
-op-amp's bandwidth filters some of the folded noise, which is why the model reads better than the
-ideal terms. The stretch row's 74 dBc is therefore out of reach at ff with this 2^16-bit pattern, as
-the plan's review found, while tt and ss meet it. The driver's lone-pulse asymmetry in these runs
-lies between -0.066 and +0.050 % of a bit, and the largest hd2 (-80.9 dBc, ss, sample 10) comes
-with the largest asymmetry. hd2 of the other samples comes from the asymmetry and the even order of
-the core's mismatch together.
+Loop alone and Butterworth are the pattern alone through the closed loop and through the ideal
+filter of the same corner, with an ideal drive, a linear op-amp and no noise, and the stopband loss
+is the second less the first. hd2 and hd3 are those of the model's continuous output. The worst
+figure, 71.37 dBc at ss, 85 C (sample 7, phase 3), is the op-amp's hd3 of -71.4 dBc there, which
+sets every ss, 85 C sample. At ff the pattern and the filter set it: the pattern alone through
+the same closed loop reads 73.2 to 73.5 dBc, and the op-amp's terms and the noise move the figure
+by at most 0.4 dB. tt and ss, -40 C lie 1 to 5 dB above the stretch row's 74 dBc. The largest hd2,
+-78.6 dBc (ss, -40 C, sample 10), comes with that sample's lone-pulse asymmetry of -0.064 % of a
+bit, the largest of the runs, which lie between -0.064 and +0.050 %.
+
+Closed loop from the AC runs
+   The first model took the op-amp as A0 / ((1 + s/wa)(1 + s/w2)), with wa put at the gain at
+   250 kHz and w2 at the phase where abs(A) crosses one, around the network's own equations. It
+   missed the magnitude at the crossover (0.32 against 1.01 at 39 MHz, tt) and left out the
+   op-amp's output impedance and the network's feedthrough, so its filter fell to -71 dB at 40 MHz
+   where the transistors give -61 dB (Filter network, Stopband). The closed loop is now fitted to the
+   transistors' own AC runs at the same corner and sample, and the network's and op-amp's
+   equations serve only the model's tests.
+
+Rational fit weighted by the response
+   The first fit weighted every point by the inverse of its magnitude. A test loop of the network
+   around a two-pole op-amp, which falls as 1/s^4 to 1e-13 at 10 GHz, then came back with a relative
+   error of 1.0 to 2.7 at every order from 4 to 10: a sum of partial fractions cannot cancel its own
+   1/s to 1/s^3 terms to that depth in floating point. Points below a millionth of a response's peak
+   now count with an absolute error, and the same loop comes back within 2e-10. The transistors'
+   loop is fitted within 1e-3 with 12 poles in every run of the sign-off.
+
+Mismatch draws of the model's decks
+   The driver, network and slew decks of one sample are separate ngspice runs. Each draws the
+   sample's mismatch for its own netlist, so the driver of the driver deck and the core of the
+   network deck do not share a draw with the copies that load them in the other decks. We kept them
+   apart, since every term that the model takes comes from the block whose devices set it: the edge
+   areas from the driver deck's driver, the closed loop, the op-amp's error and the noise from the
+   network deck's core and network, all on one netlist. The loads in each deck are the other blocks'
+   schematics, and the draws of different blocks are independent on a chip as well. The slew rate is
+   set by the tail current and the Miller capacitors, and the model's output rate stays below a
+   tenth of it, so no sample's slew enters its SFDR.
+
+Control resistors in the surroundings
+   The network deck first fed pd and range through the 1 kohm of the other benches' control sources.
+   ngspice then needed true gmin stepping for the operating point and 18 s for the first DC sweep,
+   and the deck took 30 CPU-seconds against 8 with pd and range driven directly (scratch copies of
+   the deck, tt, sample 1, 2026-12-20). Both are static and draw no current there, so the core's
+   surroundings now drive them directly. The loop bench reads the same margins to 0.0001 degree
+   (ff, -40 C, both ranges).
 
 Agreement with the transistors
    The agreement bench (``benches/agreement_bench.py``) plays the short pattern on the whole circuit
    with the tone bench's own deck and on the model built from the same block runs, and compares the
-   tone amplitude of the continuous output, read at the same four points a bit. The model lies
-   -0.026 and +0.022 dB from the transistors at tt, -0.029 and +0.029 dB at ss, and -0.019 and
-   +0.024 dB at ff, in the narrow and the wide range (CI run of 2026-12-20).
+   tone amplitude and hd3 of the continuous output, read at the same four points a bit, and the SFDR
+   of the ADC's samples at the bench ADC's phase (phase 0 of the model). Model less transistors, in
+   the CI run of 2026-12-20:
 
-   The harmonics of the runs at tt, in dBc, with the model also run without the op-amp's excess
-   input and with ideal driver and op-amp terms (same network):
+   ======  ======  ==============  ===================  ===========  ===================  ==========
+   Corner  Range   Amplitude (dB)  hd3, transistors /   hd3 (dB)     ADC-view SFDR,       SFDR (dB)
+                                   model (dBc)                       transistors / model
+   ======  ======  ==============  ===================  ===========  ===================  ==========
+   tt      narrow  -0.032          -76.20 / -76.49      -0.29        66.26 / 66.45        +0.19
+   ss      narrow  -0.036          -77.32 / -77.12      +0.21        70.33 / 70.58        +0.25
+   ff      narrow  -0.032          -76.55 / -78.15      -1.61        62.04 / 62.02        -0.03
+   tt      wide    -0.059          -80.58 / -82.14      -1.56        42.08 / 41.96        -0.13
+   ss      wide    -0.055          -76.68 / -80.23      -3.56        46.20 / 46.09        -0.11
+   ff      wide    -0.058          -89.55 / -95.54      -6.00        37.82 / 37.86        +0.04
+   ======  ======  ==============  ===================  ===========  ===================  ==========
 
-   ======  =====  ===========  =====  ================  ============
-   Range   Order  Transistors  Model  Op-amp linear     Ideal terms
-   ======  =====  ===========  =====  ================  ============
-   narrow  2      -90.1        -90.3  -90.3             -90.3
-   narrow  3      -76.5        -77.0  -87.4             -87.3
-   narrow  4      -86.1        -86.3  -86.3             -86.0
-   narrow  5      -84.7        -84.4  -84.3             -83.9
-   wide    2      -89.5        -90.1  -90.1             -90.1
-   wide    3      -80.6        -82.1  -86.4             -86.4
-   wide    4      -84.2        -83.5  -83.5             -83.6
-   wide    5      -79.7        -79.3  -79.3             -79.3
-   ======  =====  ===========  =====  ================  ============
+   The amplitude row is locked at 0.25 dB. The project holds hd3 within 2 dB in the narrow range
+   and the ADC-view SFDR within 1 dB in both ranges. The short pattern's own floor sets its ADC-view
+   SFDR (62 to 70 dBc narrow, 38 to 46 dBc wide), so that row holds the model's stopband and noise
+   folding to the transistors' on the same bits. The model reads hd3 low in the wide range, by 1.6
+   to 6.0 dB. There the tone bench reads -89.6 dBc at ff, where its time step moves hd3 by up to
+   9 dB (CPU time, Tolerances of the tone and idle benches), and the model's static op-amp error
+   misses part of the op-amp's hd3 (Third harmonic of the driver's load), so hd3 has no row in the
+   wide range, where no linearity is specified.
 
-   The short pattern carries harmonics of its own near -86 dBc. The op-amp's distortion lifts the
-   narrow hd3 by 10 dB to -77.0 dBc, and the transistors read -76.5 dBc, so the model shows the
-   op-amp's own distortion where the transistors do. In the wide range it shows 1.5 dB less hd3
-   than the transistors. Even orders stay at the pattern's own level in both.
+Third harmonic of the driver's load
+   The model's driver has edges that do not depend on the signal. With the first input pole, 5 kohm
+   from the driver, the tone bench read hd3 at -75.1 dBc at tt, narrow against -76.5 dBc on the model,
+   and the same deck with a linear 100 ohm driver in place of bouts_driver read -76.6 dBc (scratch
+   runs, extracted core, 2026-12-20). The driver's nonlinear output resistance under the larger edge
+   currents had added the difference, so the pole moved to 10 kohm from the driver (Filter network,
+   Stopband). A 234 kHz sine through the same network and core on transistors reads hd3 0.7 dB (tt,
+   narrow), 1.0 dB (ff, narrow) and 1.7 dB (tt, wide) above the model's static error, with the
+   input error's third harmonic 27 to 46 degrees ahead of the static one (scratch transient of the
+   network deck, 2026-12-20). That part of the op-amp's error grows with frequency, which a DC sweep
+   cannot see, and it is why the model reads hd3 low in the wide range.
 
-   At the other corners the model reads hd3 as follows (transistors against model, dBc):
-
-   ======  ==============  ==============  ==============
-   Range   tt              ss              ff
-   ======  ==============  ==============  ==============
-   narrow  -76.5 / -77.0   -77.8 / -77.6   -76.9 / -78.9
-   wide    -80.6 / -82.1   -77.4 / -80.1   -89.7 / -95.2
-   ======  ==============  ==============  ==============
-
-   The model takes the op-amp's distortion from a DC sweep, and at the tone's harmonics part of the
-   output stage's error also reaches the input through the Miller capacitors, which the DC sweep
-   does not see. The model therefore reads hd3 up to 2.0 dB low in the narrow range and up to
-   5.5 dB low in the wide one. The SFDR row does not depend on it yet: the largest hd3 of the
-   model's long-pattern runs, -76.7 dBc at ff, would read -74.7 dBc lifted by 2.0 dB, still 3.7 dB
-   below the largest spur of the pattern's own floor there (SFDR 70.96 dBc).
+Sign of the cubic term
+   The tests compared harmonic magnitudes only, so a flipped sign of the op-amp's error passed them.
+   A test now plays a sine through a network far above it with a compressive cubic of either sign:
+   the tone must fall by 1.5 k3 A^2 and the third harmonic must be in phase with sin 3wt. With the
+   sign flipped in ``filter_output`` that test fails and every other model test passes.
 
 Driver finger fault
    The planted fault ``driver_gate_finger`` draws the p side's gate NMOS with one finger of 3 um
-   instead of two. In the CI run of 2026-12-20 every ss sample fell below the 66 dBc limit (62.8 to
-   65.2 dBc), while tt read 66.5 to 68.4 dBc and ff 69.0 to 71.3 dBc. A scratch
+   instead of two. In the CI run of 2026-12-20 every ss sample fell below the 66 dBc limit at both
+   temperature ends (62.5 to 65.4 dBc at -40 C, 62.8 to 65.2 dBc at 85 C), while tt read 66.3 to
+   69.8 dBc and ff 68.7 to 72.5 dBc. An earlier CI run, before the input pole, read 62.8 to 65.2 dBc
+   at ss. A scratch
    run of the model bench on the patched driver before that (two samples at ss) read p-side rise and
    fall area delays of 215.8 and 182.2 ps against 184.1 and 186.9 ps on the n side, a lone-pulse
    asymmetry of -0.58 % of a bit. Two other slips were tried first and are not caught by the SFDR
@@ -690,17 +954,21 @@ Tight DC sweep
    10 mV steps, and gives the same input error within 0.02 uV (model bench, ss, sample 1).
 
 Simplifications
-   The model is differential only. Mismatch between the network's halves and the series resistance
-   of the narrow range's capacitor switches (a zero near 140 MHz) are left out, and so are the noise
-   above 80 MHz and the ADC's charge kick at the start of each track phase. Each edge adds the same
-   area whatever came before it: in the 1001 run the area delays of successive cycles agree within
-   0.3 ps.
+   The model is differential only. The closed loop is the small-signal one at the operating point,
+   so the op-amp's error enters only through its DC sweep and the slew limit. Mismatch between the
+   network's halves enters through the AC runs, but not the even-order terms that it gives with the
+   signal. The noise above 80 MHz and the ADC's charge kick at the start of each track phase are
+   left out. Each edge adds the same area whatever came before it and whatever the signal: in the
+   1001 run the area delays of successive cycles agree within 0.3 ps.
 
 Recorded runs
 -------------
 
 These runs sit outside CI and ``make check``. Each has its make target, and its results, failures
-included, are kept here.
+included, are kept here. The crossed-corner, mismatch, common-mode step and wake-phase runs were
+made on the circuit before the input pole of the network and the CMFB sense switches, and have not
+been repeated since. The receiver-leakage and schematic-core runs, and ``make headroom``, were
+repeated on the circuit as built.
 
 Crossed corners (``make crossed``)
    The locked corners pair ff transistors with 1.32 V and bcs passives, and ss ones with 1.08 V and
@@ -850,79 +1118,125 @@ Wake against the release phase (``make wake_phase_sweep``)
 Receiver leakage (``make receiver_leakage``)
    The leakage bench (benches/leakage.sp, configuration benches/leakage.toml) puts BOUTS to sleep as
    the idle bench does: pd high, bs high and bsb low from the bench supply, range at its level and
-   iref from the bench reference. Two ideal sources stand for the receiver and hold both outputs at
-   0.6 V. The transient enters power-down from active operation at 100 ns and runs to 1 ms, since
-   at tt the floating nodes asleep take about 600 us to settle. The DC current is the mean over the
-   last 100 us, which must lie within 1 % (or 50 pA) of the 100 us before it. The AC runs drive
-   each output alone with the other at AC ground, from their own operating point with pd at its DC
-   level, and that operating point must agree with the transient within 5 % (or 50 pA). The
-   capacitance is Im(I) / (2 pi f V) and the conductance Re(I) / V. The differential figures are for
-   the difference (ip - in) / 2 and for a drive of +-0.5 V between the outputs. A positive current
-   flows into BOUTS.
+   iref from the bench reference. Two ideal sources stand for the receiver. They hold both outputs
+   at 0.6 V (the common case) from power-down at 100 ns to 1 ms, since at tt the floating nodes
+   asleep take about 600 us to settle, then step them to 0.85 and 0.35 V in 1 us (the split case)
+   and hold them to 2 ms. Each case's DC current is the mean over the last tenth of the case, which
+   must lie within 1 % (or 50 pA) of the tenth before. The DC resistance between the outputs is the
+   differential voltage step divided by the step of (ip - in) / 2 from the common to the split case,
+   so it counts return paths through the supplies as well as paths straight across. The AC runs
+   drive each output alone with the other at AC ground, from their own operating point with pd at
+   its DC level and both outputs at 0.6 V, and that operating point must agree with the common case
+   within 5 % (or 50 pA). The capacitance is Im(I) / (2 pi f V) and the conductance Re(I) / V. A
+   positive current flows into BOUTS.
 
-   The circuit as built, with the plate ties open in power-down, at ff (1.32 V, 85 C) and tt (1.2 V,
-   27 C), on the extracted core (2026-12-20):
+   The circuit as built, at ff (1.32 V, 85 C) and tt (1.2 V, 27 C), on the extracted core
+   (2026-12-20):
 
-   ======  ======  ================================  ====================  ====================
-   Corner  Range   DC current (nA)                   At 1 MHz              At 10 MHz
-                   outp / outn / differential        C (pF) / G (uS)       C (pF) / G (uS)
-   ======  ======  ================================  ====================  ====================
-   ff      narrow  -120.98 / -121.86 / 0.44          5.671 / 24.12         3.714 / 80.90
-   ff      wide    -121.64 / -121.76 / 0.06          5.671 / 24.12         3.714 / 80.89
-   tt      narrow  -0.841 / -0.861 / 0.010           5.760 / 23.77         3.750 / 86.71
-   tt      wide    -0.870 / -0.871 / 0.000           5.760 / 23.77         3.750 / 86.70
-   ======  ======  ================================  ====================  ====================
+   ======  ======  =========================  =========================  ============  ===================
+   Corner  Range   Common case (nA)           Split case (nA)            Between the   outp at 1 MHz
+                   outp / outn / supply uA    outp / outn / supply uA    outputs       C (pF) / G (uS)
+   ======  ======  =========================  =========================  ============  ===================
+   ff      narrow  -121.05 / -121.96 / 0.524  -94.58 / -150.07 / 0.525   18.3 Mohm     5.651 / 12.99
+   ff      wide    -121.74 / -121.86 / 0.549  -95.25 / -149.64 / 0.551   18.4 Mohm     5.651 / 12.99
+   tt      narrow  -0.832 / -0.876 / 0.0068   -0.237 / -1.586 / 0.0070   766 Mohm      5.738 / 13.62
+   tt      wide    -0.868 / -0.879 / 0.0070   -0.268 / -1.587 / 0.0072   764 Mohm      5.738 / 13.62
+   ======  ======  =========================  =========================  ============  ===================
 
-   The capacitance and conductance columns are for outp, and outn reads within 3 fF and 0.07 uS of
-   it. Between the outputs the receiver sees 3.99 pF with 24.1 uS at 1 MHz and 2.12 pF with 68.6 uS
-   at 10 MHz at ff, and 3.99 pF with 23.4 uS and 2.12 pF with 70.5 uS at tt. At ff the 121 nA flows
-   out of BOUTS, and the supply draws 0.52 to 0.55 uA in the same state. The transient and the
-   operating point agree within 0.6 % (0.7 nA) at ff and within 3.5 % (30 pA) at tt. The
-   differential current stays below 0.5 nA. Its largest reading, 0.44 nA at ff in the narrow range,
-   is 0.02 nA at the operating point. The four runs took 25 CPU-seconds in all.
+   outn reads the same capacitance and conductance as outp. Between the outputs the receiver sees
+   3.97 pF with 13.0 uS at 1 MHz and 2.12 pF with 55.8 uS at 10 MHz at ff (3.97 pF, 13.3 uS and
+   2.13 pF, 58.8 uS at tt). Nothing crosses straight between the outputs asleep: in a probe of the
+   device currents at the operating point of the split case (ff, 85 C, narrow, schematic core), the
+   sense switches carried under 1 pA and the wake clamp's gates under 0.04 nA. Each output's current
+   moves by about 29 nA for 0.25 V through off devices whose leakage follows their drain voltage:
+   about 12 nA a side through the driver's output devices behind their header and footer, reaching
+   the outputs through R1 and R2, and about 16 nA a side through the op-amp's output PMOS behind its
+   header and the sinks behind their footers. The supply current moves by only 2 nA, since one side
+   leaks more from vdd by about what the other leaks less. The four runs took 26 s of run-folder time.
 
-   The first run, with the plate ties held on by the range pin, read 5670 nA into each output in
-   the wide range at ff and 308 nA at tt, with 7.99 pF and 8.53 pF at 1 MHz (see Capacitor plate
-   ties leaking into the outputs).
+   Before the sense switches the same split case read 89.4 kohm between the outputs at ff and
+   98.6 kohm at tt, the two 50 kohm sense resistors (extracted core before the change). The very
+   first run of the common case, with the plate ties held on by the range pin, read 5670 nA into
+   each output in the wide range at ff and 308 nA at tt, with 7.99 pF and 8.53 pF at 1 MHz (see
+   Capacitor plate ties leaking into the outputs).
 
 Schematic core (``make schematic_figures``)
    The loop, ac, noise, startup, idle and tone benches ran at the corners and points of their rows
    with the core's hand-written schematic (bouts_opamp and bouts_cmfb) in place of its merged
-   extraction (2026-12-20). The driver, the network and the bias are the same schematics as in the
-   sign-off. Each sweep covers both ranges, so signoff's own verdict judges some rows at points they
-   do not hold, and benches/schematic_report.py takes each row's worst figure from the runs that
-   the row covers. The extracted column repeats the CI run of the same day (BOUTS, section Results).
+   extraction, on the circuit as built (2026-12-20). The driver, the network and the bias are the
+   same schematics as in the sign-off. Each sweep covers both ranges, so signoff's own verdict
+   judges some rows at points they do not hold, and benches/schematic_report.py takes each row's
+   worst figure from the runs that the row covers. The extracted column is the CI run of
+   2026-12-20 (BOUTS, section Results).
 
    ===============  ===============  ==================  ==================  ==================  ====================
    Row              Limit            Schematic           Where               Extracted           Where
    ===============  ===============  ==================  ==================  ==================  ====================
-   phase_margin     at least 55 deg  81.8 deg            ff, narrow, -40 C   78.0 deg            ff, narrow, -40 C
-   cm_phase_margin  at least 55 deg  60.0 deg            ff, wide, -40 C     59.0 deg            ff, wide, -40 C
-   corner_narrow    0.7 to 1.3 MHz   0.783 to 1.204 MHz  ss, 85 C            0.787 to 1.209 MHz  ss, 85 C
-   corner_wide      2.8 to 5.2 MHz   2.959 to 4.741 MHz  ss, 85 C            2.975 to 4.765 MHz  ss, 85 C
-   noise_wide       at most 150 uV   122.5 uV            ss, 85 C            122.8 uV            ss, 85 C
-   startup          at most 3 us     1.053 us            every run           1.053 us            every corner, narrow
-   wake_wide        at most 400 ns   302.9 ns            ss, -40 and 85 C    302.9 ns            ss, 85 C
-   wake_narrow      at most 1500 ns  1003.0 ns           ss, -40 C           952.9 ns            ss, -40 C
-   sleep_current    at most 2 uA     0.726 uA            ff, wide, 85 C      0.654 uA            ff, wide, 85 C
+   phase_margin     at least 55 deg  81.8 deg            ff, narrow, -40 C   77.9 deg            ff, narrow, -40 C
+   cm_phase_margin  at least 55 deg  59.8 deg            ff, wide, -40 C     58.8 deg            ff, wide, 85 C
+   corner_narrow    0.7 to 1.3 MHz   0.779 to 1.199 MHz  ss, 85 C            0.782 to 1.204 MHz  ss, 85 C
+   corner_wide      2.8 to 5.2 MHz   2.953 to 4.738 MHz  ss, 85 C            2.969 to 4.763 MHz  ss, 85 C
+   noise_wide       at most 150 uV   121.7 uV            ss, 85 C            122.0 uV            ss, 85 C
+   startup          at most 3 us     1.053 us            every run           1.053 us            tt, narrow
+   wake_wide        at most 400 ns   302.9 ns            ss, -40 C           302.8 ns            ss, 85 C
+   wake_narrow      at most 1500 ns  952.9 ns            ss, -40 C           952.9 ns            ss, -40 C
+   sleep_current    at most 2 uA     0.719 uA            ff, wide, 85 C      0.626 uA            ff, wide, 85 C
    power_wide       at most 3 mW     1.575 mW            tt                  1.571 mW            tt
-   power_narrow     at most 1 mW     0.528 mW            tt                  0.528 mW            tt
-   function_tt      within 0.25 dB   -0.129 dB           tt, wide            -0.129 dB           tt, wide
-   function         at most -60 dBc  -76.5 dBc           ff, narrow          -76.6 dBc           tt, narrow
+   power_narrow     at most 1 mW     0.556 mW            tt                  0.555 mW            tt
+   function_tt      within 0.25 dB   -0.129 dB           tt, wide            -0.130 dB           tt, wide
+   function         at most -60 dBc  -76.3 dBc           ff, narrow          -76.2 dBc           tt, narrow
    ===============  ===============  ==================  ==================  ==================  ====================
 
    Every row holds on the schematic core as well. The two cores differ most in the differential
-   phase margin, which the extraction lowers by 3.8 degrees at the same worst point. On the
-   schematic the sleep current reads 11 % higher, the narrow wake ends one ADC sample (50 ns) later
-   and the common-mode margin is 1.0 degree higher. Every other figure lies within 1 % of the
-   extracted one.
+   phase margin, which the extraction lowers by 3.9 degrees at the same worst point, and in the
+   sleep current, which reads 15 % higher on the schematic. Every other figure lies within 1 % or one
+   ADC sample of the extracted one. The wake figures come from idle runs that still used KLU, which
+   the idle bench has dropped since (Benches, Tone bench operating point at ss), and the idle run at
+   ss, -40 C, wide, reads the same wake on both solvers.
 
-   The target took 45 minutes with two runs at a time and 90.0 CPU-minutes (89.7 user). By
-   run-folder time the six tone runs took 57 minutes (521 to 591 s each), the twelve idle runs 27,
-   the startup runs 5.4 and the loop, ac and noise runs 1.
+   The target took 15 minutes of wall time with four runs at a time and 48 minutes of run-folder
+   time: tone 19.9, idle 20.8, startup 6.1 and the loop, ac and noise runs 1.5.
 
 CPU time
 --------
+
+With the drawn stopband
+   The CI run of 2026-12-20 on commit 307ef36 in a clean clone (``.ci/run`` under
+   ``/usr/bin/time``, eight cores, nothing else running) took 2,007 s of wall time and 190.0
+   CPU-minutes (188.0 user, 2.0 system) for everything that CI does. That is 10 CPU-minutes over the
+   project's budget of 180. The CI run of the same day on commit 42237ea, whose benches differ only
+   in the idle bench's solver and the network deck's 1e12 ohm, took 1,575 s and 151.2 CPU-minutes
+   and read every figure the same. Its unchanged tone deck ran 210 to 272 s a run against 329 to
+   435 s here, so the machine ran about a third slower during the later run. On two cores the later
+   figure still comes to about 95 minutes of runs, inside CI's 120 minutes, but the budget is missed
+   on such a machine and stays open in ``signoff/pending``. The run folders of 307ef36 split the time
+   as below. Each run is one ngspice thread, so its wall time is close to its CPU time.
+
+   ===================================  ====  ============  ==========
+   Bench                                Runs  Each (s)      Sum (min)
+   ===================================  ====  ============  ==========
+   agreement                            6     350 to 413    39.1
+   tone                                 6     329 to 435    37.1
+   idle                                 12    62 to 280     30.1
+   model                                60    15 to 42      22.6
+   asym                                 30    24 to 33      14.7
+   startup                              6     65 to 107     9.1
+   loop, ac and noise                   27    4 to 12       2.7
+   driver_gate_finger (model)           60    16 to 28      20.4
+   opamp_miller_swapped (loop)          12    6 to 18       1.8
+   core configuration (loop, Magic)     12    18 to 132     8.2
+   ===================================  ====  ============  ==========
+
+   The core configuration also took 24 s for DRC, 10 s for LVS, 9 s for extraction and 13 s for its
+   planted fault. Against the CI run on a8e7103 the sfdr rows doubled their model runs to both
+   temperature ends, and so did the driver fault, which reruns the sfdr row at every corner. On an
+   idle machine a model run costs about 25 s: 5.6 s for the driver deck, 11.2 s for the network deck
+   (operating point 1.2 s, the two DC sweeps 4.2 s, the two AC runs to 10 GHz 3.4 s and .noise
+   1.7 s), 3.7 s for the slew deck, and the fit and the three plays of the long pattern in Python.
+   The network deck took 30 s before the core's surroundings drove pd and range directly (Linearity
+   model). The tone and agreement benches each run the tone deck at the same six points, since the
+   locked rows name both benches, and together they are 40 % of the sign-off. They are where the next
+   savings must come from.
 
 With the model and agreement benches
    The CI run of 2026-12-20 on commit a8e7103 in a clean clone (``.ci/run`` under

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it by hand: headroom,
 range, stability and start-up at the worst corner, the mode changes, the budgets and the CPU time of
-the longest run. A second reading of the plan and the specification added cases 18 to 20. Every
-fault below was fixed in the plan or the circuit, and none was fixed by easing a limit. The last
-column names the bench, test or run that covers each fault, or says that its cover is still pending
-(each pending cover is also a row of ``signoff/pending``).
+the longest run. A second reading of the plan and the specification added cases 18 to 20. The
+fourth column gives each case's outcome: the fix in the plan or the circuit, or, where a case was
+measured and left as it was, the measurement and the reason. No case was closed by easing a limit.
+The last column names the bench, test or run that covers each case, or says that its cover is
+still pending (each pending cover is also a row of ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +197,10 @@ Its cases are lettered to keep them apart from the plan's.
      - Three nodes had no DC path: the free plates of C1b and C2b in the wide range, now tied to vss
        by four switches, the bench's ADC hold capacitors behind an open switch at t = 0, now tracking
        from the start, and the loop bench's ideal bias. The startup run starts from every node at
-       0 V and needs no operating point.
-     - The sign-off report, which notes every fallback: none remain.
+       0 V and needs no operating point. The ac, loop and noise benches then found a real DC
+       solution at ss, -40 C, but the tone bench at ss still fell back to a transient until case r.
+     - The sign-off report, which notes every fallback. It still noted the tone bench at ss after
+       this fix (case r).
    * - e
      - The ac and noise benches drove the network through 60 ohm, while the driver is sized to 100 ohm.
      - minor
@@ -242,3 +245,99 @@ Its cases are lettered to keep them apart from the plan's.
        85 C, flowing out of BOUTS, the same as in the narrow range (design notes, Capacitor plate ties
        leaking into the outputs).
      - ``make receiver_leakage``.
+
+Signed-off circuit
+------------------
+
+The circuit signed off with its core drawn and its model was read again: netlists, the layout
+script and its extraction, the model and its benches, the run folders, the datasheet, and the
+product code as a new user would try it. Its cases continue the letters above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - k
+     - The model's op-amp was fitted at the phase of its unity-gain point but not its magnitude, so
+       its filter fell to -71 dB at 40 MHz where the transistors' closed loop gave -61 dB. The
+       pattern through the transistors' closed loop read 73.1 dBc at tt and 68.4 dBc at ff against
+       the model's 75.6 and 71.3 dBc.
+     - major
+     - Fixed in the model and in the circuit. The model's filter is now a rational fit of the
+       transistors' closed loop from the drive and from an error at the op-amp's input, within
+       0.0011 dB from 10 kHz to 80 MHz. Above its crossover the op-amp keeps a gain near one, so the
+       stopband followed R1 and C1 alone. An unswitched capacitor at the middle of R1 adds a pole near
+       15 MHz in the narrow range, and the SFDR lost to the stopband went from 0.7 to 4.1 dB to a gain
+       of 1.3 to 3.7 dB against the ideal Butterworth (design notes, Stopband).
+     - ``stopband_error`` and ``stopband_loss`` (``benches/model_bench.py``, every corner, both
+       temperature ends, ten samples), ``sfdr``.
+   * - l
+     - The agreement row could not fail for a wrong model term: an ideal model lay 0.067 dB from the
+       transistors, and a flipped op-amp error moved the amplitude by 0.004 dB.
+     - major
+     - Fixed. The agreement bench also prints the model's hd3 less the transistors' and the short
+       pattern's SFDR at the bench ADC's phase on both, held by rows of the project's own.
+     - ``agreement_hd3`` (narrow range) and ``agreement_sfdr`` (both ranges), every corner.
+   * - m
+     - A wrong sign of the op-amp's cubic term passed every model test.
+     - minor
+     - Fixed. A compressive cubic must lower the tone by 1.5 k3 A^2 and give a third harmonic in phase
+       with sin 3wt, and the test fails with the sign flipped in the model.
+     - ``tests/test_model.py``.
+   * - n
+     - The model bench could not run a nominal sample, and its three decks took three mismatch draws
+       for one sample.
+     - minor
+     - The nominal run is fixed (noise sequence of seed 0). The three draws were kept, for the
+       reason in the design notes (Mismatch draws of the model's decks).
+     - ``signoff sim signoff/bouts.toml model --corner tt --samples 0``.
+   * - o
+     - The CMFB sense resistors stayed across outp and outn in power-down, about 100 kohm between
+       the receiver's ADC inputs.
+     - major
+     - Fixed. A PMOS switch in series with each sense resistor opens with pd. The receiver now sees
+       18 Mohm between the outputs at ff, 85 C, through the leakage of the off output devices to the
+       supplies, and 0.77 Gohm at tt.
+     - ``make receiver_leakage`` (split case), ``sleep_current``, ``wake_wide``, ``wake_narrow``.
+   * - p
+     - The input pair's wiring was not mirrored: inp 40.5 fF against inn 38.4 fF, inp to gaten 4.67 fF
+       against inn to gatep 0.045 fF.
+     - minor
+     - Fixed. Every matched pair's tracks are mirror images, with the pairs crossing over in the
+       centre gutter. Each matched total now lies within 0.21 % of its partner, and inp to gaten
+       against inn to gatep is 0.213 against 0.208 fF.
+     - ``make matched_caps`` (design notes, Matched nets of the core).
+   * - q
+     - The sfdr row never ran slow and hot, where the narrow hd3 reaches -71.7 dBc.
+     - major
+     - The locked sfdr rows now run at both temperature ends. ss, 85 C is now the worst point of the
+       row, set by the op-amp's hd3 there.
+     - ``sfdr`` at ss, 85 C; ``make headroom``.
+   * - r
+     - The tone bench's operating point at ss fell back to a transient.
+     - minor
+     - Fixed. KLU missed the operating point at ss, -40 C on the extracted core, and the default
+       solver finds it by gmin stepping. The tone bench's post script now fails a run that started
+       from the transient fallback.
+     - ``function`` and ``function_tt`` (``benches/tone_post.py``), every corner.
+   * - s
+     - The encoder accepted what it cannot encode: amplitudes up to full scale, tones above the
+       range's corner and lengths that the loader then refused.
+     - major
+     - Fixed. Amplitudes above 0.55 of full scale (the loop overloads from 0.65 at 2^16 bits) and an
+       overloaded loop are refused, a tone above the named range's corner is refused, encoder and
+       loader share the 2^11 minimum, and a bad output path gives a one-line message.
+     - ``tests/test_encoder.py``, ``tests/test_build.py``, ``tests/test_pattern.py``,
+       ``tests/test_stimulus.py``, ``tests/cases``.
+   * - t
+     - The review table and notes said more than was done, and the notes' extracted column differed
+       from the CI run that it claimed to repeat.
+     - minor
+     - Fixed. Each case gives its outcome, and the figures of the README, the datasheet and the
+       design notes come from one named CI run.
+     - This document, ``doc/design_notes.rst``.

@@ -191,9 +191,10 @@ def loop_terms(folder):
     op-amp's input, fitted as one rational function with shared poles.
 
     The order is the lowest of FIT_ORDERS that holds the worst relative error over the whole run
-    (absolute below a millionth of the peak) within FIT_TOLERANCE, or else the best of them. The figures that the model is held to are the
-    worst magnitude and phase errors of the drive's response from 10 kHz to 80 MHz, where the
-    filter sets the tone and the noise that folds into the ADC's band.
+    (absolute below a millionth of the peak) within FIT_TOLERANCE, or else the best of them. The
+    figures that the model is held to are the worst magnitude and phase errors of the drive's
+    response from 10 kHz to 80 MHz, where the filter sets the tone and the noise that folds into
+    the ADC's band.
     """
     operating = _table(folder, "operating.txt")
     for side in ("outp", "outn"):

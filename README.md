@@ -71,7 +71,7 @@ and bias with their configurations and layout fault, which are not built yet, an
 that CI run took 2,007 s on eight cores and 190.0 CPU-minutes of simulation and builds in all, 10
 over the project's 180, on a machine that ran about a third slower than the CI run of 42237ea the
 same day, which read the same figures in 151.2 CPU-minutes. The commits after 307ef36 change only
-documents, plots and the pending list.
+documents, plots, the pending list and a docstring.
 
 ## Set-up
 

@@ -876,6 +876,11 @@ Control resistors in the surroundings
    surroundings now drive them directly. The loop bench reads the same margins to 0.0001 degree
    (ff, -40 C, both ranges).
 
+Stopband rows at one corner
+   In the CI run on 42237ea the stopband_error and stopband_loss rows read only the twenty tt runs,
+   since a row with samples runs them at the typical corner unless it names its corners. They now
+   name tt, ss and ff as the sfdr row does, and share its sixty runs, so the change costs nothing.
+
 Agreement with the transistors
    The agreement bench (``benches/agreement_bench.py``) plays the short pattern on the whole circuit
    with the tone bench's own deck and on the model built from the same block runs, and compares the

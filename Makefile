@@ -1,6 +1,5 @@
 SIGNOFF ?= signoff
 CONFIG = signoff/bouts.toml
-CORE_CONFIG = signoff/bouts_ota.toml
 PATTERNS = build/patterns
 SIM = build/signoff/bouts.sim
 CROSSED = benches/crossed.toml
@@ -31,37 +30,42 @@ patterns: $(PATTERNS)/patterns.json
 $(PATTERNS)/patterns.json: $(wildcard bouts/*.py) | venv
 	$(PYTHON) -m bouts.build $(PATTERNS)
 
-# CORE LAYOUT
+# LAYOUT
+# Each block is drawn by its own script, layout/BLOCK.tcl, in a work folder of its own
 LAYOUT = build/layout
+BLOCKS = bouts_ota bouts_driver bouts_mfb bouts_bias
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: $(LAYOUT)/bouts_ota.gds
+layout: $(BLOCKS:%=$(LAYOUT)/%.gds)
 
-$(LAYOUT)/bouts_ota.gds: layout/bouts_ota.tcl layout/extblock.py
-	rm -rf $@ $(LAYOUT)/cells
-	mkdir -p $(LAYOUT)/cells
-	LAYOUT_GDS=$(CURDIR)/$@ LAYOUT_WORK=$(CURDIR)/$(LAYOUT)/cells \
-		magic -dnull -noconsole -rcfile $(MAGICRC) layout/bouts_ota.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
-	@test -s $@ || { tail -20 $(LAYOUT)/magic.log; echo "magic wrote no GDS"; exit 1; }
+$(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	rm -rf $@ $(LAYOUT)/$*
+	mkdir -p $(LAYOUT)/$*
+	LAYOUT_GDS=$(CURDIR)/$@ LAYOUT_WORK=$(CURDIR)/$(LAYOUT)/$* \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(LAYOUT)/$*.log 2>&1
+	@test -s $@ || { tail -20 $(LAYOUT)/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-# The rows of the main configuration simulate Magic's extraction with the fingers of each device
-# merged into one multi-finger device, as in the schematic. ngspice then runs the long transients
-# about four times faster than with a device a finger.
-EXTRACTION = build/extracted/bouts_ota.spice
+# The rows of the main configuration simulate Magic's extraction of each block with the fingers of
+# each device merged into one multi-finger device, named as in the schematic where it matches one
+# device there. ngspice then runs the long transients about four times faster than with a device a
+# finger. Each block is extracted through its own configuration.
+EXTRACTED = build/extracted
 
-extracted: $(LAYOUT)/bouts_ota_merged.spice
+extracted: $(BLOCKS:%=$(LAYOUT)/%_merged.spice)
 
-$(EXTRACTION): $(LAYOUT)/bouts_ota.gds
-	$(SIGNOFF) extract $(CORE_CONFIG) bouts_ota
+.PRECIOUS: $(LAYOUT)/%.gds $(EXTRACTED)/%.spice
 
-$(LAYOUT)/bouts_ota_merged.spice: $(EXTRACTION) layout/merge_fingers.py
-	python3 layout/merge_fingers.py $(EXTRACTION) $@
+$(EXTRACTED)/%.spice: $(LAYOUT)/%.gds signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
+
+$(LAYOUT)/%_merged.spice: $(EXTRACTED)/%.spice layout/merge_fingers.py cells/%.spice
+	python3 layout/merge_fingers.py $(EXTRACTED)/$*.spice cells/$*.spice $@
 
 # Capacitance of each matched net and of each coupling across the halves, from Magic's extraction
-matched_caps: $(EXTRACTION)
-	python3 layout/matched_caps.py $(EXTRACTION)
+matched_caps: $(EXTRACTED)/bouts_ota.spice
+	python3 layout/matched_caps.py $(EXTRACTED)/bouts_ota.spice
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/bouts_ota.gds doc/bouts_ota_layout.png
@@ -167,9 +171,11 @@ check: test signoff
 test: patterns
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first one fails
+# Every configuration runs even when an earlier one fails
+CONFIGS = $(CONFIG) $(BLOCKS:%=signoff/%.toml)
+
 signoff: patterns layout extracted
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(SIGNOFF) run $(CORE_CONFIG) && exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

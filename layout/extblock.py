@@ -29,7 +29,7 @@ for cell in layout.each_cell():
     cell.shapes(extblock).insert(block.merged())
     added += 1
 
-if added == 0:
-    sys.exit("no rppd found")
-layout.write(path)
+# A block without rppd (the driver) is left as Magic wrote it
+if added:
+    layout.write(path)
 print(f"EXTBlock added in {added} resistor cells")

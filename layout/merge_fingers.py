@@ -26,7 +26,23 @@ def parameters(text):
     return found
 
 
-def merge(lines):
+def schematic_names(path):
+    """Name of each transistor of a flat schematic by (model, gate, channel nodes, l, total w); a
+    key that two devices share names neither."""
+    found = defaultdict(list)
+    for line in Path(path).read_text().splitlines():
+        match = MOS.match(line)
+        if not match:
+            continue
+        name, drain, gate, source, _, model, rest = match.groups()
+        words = dict(word.partition("=")[::2] for word in rest.split(";")[0].split())
+        key = (model.lower(), gate, frozenset((drain, source)), round(value(words["l"]), 12),
+               round(value(words["w"]), 12))
+        found[key].append(name)
+    return {key: names[0] for key, names in found.items() if len(names) == 1}
+
+
+def merge(lines, names=None):
     """One multi-finger device for every group of fingers that share model, gate, bulk, channel nodes, w and l."""
     groups = defaultdict(list)
     kept = []
@@ -63,26 +79,29 @@ def merge(lines):
             area[drain] /= 2
             perimeter[drain] /= 2
         total = value(width) * len(fingers)
+        key = (model, gate, frozenset((drain, source)), round(value(length), 12), round(total, 12))
+        name = (names or {}).get(key, f"XM{index}")
         extra = " ".join(f"{key}={number}" for key, number in fingers[0][2].items()
                          if key not in ("w", "l", "ad", "as", "pd", "ps", "ng"))
-        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={total:.6g} l={length} ng={len(fingers)} "
+        merged.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total:.6g} l={length} ng={len(fingers)} "
                       f"ad={area[drain]:.6g} pd={perimeter[drain]:.6g} as={area[source]:.6g} ps={perimeter[source]:.6g}"
                       + (f" {extra}" if extra else ""))
     return merged
 
 
-def main(source, target):
+def main(source, schematic, target):
     lines = Path(source).read_text().splitlines()
     if not any(MOS.match(line) for line in lines):
         sys.exit(f"error: {source} holds no sg13_lv transistor")
-    merged = merge(lines)
+    merged = merge(lines, schematic_names(schematic))
     Path(target).write_text("\n".join(merged) + "\n")
     before = sum(1 for line in lines if MOS.match(line))
     after = sum(1 for line in merged if MOS.match(line))
-    print(f"{target}: {before} transistor fingers merged into {after} devices")
+    named = sum(1 for line in merged if MOS.match(line) and not re.match(r"XM\d+ ", line))
+    print(f"{target}: {before} transistor fingers merged into {after} devices, {named} named as in the schematic")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED MERGED")
+    if len(sys.argv) != 4:
+        sys.exit("usage: merge_fingers.py EXTRACTED SCHEMATIC MERGED")
     main(*sys.argv[1:])

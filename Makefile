@@ -69,6 +69,7 @@ matched_caps: $(EXTRACTED)/bouts_ota.spice
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/bouts_ota.gds doc/bouts_ota_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py $(BLOCKS:%=$(LAYOUT)/%.gds) doc/bouts_layout.png
 
 # MAIN JOB
 tone-tt: patterns extracted

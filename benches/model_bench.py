@@ -14,6 +14,7 @@ def main():
 
     driver, loop, opamp, noise, checks = model_blocks.model_terms(folder)
     model_blocks.report(driver, opamp, checks)
+    print(f"edge_area_pct = {100 * driver.asymmetry / benchdata.BIT_PERIOD:.4f}")
 
     long = pattern.load(benchdata.pattern_file("long", vdd))
     result = model.run(long.bits, long.tone_bin, driver, loop, opamp, noise, seed=seed, substeps=2)

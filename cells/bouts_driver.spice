@@ -14,7 +14,7 @@ XMgfp cp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u             ; holds the rest st
 XMhp hp pd vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12          ; header, a third of the 100 ohm high-side resistance
 XMopp dp cp hp vdd sg13_lv_pmos w=30u l=0.13u ng=6            ; 100 ohm with the header, equal to the low side
 XMonp dp cp fp vss sg13_lv_nmos w=9.6u l=0.13u ng=3           ; 100 ohm with the footer
-XMfp fp pdb vss vss sg13_lv_nmos w=19u l=0.13u ng=6          ; footer, a third of the low-side resistance
+XMfp fp pdb vss vss sg13_lv_nmos w=19u l=0.13u ng=5          ; footer, a third of the low-side resistance, 3.8u fingers on the grid
 
 * N SIDE
 * Same devices and the same load as the p side, so the common rise-fall difference cancels.
@@ -25,6 +25,6 @@ XMgfn cn pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMhn hn pd vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
 XMopn dn cn hn vdd sg13_lv_pmos w=30u l=0.13u ng=6
 XMonn dn cn fn vss sg13_lv_nmos w=9.6u l=0.13u ng=3
-XMfn fn pdb vss vss sg13_lv_nmos w=19u l=0.13u ng=6
+XMfn fn pdb vss vss sg13_lv_nmos w=19u l=0.13u ng=5
 
 .ends bouts_driver

@@ -1,3 +1,4 @@
+import argparse
 import sys
 from collections import defaultdict
 from itertools import combinations
@@ -5,14 +6,30 @@ from pathlib import Path
 
 from merge_fingers import value
 
-# Extracted names of the matched nets, p first
-PAIRS = {
-    "in": ("inp", "inn"),
-    "gate": ("xopamp_gatep", "xopamp_gaten"),
-    "out": ("outp", "outn"),
-    "miller": ("xopamp_millerp", "xopamp_millern"),
-    "sense": ("sensp", "sensn"),
-    "sense_switch": ("xcmfb_sensrp", "xcmfb_sensrn"),
+# Extracted names of each block's matched nets, p first, and of the nets that both halves share
+BLOCKS = {
+    "bouts_ota": {
+        "pairs": {
+            "in": ("inp", "inn"),
+            "gate": ("xopamp_gatep", "xopamp_gaten"),
+            "out": ("outp", "outn"),
+            "miller": ("xopamp_millerp", "xopamp_millern"),
+            "sense": ("sensp", "sensn"),
+            "sense_switch": ("xcmfb_sensrp", "xcmfb_sensrn"),
+        },
+        "shared": (),
+    },
+    "bouts_driver": {
+        "pairs": {
+            "out": ("dp", "dn"),
+            "gate": ("cp", "cn"),
+            "stack": ("gmp", "gmn"),
+            "header": ("hp", "hn"),
+            "footer": ("fp", "fn"),
+            "in": ("bs", "bsb"),
+        },
+        "shared": ("vdd", "vss", "pd", "pdb"),
+    },
 }
 FEMTO = 1e-15
 
@@ -61,20 +78,25 @@ def difference(p, n):
     return 0.0 if mean == 0 else 100 * (p - n) / mean
 
 
-def rows(capacitors, pairs):
-    """Total of each matched net, then each coupling between two pairs against its mirror image."""
+def rows(capacitors, block, pairs):
+    """Total of each matched net, then each coupling between two pairs against its mirror image, then
+    each coupling of a matched net to a shared net against its partner's."""
+    named = BLOCKS[block]["pairs"]
     total = totals(capacitors)
-    missing = [net for pair in pairs for net in PAIRS[pair] if net not in total]
+    missing = [net for pair in pairs for net in named[pair] if net not in total]
     if missing:
         raise ValueError(f"no capacitance on {', '.join(missing)}")
     result = []
     for pair in pairs:
-        p, n = PAIRS[pair]
+        p, n = named[pair]
         result.append((p, n, total[p], total[n]))
-    for first, second in combinations(pairs, 2):
-        a_p, a_n = PAIRS[first]
-        b_p, b_n = PAIRS[second]
-        for p, n in (((a_p, b_p), (a_n, b_n)), ((a_p, b_n), (a_n, b_p))):
+    couplings = [(((a_p, b_p), (a_n, b_n)), ((a_p, b_n), (a_n, b_p)))
+                 for (a_p, a_n), (b_p, b_n) in combinations([named[pair] for pair in pairs], 2)]
+    for pair in pairs:
+        p, n = named[pair]
+        couplings += [(((p, net), (n, net)),) for net in BLOCKS[block]["shared"]]
+    for group in couplings:
+        for p, n in group:
             p_farads = capacitors.get(frozenset(p), 0.0)
             n_farads = capacitors.get(frozenset(n), 0.0)
             if p_farads or n_farads:
@@ -83,12 +105,19 @@ def rows(capacitors, pairs):
 
 
 def main(arguments):
-    if not arguments or any(pair not in PAIRS for pair in arguments[1:]):
-        sys.exit(f"usage: matched_caps.py NETLIST [{' '.join(PAIRS)}]")
-    path = arguments[0]
-    pairs = arguments[1:] or list(PAIRS)
+    parser = argparse.ArgumentParser(prog="matched_caps.py",
+                                     description="Matched nets of a block's extraction, in fF")
+    parser.add_argument("--block", choices=BLOCKS, default="bouts_ota")
+    parser.add_argument("netlist")
+    parser.add_argument("pairs", nargs="*", metavar="pair")
+    options = parser.parse_args(arguments)
+    known = BLOCKS[options.block]["pairs"]
+    if any(pair not in known for pair in options.pairs):
+        parser.error(f"the pairs of {options.block} are {', '.join(known)}")
+    path = options.netlist
+    pairs = options.pairs or list(known)
     try:
-        table = rows(read_capacitors(path), pairs)
+        table = rows(read_capacitors(path), options.block, pairs)
     except (OSError, ValueError) as error:
         sys.exit(f"error: {error}")
 

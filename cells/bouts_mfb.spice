@@ -51,40 +51,51 @@ XMp2 clamp delayb nor1 vdd sg13_lv_pmos w=4u l=0.13u
 XMcn clampb clamp vss vss sg13_lv_nmos w=1u l=0.13u
 XMcp clampb clamp vdd vdd sg13_lv_pmos w=2u l=0.13u
 * Transmission gates, since the receiver may leave the network near either rail
-XMkn xp clamp xn vss sg13_lv_nmos w=40u l=1u            ; long channel for the low threshold at mid-rail
-XMkp xp clampb xn vdd sg13_lv_pmos w=40u l=0.5u         ; conducts when the X nodes sit high
-XMk2pn outn clamp inp vss sg13_lv_nmos w=20u l=1u       ; C2 of 2.8p or 5.6p in a few ns
-XMk2pp outn clampb inp vdd sg13_lv_pmos w=20u l=0.5u
-XMk2nn outp clamp inn vss sg13_lv_nmos w=20u l=1u
-XMk2np outp clampb inn vdd sg13_lv_pmos w=20u l=0.5u
+XMkn xp clamp xn vss sg13_lv_nmos w=40u l=1u ng=4            ; long channel for the low threshold at mid-rail
+XMkp xp clampb xn vdd sg13_lv_pmos w=40u l=0.5u ng=4         ; conducts when the X nodes sit high
+XMk2pn outn clamp inp vss sg13_lv_nmos w=20u l=1u ng=2       ; C2 of 2.8p or 5.6p in a few ns
+XMk2pp outn clampb inp vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XMk2nn outp clamp inn vss sg13_lv_nmos w=20u l=1u ng=2
+XMk2np outp clampb inn vdd sg13_lv_pmos w=20u l=0.5u ng=2
 
 * P HALF
-XR1pa dp r1p vss rppd w=2u l=77.1u b=0                   ; 10k, w = 2u for matching
-XR1pb r1p xp vss rppd w=2u l=77.1u b=0                   ; 10k, bypassed in wide
-XS1p r1p wide xp vss sg13_lv_nmos w=30u l=1u             ; Ron < 1k at ss, 1.08 V, -40 C
-XR2pa outn r2p vss rppd w=2u l=77.1u b=0
-XR2pb r2p xp vss rppd w=2u l=77.1u b=0
-XS2p r2p wide xp vss sg13_lv_nmos w=30u l=1u
-XR3pa xp r3p vss rppd w=2u l=38.4u b=0                   ; 5k
+* Every signal resistor is drawn from one 5k unit (w = 2u for matching), so each 10k half is two
+* units in series. Their extra pair of contact heads stands in for the 0.3 um of body that a single
+* 77.1 um strip had, and a half reads 9994 ohm against 9998.
+XR1pa1 dp r1pd vss rppd w=2u l=38.4u b=0                 ; R1pa, 10k
+XR1pa2 r1pd r1p vss rppd w=2u l=38.4u b=0
+XR1pb1 r1p r1px vss rppd w=2u l=38.4u b=0                ; R1pb, 10k, bypassed in wide
+XR1pb2 r1px xp vss rppd w=2u l=38.4u b=0
+XS1p r1p wide xp vss sg13_lv_nmos w=30u l=1u ng=2             ; Ron < 1k at ss, 1.08 V, -40 C
+XR2pa1 outn r2po vss rppd w=2u l=38.4u b=0
+XR2pa2 r2po r2p vss rppd w=2u l=38.4u b=0
+XR2pb1 r2p r2px vss rppd w=2u l=38.4u b=0
+XR2pb2 r2px xp vss rppd w=2u l=38.4u b=0
+XS2p r2p wide xp vss sg13_lv_nmos w=30u l=1u ng=2
+XR3pa xp r3p vss rppd w=2u l=38.4u b=0                   ; 5k, one unit
 XR3pb r3p inp vss rppd w=2u l=38.4u b=0
-XS3p r3p wide inp vss sg13_lv_nmos w=60u l=1u            ; Ron < 500 at ss, 1.08 V, -40 C
+XS3p r3p wide inp vss sg13_lv_nmos w=60u l=1u ng=4            ; Ron < 500 at ss, 1.08 V, -40 C
 XC2pa inp outn cap_cmim w=43.3u l=43.3u                  ; 2.81p, bottom plate on the output
 XC2pb c2p outn cap_cmim w=43.3u l=43.3u
-XT2p inp narrow c2p vss sg13_lv_nmos w=40u l=1u          ; on the virtual-ground side, so its Ron barely moves
+XT2p inp narrow c2p vss sg13_lv_nmos w=40u l=1u ng=4          ; on the virtual-ground side, so its Ron barely moves
 
 * N HALF
-XR1na dn r1n vss rppd w=2u l=77.1u b=0
-XR1nb r1n xn vss rppd w=2u l=77.1u b=0
-XS1n r1n wide xn vss sg13_lv_nmos w=30u l=1u
-XR2na outp r2n vss rppd w=2u l=77.1u b=0
-XR2nb r2n xn vss rppd w=2u l=77.1u b=0
-XS2n r2n wide xn vss sg13_lv_nmos w=30u l=1u
+XR1na1 dn r1nd vss rppd w=2u l=38.4u b=0
+XR1na2 r1nd r1n vss rppd w=2u l=38.4u b=0
+XR1nb1 r1n r1nx vss rppd w=2u l=38.4u b=0
+XR1nb2 r1nx xn vss rppd w=2u l=38.4u b=0
+XS1n r1n wide xn vss sg13_lv_nmos w=30u l=1u ng=2
+XR2na1 outp r2no vss rppd w=2u l=38.4u b=0
+XR2na2 r2no r2n vss rppd w=2u l=38.4u b=0
+XR2nb1 r2n r2nx vss rppd w=2u l=38.4u b=0
+XR2nb2 r2nx xn vss rppd w=2u l=38.4u b=0
+XS2n r2n wide xn vss sg13_lv_nmos w=30u l=1u ng=2
 XR3na xn r3n vss rppd w=2u l=38.4u b=0
 XR3nb r3n inn vss rppd w=2u l=38.4u b=0
-XS3n r3n wide inn vss sg13_lv_nmos w=60u l=1u
+XS3n r3n wide inn vss sg13_lv_nmos w=60u l=1u ng=4
 XC2na inn outp cap_cmim w=43.3u l=43.3u
 XC2nb c2n outp cap_cmim w=43.3u l=43.3u
-XT2n inn narrow c2n vss sg13_lv_nmos w=40u l=1u
+XT2n inn narrow c2n vss sg13_lv_nmos w=40u l=1u ng=4
 
 * FLOATING C1
 * Each value is split into two antiparallel halves, so both X nodes carry the same bottom plate.
@@ -94,8 +105,8 @@ XC1a1 xp xn cap_cmim w=39.03u l=39.03u                   ; 2 x 2.29p = 4.58p flo
 XC1a2 xn xp cap_cmim w=39.03u l=39.03u
 XC1b1 c1p c1n cap_cmim w=47.15u l=47.15u                 ; 2 x 3.33p = 6.67p floating, added in narrow
 XC1b2 c1n c1p cap_cmim w=47.15u l=47.15u
-XT1p xp narrow c1p vss sg13_lv_nmos w=100u l=1u          ; two in series with C1b, 100u keeps the zero far
-XT1n xn narrow c1n vss sg13_lv_nmos w=100u l=1u
+XT1p xp narrow c1p vss sg13_lv_nmos w=100u l=1u ng=10          ; two in series with C1b, 100u keeps the zero far
+XT1n xn narrow c1n vss sg13_lv_nmos w=100u l=1u ng=10
 
 * INPUT POLE
 * Above its crossover the op-amp keeps a gain near one, set by its nulling resistor's zero, so from

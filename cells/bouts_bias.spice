@@ -12,7 +12,11 @@ XMwp2 wideb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * A low-voltage cascode: the resistor lifts the cascode gates above rg, so the lower devices of
 * the reference and of every NMOS copy sit at the same drain voltage, well in saturation.
 * The diode conducts the bench current in power-down as well, so its gate lines never move.
-XRref iref rg vss rppd w=2u l=38.6u b=0                      ; 5 kohm, 50 mV at 10 uA
+* Every resistor of the block is written as its drawn units in series. Each unit adds two contact
+* heads (35 ohm at w = 2u, 23 ohm at w = 3u), so the units are shortened until each chain has at tt
+* the value of one resistor of 38.6, 200.5 and 232.2 um.
+XRref1 iref rref1 vss rppd w=2u l=19.16u b=0                 ; 5 kohm, 50 mV at 10 uA
+XRref2 rref1 rg vss rppd w=2u l=19.16u b=0
 XMra rg iref rm vss sg13_lv_nmos w=16u l=1u ng=2             ; wide, leaves rg - rm for its own saturation at ff
 XMrb rm rg rs vss sg13_lv_nmos w=2u l=4u                     ; long and narrow for a high rg and a low drain sensitivity
 XMrs rs vdd vss vss sg13_lv_nmos w=2u l=0.13u                ; always on, matches the copies' power-down switches
@@ -28,7 +32,13 @@ XMns ns pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2           ; power-down switch
 * Only pc hangs on this branch, so its current needs no accuracy and no NMOS cascode.
 XMpsc psc pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMpc pct pct psc vdd sg13_lv_pmos w=4u l=0.35u               ; same density as the PMOS reference
-XRcas pct pc vss rppd w=2u l=200.5u b=0                      ; 26 kohm, 0.26 V across every lower PMOS
+XRcas1 pct rcas1 vss rppd w=2u l=28.41u b=0                  ; 26 kohm, 0.26 V across every lower PMOS
+XRcas2 rcas1 rcas2 vss rppd w=2u l=28.41u b=0
+XRcas3 rcas2 rcas3 vss rppd w=2u l=28.41u b=0
+XRcas4 rcas3 rcas4 vss rppd w=2u l=28.41u b=0
+XRcas5 rcas4 rcas5 vss rppd w=2u l=28.41u b=0
+XRcas6 rcas5 rcas6 vss rppd w=2u l=28.41u b=0
+XRcas7 rcas6 pc vss rppd w=2u l=28.41u b=0
 XMnbc pc rg nsc vss sg13_lv_nmos w=2u l=4u                   ; 10 uA
 XMnsc nsc pdb vss vss sg13_lv_nmos w=2u l=0.13u
 
@@ -58,9 +68,16 @@ XMp23 ibias pc px3 vdd sg13_lv_pmos w=12u l=0.35u ng=3
 XMpsv psv pd vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XMp1v pxv pb psv vdd sg13_lv_pmos w=12u l=0.35u ng=3
 XMp2v vcm pc pxv vdd sg13_lv_pmos w=12u l=0.35u ng=3
-* The resistor is drawn 1.1 % long. That makes up the current the bench's 10 Mohm shunt takes at
-* the iref pin (0.6 to 0.7 V) and the rppd contact and width terms, and centres the corner spread.
-XRcm vcm vss vss rppd w=3u l=232.2u b=0                      ; 20.2 kohm
+* The resistor is 1.1 % above 20 kohm. That makes up the current the bench's 10 Mohm shunt takes
+* at the iref pin (0.6 to 0.7 V) and the rppd contact and width terms, and centres the corner spread.
+XRcm1 vcm rcm1 vss rppd w=3u l=28.79u b=0                    ; 20.2 kohm in eight units
+XRcm2 rcm1 rcm2 vss rppd w=3u l=28.79u b=0
+XRcm3 rcm2 rcm3 vss rppd w=3u l=28.79u b=0
+XRcm4 rcm3 rcm4 vss rppd w=3u l=28.79u b=0
+XRcm5 rcm4 rcm5 vss rppd w=3u l=28.79u b=0
+XRcm6 rcm5 rcm6 vss rppd w=3u l=28.79u b=0
+XRcm7 rcm6 rcm7 vss rppd w=3u l=28.79u b=0
+XRcm8 rcm7 vss vss rppd w=3u l=28.79u b=0
 
 * POWER-DOWN CLAMPS
 XMcb pb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -50,7 +50,8 @@ $(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 # The rows of the main configuration simulate Magic's extraction of each block with the fingers of
 # each device merged into one multi-finger device, named as in the schematic where it matches one
 # device there. ngspice then runs the long transients about four times faster than with a device a
-# finger. Each block is extracted through its own configuration.
+# finger. Each block is extracted through its own configuration, with its merged netlist taken away
+# so that signoff gives Magic's.
 EXTRACTED = build/extracted
 
 extracted: $(BLOCKS:%=$(LAYOUT)/%_merged.spice)
@@ -58,14 +59,16 @@ extracted: $(BLOCKS:%=$(LAYOUT)/%_merged.spice)
 .PRECIOUS: $(LAYOUT)/%.gds $(EXTRACTED)/%.spice
 
 $(EXTRACTED)/%.spice: $(LAYOUT)/%.gds signoff/%.toml
-	$(SIGNOFF) extract signoff/$*.toml $*
+	$(SIGNOFF) extract -D merged= signoff/$*.toml $*
 
 $(LAYOUT)/%_merged.spice: $(EXTRACTED)/%.spice layout/merge_fingers.py cells/%.spice
 	python3 layout/merge_fingers.py $(EXTRACTED)/$*.spice cells/$*.spice $@
 
-# Capacitance of each matched net and of each coupling across the halves, from Magic's extraction
-matched_caps: $(EXTRACTED)/bouts_ota.spice
+# Capacitance of each matched net of the core and the driver, and of each coupling across the
+# halves, from Magic's extraction
+matched_caps: $(EXTRACTED)/bouts_ota.spice $(EXTRACTED)/bouts_driver.spice
 	python3 layout/matched_caps.py $(EXTRACTED)/bouts_ota.spice
+	python3 layout/matched_caps.py --block bouts_driver $(EXTRACTED)/bouts_driver.spice
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/bouts_ota.gds doc/bouts_ota_layout.png

@@ -10,9 +10,9 @@ import benchdata
 SOURCE = re.compile(r"onoise_total_(\S+?)_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|"
                     r"rsource|rwell|thermal|1overf|body thermal noise|body 1/f noise|end \d resistance thermal noise|"
                     r"end \d parasitic shot noise)\s*=\s*(\S+)$")
-GROUPS = (("network resistors", r"xmfb\.xr"), ("range switches", r"xmfb\.x[st]"), ("network, other", r"xmfb\."),
-          ("op-amp", r"xopamp\."), ("CMFB", r"xcmfb\."), ("bias", r"xbias\."), ("ADC load", r"xadc"),
-          ("driver resistance and bench", r""))
+# Grouped by block, since the extractions keep the schematic's names only for the merged transistors
+GROUPS = (("range switches", r"xmfb\.x[st]\d"), ("network resistors and other devices", r"xmfb\."),
+          ("core", r"xota\."), ("bias", r"xbias\."), ("ADC load", r"xadc"), ("driver resistance and bench", r""))
 
 
 def main():

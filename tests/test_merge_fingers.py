@@ -1,0 +1,75 @@
+import subprocess
+import sys
+from pathlib import Path
+
+SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "merge_fingers.py"
+
+SCHEMATIC = """\
+.subckt block vdd vss a b y
+XMtop y a mid vss sg13_lv_nmos w=6u l=0.13u ng=2          ; comment after the sizes
+XMbot mid b vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMone y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMtwo y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends block
+"""
+
+# Fingers drawn either way round, and the two PMOS that the schematic cannot tell apart
+EXTRACTED = """\
+.subckt block vdd vss a b y
+X0 y a mid vss sg13_lv_nmos ad=1p pd=4u as=2p ps=8u w=3u l=0.13u
+X1 mid a y vss sg13_lv_nmos ad=2p pd=8u as=1p ps=4u w=3u l=0.13u
+X2 mid b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=3u l=0.13u
+X3 vss b mid vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=3u l=0.13u
+X4 y a vdd vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
+X5 y a vdd vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
+C0 y vss 1f
+.ends block
+"""
+
+
+def merge(tmp_path, schematic=SCHEMATIC, extracted=EXTRACTED):
+    (tmp_path / "schematic.spice").write_text(schematic)
+    (tmp_path / "extracted.spice").write_text(extracted)
+    target = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "extracted.spice"),
+                             str(tmp_path / "schematic.spice"), str(target)], capture_output=True, text=True)
+    return result, target
+
+
+def devices(path):
+    return {line.split()[0]: line.split() for line in path.read_text().splitlines() if "sg13_lv" in line}
+
+
+def test_fingers_merged_and_named(tmp_path):
+    result, target = merge(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = devices(target)
+    assert set(found) == {"XMtop", "XMbot", "XM3"}
+    assert "w=6e-06" in found["XMtop"] and "ng=2" in found["XMtop"]
+    assert "w=4e-06" in found["XM3"] and "ng=2" in found["XM3"]
+
+    # Junctions summed on each node, whichever way round a finger was drawn
+    words = dict(word.split("=") for word in found["XMtop"] if "=" in word)
+    assert (words["ad"], words["as"]) == ("2e-12", "4e-12")
+    assert "C0 y vss 1f" in target.read_text()
+    assert "6 transistor fingers merged into 3 devices, 2 named as in the schematic" in result.stdout
+
+
+def test_size_that_differs_keeps_its_index(tmp_path):
+    result, target = merge(tmp_path, schematic=SCHEMATIC.replace("XMbot mid b vss vss sg13_lv_nmos w=6u",
+                                                                 "XMbot mid b vss vss sg13_lv_nmos w=9u"))
+    assert result.returncode == 0, result.stderr
+    assert set(devices(target)) == {"XMtop", "XM2", "XM3"}
+
+
+def test_no_transistor_fails(tmp_path):
+    result, _ = merge(tmp_path, extracted=".subckt block a\nC0 a 0 1f\n.ends block\n")
+    assert result.returncode != 0
+    assert "holds no sg13_lv transistor" in result.stderr
+
+
+def test_missing_schematic_fails(tmp_path):
+    (tmp_path / "extracted.spice").write_text(EXTRACTED)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "extracted.spice"),
+                             str(tmp_path / "none.spice"), str(tmp_path / "merged.spice")], capture_output=True, text=True)
+    assert result.returncode != 0

@@ -7,6 +7,12 @@ MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+0-9.eE]+?)([fpnum]?)$")
 
+# Couplings below this are moved to ground on both nets. Hundreds of sub-femtofarad couplings
+# between the blocks' nets held ngspice's time step down at every bit edge and doubled the
+# transients, while each net keeps its total capacitance (design notes, Extraction).
+COUPLING_FLOOR = 1e-15
+GROUND = "vss"
+
 
 def value(text):
     match = NUMBER.match(text)
@@ -89,16 +95,44 @@ def merge(lines, names=None):
     return merged
 
 
+def ground_small_couplings(lines):
+    """Every capacitor to ground and every coupling below COUPLING_FLOOR summed into one capacitor
+    from each net to ground; larger couplings kept as they are."""
+    ground = defaultdict(float)
+    kept = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            kept.append(line)
+            continue
+        if len(words) != 4:
+            raise ValueError(f"cannot read the capacitor {line!r}")
+        first, second, farads = words[1], words[2], value(words[3])
+        if GROUND in (first, second):
+            ground[second if first == GROUND else first] += farads
+        elif farads < COUPLING_FLOOR:
+            ground[first] += farads
+            ground[second] += farads
+        else:
+            kept.append(line)
+    end = next(index for index in range(len(kept) - 1, -1, -1) if kept[index].lower().startswith(".ends"))
+    grounded = [f"Cground{index} {net} {GROUND} {farads:.6g}"
+                for index, (net, farads) in enumerate(sorted(ground.items())) if net != GROUND]
+    return kept[:end] + grounded + kept[end:]
+
+
 def main(source, schematic, target):
     lines = Path(source).read_text().splitlines()
     if not any(MOS.match(line) for line in lines):
         sys.exit(f"error: {source} holds no sg13_lv transistor")
-    merged = merge(lines, schematic_names(schematic))
+    merged = ground_small_couplings(merge(lines, schematic_names(schematic)))
     Path(target).write_text("\n".join(merged) + "\n")
     before = sum(1 for line in lines if MOS.match(line))
     after = sum(1 for line in merged if MOS.match(line))
     named = sum(1 for line in merged if MOS.match(line) and not re.match(r"XM\d+ ", line))
-    print(f"{target}: {before} transistor fingers merged into {after} devices, {named} named as in the schematic")
+    couplings = sum(1 for line in merged if line[:1] in "Cc" and GROUND not in line.split()[1:3])
+    print(f"{target}: {before} transistor fingers merged into {after} devices, {named} named as in the schematic, "
+          f"{couplings} couplings of {COUPLING_FLOOR * 1e15:g} fF or more kept")
 
 
 if __name__ == "__main__":

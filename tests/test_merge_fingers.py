@@ -2,7 +2,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "merge_fingers.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+from merge_fingers import value  # noqa: E402
 
 SCHEMATIC = """\
 .subckt block vdd vss a b y
@@ -23,6 +28,9 @@ X3 vss b mid vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=3u l=0.13u
 X4 y a vdd vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
 X5 y a vdd vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
 C0 y vss 1f
+C1 y mid 0.25f
+C2 a y 2f
+C3 vss a 0.5f
 .ends block
 """
 
@@ -51,8 +59,22 @@ def test_fingers_merged_and_named(tmp_path):
     # Junctions summed on each node, whichever way round a finger was drawn
     words = dict(word.split("=") for word in found["XMtop"] if "=" in word)
     assert (words["ad"], words["as"]) == ("2e-12", "4e-12")
-    assert "C0 y vss 1f" in target.read_text()
     assert "6 transistor fingers merged into 3 devices, 2 named as in the schematic" in result.stdout
+
+
+def test_small_couplings_grounded(tmp_path):
+    result, target = merge(tmp_path)
+    assert result.returncode == 0, result.stderr
+    capacitors = {tuple(line.split()[1:3]): value(line.split()[3])
+                  for line in target.read_text().splitlines() if line.startswith("C")}
+
+    # 0.25 fF between y and mid goes to ground on both; 2 fF between a and y stays a coupling
+    assert capacitors[("a", "y")] == 2e-15
+    assert capacitors[("y", "vss")] == pytest.approx(1.25e-15)
+    assert capacitors[("mid", "vss")] == pytest.approx(0.25e-15)
+    assert capacitors[("a", "vss")] == pytest.approx(0.5e-15)
+    assert len(capacitors) == 4
+    assert target.read_text().splitlines()[-1] == ".ends block"
 
 
 def test_size_that_differs_keeps_its_index(tmp_path):

@@ -175,11 +175,14 @@ check: test signoff
 test: patterns
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when an earlier one fails
+# Every configuration runs even when an earlier one fails. Four runs at a time at most: with eight
+# ngspice runs on eight cores each run took 1.7 times the CPU time that it takes alone, and with
+# four 1.1 times (design notes, CPU time).
 CONFIGS = $(CONFIG) $(BLOCKS:%=signoff/%.toml)
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
 
 signoff: patterns layout extracted
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -21,6 +21,11 @@ Vcmn sensn outn dc 0 ac 0
 Icmp 0 outp dc 0 ac 0
 Icmn 0 outn dc 0 ac 0
 
+* 1 Tohm from every node to ground. Without it the operating point at ss, -40 C in the narrow range
+* met a singular matrix at a resistor link of the extracted core and ended in ngspice's transient
+* fallback, which found the same solution (phase margins within 0.001 degree).
+.options rshunt=1e12
+
 .control
 set units=degrees
 

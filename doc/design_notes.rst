@@ -526,8 +526,20 @@ vcm off by 4 % at the corners
 Layout
 ------
 
-Only the core is drawn. ``make layout`` runs a Magic script that places the kit's device generators
-from one size table and draws its own wires, and ``make layout-plot`` redraws the picture below.
+Every block is drawn by a Magic script of its own (layout/BLOCK.tcl) that places the kit's device
+generators from one size table and draws its own wires. The scripts share their shapes, cell
+generation and pin reading (layout/draw.tcl), and each has its own floorplan and wiring with the
+matching that the block needs. ``make layout`` builds the four GDS files, and ``make layout-plot``
+redraws the pictures below: the four blocks side by side (core, driver, network and bias, from the
+left), and the core alone.
+
+.. image:: bouts_layout.png
+   :width: 100%
+
+@AREA_TABLE@
+
+Core
+~~~~
 
 .. image:: bouts_ota_layout.png
    :width: 100%
@@ -715,6 +727,151 @@ Tail current probe
    the bench now takes the ratio of the two footer drops as the tail current against its design.
    At ff in the narrow range (schematic, 2026-12-20) the device probe read +9.7 % and +21.8 % at
    -40 and 85 C, and the footer ratio +8.8 % and +20.6 %.
+
+Driver
+~~~~~~
+
+Floorplan
+   Two rows, NMOS below and PMOS above, each with a Metal3 channel under it. The power-down inverter
+   sits on the centre line, Mpdn in the NMOS row and Mpdp in the PMOS row. The p side lies left of
+   the line, from the centre outwards the enable NMOS (4 x 4 um), gate NMOS (2 x 3 um), output NMOS
+   (3 x 3.2 um) and footer (5 x 3.8 um) below, and the rest-state PMOS, gate PMOS (2 x 7 um), output
+   PMOS (6 x 5 um) and header (12 x 5 um) above. The n side is its mirror image, every device
+   unrotated with its gates vertical and with its own guard ring. A place on the p side is as wide
+   as the wider device of its pair, so both copies stay mirrored about the line.
+
+Wiring
+   Each p net shares a track height with its n partner, one in each half, and a shared net (vdd,
+   vss, pd, pdb) runs across both halves. Nets in both rows are joined by Metal4 trunks beyond the
+   rows: bs, cp and dp at the left edge with their partners mirrored at the right, and one trunk of
+   pd and pdb at each edge. Every net is labelled on the outer end of its track, dp at -30.995 um
+   and dn at +30.995 um, so the wiring from each output inverter to its port is the mirror image of
+   the other's.
+
+Matched nets of the driver
+   ``make matched_caps`` prints the driver's pairs from Magic's extraction as well (layout/matched_caps.py
+   with ``--block bouts_driver``), each total and each coupling against its mirror, 2026-12-21:
+
+   ==========  ========  ========  =======
+   Pair        p (fF)    n (fF)    diff
+   ==========  ========  ========  =======
+   dp / dn     38.488    38.488    0.00 %
+   cp / cn     39.021    39.021    0.00 %
+   gmp / gmn   17.122    17.124    -0.01 %
+   hp / hn     51.279    51.279    0.00 %
+   fp / fn     21.145    21.145    0.00 %
+   bs / bsb    15.650    15.639    +0.07 %
+   ==========  ========  ========  =======
+
+   Every coupling between nets of one side equals its mirror, and every coupling to a shared net
+   lies within 0.8 % of its mirror but one: gmp to pd reads 0.085 against 0.090 fF on gmn (5 aF),
+   because the pins of the centre inverter are not mirror images of each other.
+
+Footers off the grid
+   Six fingers of 19 um total are 3.1667 um each, off the 5 nm grid. The footers are drawn as five
+   fingers of 3.8 um, and the schematic now gives them ``ng=5``.
+
+Port labels on vias
+   The first labels sat on the drop vias of their tracks, and Magic moved them onto Via3, where LVS
+   did not find the ports. Each label now sits beyond the last via at the outer end of its track.
+
+Planted layout fault
+   tests/faults/driver_layout_output_finger.patch drops one finger of the p side's output NMOS
+   (two of 3.2 um against three), a slip between two halves that should be copies. LVS of the
+   driver's configuration finds it (9.6 um in the schematic against 6.4 um in the layout). The fault
+   builds the GDS only, since ``signoff extract`` refuses a layout that does not match its
+   schematic and a failed build catches nothing. The same slip made in the schematic reads 0.33 % of
+   a bit on the asym bench at tt.
+
+Network
+~~~~~~~
+
+Floorplan
+   Seven rows from the bottom up:
+
+   * the wake clamp's delays and gates, the delay RCs in the middle and the AOI, NOR and clamp
+     inverter at the two ends, more than 50 um from the centre line
+   * one rppd array of 22 units of 2 x 38.4 um (5 kohm), with a dummy at each end strapped to the
+     ring, and the range decode 25 um to each side
+   * the range switches S3, S1 and S2 over the units that they bypass, then T1, the C1 plate ties,
+     T2, the C2 plate ties, and the clamp's transmission gates at the outer ends
+   * Cp and C1a, then C1b, C2a and C2b, a row each
+
+   The p units lie left of the centre line and the n units are their mirror image on the right, so
+   the two halves are mirrored rather than interleaved. Interleaving would have taken every
+   resistor net across the centre line. Every row above the array is mirrored with p and n swapped,
+   so the antiparallel halves of C1 and Cp are mirror images of each other.
+
+Resistor and capacitor units
+   Each 10 kohm half of R1 and R2 is two units in series and each half of R3 one unit. The second
+   unit's contact heads (35 ohm a pair) nearly replace the 0.3 um of body that one 77.1 um strip
+   had, so a half reads 9,994 ohm against 9,998 (tt), and the schematic now writes the halves as the
+   drawn units. The kit's MIM generator stops at 30 um a side, so every capacitor is drawn as units
+   (C2 3 x 24.98 um, C1a 2 x 27.58 um, C1b 3 x 27.2 um, Cp 18.7 um, the narrow delay 3 x 19.95 um)
+   whose total with its perimeter lies within 0.03 % of the schematic's. The 100 kohm delay
+   resistors are folded into eight segments and read 1 % high, which moves only the clamp's length.
+
+Wiring
+   Metal3 tracks under each row with Metal4 drops and trunks. A p net and its n partner share a
+   track slot where they do not overlap. The nets that cross the centre line (xp and xn, r1p and
+   r1n, c1p and c1n) lie side by side between vss shield tracks. dp and dn leave the array downwards,
+   away from the X nodes and the core's inputs. From Magic's extraction (2026-12-21), xp reads
+   188.68 fF against 189.18 fF on xn (-0.27 %), inp 85.561 against inn 85.556 fF and outn 124.27
+   against outp 124.29 fF. r1, r3, c1 and c2 pairs lie within 0.11 %.
+
+Crossing nets of the network
+   The first wiring read xp against xn at -10.4 %, r1p against r1n at +12 % and dp against dn at
+   -11 %, with dp coupling 6.5 fF into xn and dn 8.9 fF. dp now leaves the array downwards and the
+   crossing pairs sit between vss shields, which gave the figures above.
+
+Range switches of narrow fingers
+   Three 10 um fingers gave S1, S2 and S3 605, 621 and 303 ohm at ss, -40 C (ac bench, drawn
+   network), a third more than one 30 um finger, since the model gives narrow fingers a higher
+   on-resistance. They are drawn with 15 um fingers (S1 and S2 two, S3 four), and the schematic
+   now gives every switch the drawn finger count. The drawn network then reads 535, 547 and 268 ohm
+   at ss, -40 C against budgets of 1,000, 1,000 and 500 ohm.
+
+Metal4 area and meeting drops
+   A port trunk that met only one track failed M4.d (0.144 um2). Trunks now reach 0.3 um past their
+   outer tracks. A rising inp drop from the array met the falling r3p drop of S3p at x = -1.74 um, so
+   a rising drop's track now lies below any falling drop of another net at the same place.
+
+Bias
+~~~~
+
+Floorplan
+   Seven rows from the bottom up, every transistor drawn as lone-finger unit cells of one size with
+   its own guard ring:
+
+   ===============  ========  ============================================================
+   Row              Unit      Order
+   ===============  ========  ============================================================
+   Footers          2/0.13    Mpdn Mns Mrs Mns Mnsc Mci, with Mwn1 and Mwn2 beside
+   NMOS lower       2/4       D Mnb Mrb Mnb Mnbc D, then Dlow
+   NMOS upper       8/1       D Mna Mra Mna Mna Mra Mna D, then Dup
+   Resistors                  Rcm, Rcas, Rref, each one cell of series units
+   PMOS switches    2/0.13    each under its branch's column, mirrored
+   PMOS lower       4/0.35    D Mpc 13 1v 10 13 11 1v 10 1v 13 D
+   PMOS cascodes    4/0.35    the same order, mirrored, each above its lower device
+   ===============  ========  ============================================================
+
+   D is a dummy with every terminal on its rail, which LVS drops. Mrb sits on the centroid of Mnb,
+   and Mra and Mna are common-centroid. In the PMOS rows Mp10 and Mp11 have their centroids at
+   column 6.0, Mp13 at 5.67 and Mp1v at 6.33, and the wide range's ibias pair (Mp11 with Mp13) at
+   5.75. Three devices of odd unit count have no exact common centroid in one row.
+
+Resistor units
+   Each resistor is its drawn units in series in the schematic too: Rref 2 x 19.16 um and Rcas
+   7 x 28.41 um at 2 um, Rcm 8 x 28.79 um at 3 um. The kit's model adds 35 ohm of heads a unit at
+   2 um and 23 ohm at 3 um, so the units are shortened until each chain has at tt the value of the
+   single resistor that it replaces, within 0.03 %. The heads hold their value while the sheet
+   resistance moves by 10 %, so at ss and ff the vcm chain moves 0.07 % less than one strip would
+   (about 0.5 mV of vcm). A scratch operating point at tt read vcm 599.616 mV and ibias 9.9833 and
+   39.914 uA on the new schematic and on the extraction alike, against 599.585 mV on the old.
+
+Via3 spacing
+   A vss rise and a vss drop 0.23 um apart each put a Via3 on one track (M4.b, V3.b). The second
+   strip now joins the first with a Metal4 patch.
 
 Encoder
 -------

@@ -125,8 +125,8 @@ mismatch: patterns extracted
 cm_step_check: patterns extracted
 	$(SIGNOFF) sim $(CONFIG) cm_step -j $(JOBS) --corner tt,ss,ff --at range=0,1 --at temp=-40,85 --out build/signoff/cm_step
 
-# SCHEMATIC CORE
-# The rows' benches at the rows' points with the hand-written core in place of its extraction. Each
+# SCHEMATICS
+# The rows' benches at the rows' points with every block's schematic in place of its extraction. Each
 # sweep also covers points that some of its rows leave out, so signoff's verdict is ignored and the
 # figures come from each run's own entry in values.csv. The tone sweep, the longest, goes first.
 SCHEMATIC_RUNS = build/signoff/schematic

@@ -676,8 +676,8 @@ Extraction simulated in the main configuration
    their count, the junction areas and perimeters added up on each node and every wiring capacitor
    kept (layout/merge_fingers.py). The main configuration names that netlist as the core's
    extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The
-   core's own configuration keeps Magic's netlist as it is. The same startup run then took about
-   100 CPU-seconds. The loop bench reads within a degree of Magic's netlist (ss, wide, 2026-12-20):
+   same startup run then took about 100 CPU-seconds. Since the other three blocks were drawn, every
+   configuration simulates the merged netlists (Extraction, below), the core's own included. The loop bench reads within a degree of Magic's netlist (ss, wide, 2026-12-20):
 
    ======  ==============  ==============  ==============  ==============
    Temp    PM, Magic       PM, merged      CM PM, Magic    CM PM, merged
@@ -872,6 +872,69 @@ Resistor units
 Via3 spacing
    A vss rise and a vss drop 0.23 um apart each put a Via3 on one track (M4.b, V3.b). The second
    strip now joins the first with a Metal4 patch.
+
+Extraction
+~~~~~~~~~~
+
+Merged netlists of the four blocks
+   ``make extracted`` takes each block's extraction from ``signoff extract`` through the block's own
+   configuration and merges its fingers (layout/merge_fingers.py). Every merged transistor whose
+   model, gate, channel nodes, length and total width match exactly one device of the block's
+   schematic takes that device's name, so the ac bench still reads the range switches' on-resistance
+   by name on the drawn network (all 18 devices of the driver, all 44 of the network and 33 of the
+   bias's 36, whose three others are the dummies). Each block's configuration names its merged
+   netlist through a variable, and the extraction rule sets that variable empty
+   (``signoff extract -D merged=``), since with the netlist named ``signoff extract`` copies it in
+   place of Magic's, and in a clean clone it does not exist yet.
+
+Couplings under 1 fF
+   The first sign-off on four merged extractions ran the transients two to four times as long as on
+   the core alone: an idle run in the narrow range took 634 to 698 s against 148 to 280 s, an asym
+   run 63 to 73 s against 24 to 33 s (run folders of a ``make check`` on commit c263861, eight runs
+   at a time). One asym run at tt, nominal, on each mix of drawn and schematic blocks put it on the
+   network: 44 s with the core alone drawn, 43 s with the driver added, 52 s with the bias and 92 s
+   with the network or with all four (``signoff sim``, 2026-12-21, with other runs on the machine).
+   The deck of the run with the core and the network, run again by ngspice alone, took 81 s as it
+   was, 36 s with the network's schematic, 39 s with only the network's capacitors of 1 fF or more
+   and 47 s with only its capacitors to vss. Of the network's 632
+   capacitors, 452 are couplings under 1 fF between two nets that both carry signal, which together
+   hold 79 fF of its 2,151 fF. Each of them put a small charge between a node that moves at a bit
+   edge and one that does not, and ngspice cut its step for them at every edge.
+
+   The merge now moves every coupling under 1 fF to ground on both of its nets, adds it to the
+   capacitance of each, and keeps every larger coupling as Magic gives it. Each net keeps the
+   capacitance that it sees with the other nets quiet, and the matched-net reports still read
+   Magic's own netlist. The same deck took 35 s with the network so reduced and 30 s with the core
+   reduced as well. The reduction moved
+   the figures of the benches that had finished on the full netlists as below (``make check`` on
+   commits c263861 and 1c584a8, 2026-12-21):
+
+   ====================  ==============================  ==============================
+   Figure                Full merged netlists            Couplings under 1 fF grounded
+   ====================  ==============================  ==============================
+   phase_margin          77.50 to 92.75 deg              77.48 to 92.73 deg
+   cm_phase_margin       59.18 to 66.44 deg              59.21 to 66.53 deg
+   corner_narrow         0.77468 to 1.19128 MHz          0.77472 to 1.19135 MHz
+   corner_wide           2.93665 to 4.69936 MHz          2.93710 to 4.70017 MHz
+   noise_wide            121.246 uV                      121.269 uV
+   wake_wide, narrow     302.76 ns, 702.76 ns            302.76 ns, 702.76 ns
+   sleep_current         0.6339 uA                       0.6342 uA
+   startup               1.053 us                        1.053 us
+   edge_asymmetry        0.1164 %                        0.1129 %
+   @TONE_MODEL_ROWS@
+   ====================  ==============================  ==============================
+
+   Every wake figure lands on the same ADC sample. The asymmetry figure moves within the spread of
+   its 30 samples (sigma 0.037 %), whose time points move with the netlist.
+
+Operating point of the loop bench
+   On the reduced netlists the loop bench at ss, -40 C in the narrow range met a singular matrix at
+   a resistor link of the extracted core, failed gmin and source stepping, and found its operating
+   point through ngspice's transient fallback (``make check`` on commit 1c584a8). The circuit is the
+   same as before the reduction, which changed only capacitors and so the order of the matrix. The
+   bench now sets 1 Tohm from every node to ground (``rshunt``), which finds the same solution by
+   gmin stepping: phase margins within 0.0002 degree of the fallback's. Each shunt carries under
+   1 pA. The noise bench keeps no such shunt, since each would add its own noise.
 
 Encoder
 -------
@@ -1127,42 +1190,43 @@ Recorded runs
 -------------
 
 These runs sit outside CI and ``make check``. Each has its make target, and its results, failures
-included, are kept here. The crossed-corner, mismatch, common-mode step and wake-phase runs were
-made on the circuit before the input pole of the network and the CMFB sense switches, and have not
-been repeated since. The receiver-leakage and schematic-core runs, and ``make headroom``, were
-repeated on the circuit as built.
+included, are kept here with the commit that they ran on. Drawing the driver, the network and the
+bias changed every netlist that they simulate. ``make crossed`` and ``make schematic_figures`` were
+repeated on the four drawn blocks. The mismatch, common-mode step, wake-phase, receiver-leakage and
+headroom runs below were made with the core alone drawn, before that change and before the input
+pole of the network and the CMFB sense switches where they say so, and are stale until they are
+repeated.
 
 Crossed corners (``make crossed``)
    The locked corners pair ff transistors with 1.32 V and bcs passives, and ss ones with 1.08 V and
    wcs passives. The specification's ranges also allow the crossings below, which are kept in a
    configuration of their own (benches/crossed.toml) so that CI does not run them. Each block's
    shortest bench ran once at -40 and 85 C at each: loop and ac for the core and network, asym with
-   no mismatch for the driver, startup for the bias and start-up. The run below is on the circuit
-   as built, with the extracted core (2026-12-20). Every block works and meets its rows at every
+   no mismatch for the driver, startup for the bias and start-up. The run below is on the four
+   extracted blocks (commit b5af6ef, 2026-12-21). Every block works and meets its rows at every
    crossing, and nothing needed mending.
 
    ===============================  ============  ============  ============  ===============
    Corner                           PM (deg)      CM PM (deg)   Corner (MHz)  Start-up (us)
    ===============================  ============  ============  ============  ===============
-   ff, 1.08 V, bcs                  79.6 to 89.5  59.3 to 61.3  1.17 to 1.21  0.80 to 1.05
-                                                                4.23 to 4.72
-   ss, 1.08 V, bcs                  82.1 to 92.3  60.8 to 62.4  1.16 to 1.20  0.90 to 1.05
-                                                                4.41 to 4.67
-   ff, 1.32 V, wcs                  80.1 to 89.7  64.1 to 65.0  0.79 to 0.82  0.85 to 1.05
-                                                                2.91 to 3.22
+   ff, 1.08 V, bcs                  79.1 to 89.3  59.2 to 59.5  1.15 to 1.19  0.80 to 1.05
+                                                                4.30 to 4.65
+   ss, 1.08 V, bcs                  81.5 to 91.8  60.8 to 62.4  1.14 to 1.18  0.90 to 1.05
+                                                                4.35 to 4.58
+   ff, 1.32 V, wcs                  79.7 to 89.7  63.6 to 64.7  0.78 to 0.81  0.85 to 1.10
+                                                                2.97 to 3.18
    ===============================  ============  ============  ============  ===============
 
    The corner column gives the narrow range over the wide one. The lowest common-mode margin is
-   59.3 degrees (ff, 1.08 V, bcs, wide, -40 C), close to the 59.0 degrees of the locked ff corner.
-   The wide corner comes closest to its limit at 2.913 MHz and the narrow one at 0.792 MHz (both ff,
-   1.32 V, wcs, 85 C), and the asym figure lies between -0.006 and +0.001 % of a bit. The run took
-   22 CPU-minutes, 17.5 of them in the twelve startup runs.
-
-   An earlier run of the same target on the schematic core before the wake repair read the same
-   picture with 64.8 degrees of common-mode margin at worst.
+   59.2 degrees (ff, 1.08 V, bcs, narrow, -40 C), as at the locked ff corner. The wide corner comes
+   closest to its limit at 2.971 MHz and the narrow one at 0.782 MHz (both ff, 1.32 V, wcs, 85 C),
+   and the asym figure lies between -0.0008 and +0.0001 % of a bit. The run took 29.6 CPU-minutes
+   with two runs at a time. The run before it, on the extracted core with the other blocks as
+   schematics and before the input pole and the sense switches (2026-12-20), read 59.3 degrees of
+   common-mode margin at worst and 2.913 MHz in the wide range.
 
 Mismatch (``make mismatch``)
-   Ten fixed-seed mismatch samples at tt, 27 C, on the circuit as built with the extracted core
+   Ten fixed-seed mismatch samples at tt, 27 C, with the core alone drawn and extracted
    (2026-12-20). The loop and ac benches give the output offset (outp - outn) and the common-mode
    error (output common mode less vcm) at the loop bench's operating point, both phase margins and
    the -3 dB corner. The tone bench gives hd2 and hd3 of the short pattern in the narrow range,
@@ -1292,8 +1356,8 @@ Receiver leakage (``make receiver_leakage``)
    within 5 % (or 50 pA). The capacitance is Im(I) / (2 pi f V) and the conductance Re(I) / V. A
    positive current flows into BOUTS.
 
-   The circuit as built, at ff (1.32 V, 85 C) and tt (1.2 V, 27 C), on the extracted core
-   (2026-12-20):
+   The circuit with the core alone drawn, at ff (1.32 V, 85 C) and tt (1.2 V, 27 C), on the
+   extracted core (2026-12-20):
 
    ======  ======  =========================  =========================  ============  ===================
    Corner  Range   Common case (nA)           Split case (nA)            Between the   outp at 1 MHz

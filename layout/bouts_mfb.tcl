@@ -238,16 +238,10 @@ proc placed_pins {cell_pins nets model x_origin y_origin side} {
 # Metal2 links and the straps that tie each dummy's heads to the ring), and the labels of the nets
 # that only the links carry.
 proc resistor_array {} {
-    global unit_w unit_l units env head_offset falling
+    global unit_w unit_l units head_offset falling
     set count [expr {2 * [llength $units] + 2}]
     set name [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l nx $count bar 0]
-    set here [pwd]
-    cd $env(LAYOUT_WORK)
-    load $name
-    save $name
-    cd $here
-    set shapes [read_cell $name]
-    dict unset shapes checkpaint
+    set shapes [generated_shapes $name]
     set outline [bounds [concat {*}[dict values $shapes]]]
 
     # Contact heads of the segments from the left, top and bottom, as {x y}

@@ -79,12 +79,25 @@ proc columns {rects} {
 }
 
 # CELL GENERATION
+# A generated cell is saved in the work folder and read back as rectangles by layer
+proc generated_shapes {name} {
+    global env
+    set here [pwd]
+    cd $env(LAYOUT_WORK)
+    load $name
+    save $name
+    cd $here
+    set shapes [read_cell $name]
+    dict unset shapes checkpaint
+    return $shapes
+}
+
 # Each cell comes back as its outline and its pins {role x y layer shapes...}, in the cell's own
 # frame. A pin's shapes are drawn with it in the top cell.
 array set cell_cache {}
 
 proc make_cell {model w l fingers} {
-    global cell_cache env
+    global cell_cache
     set key "$model $w $l $fingers"
     if {[info exists cell_cache($key)]} {return $cell_cache($key)}
     switch $model {
@@ -106,13 +119,7 @@ proc make_cell {model w l fingers} {
             set name [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
         }
     }
-    set here [pwd]
-    cd $env(LAYOUT_WORK)
-    load $name
-    save $name
-    cd $here
-    set shapes [read_cell $name]
-    dict unset shapes checkpaint
+    set shapes [generated_shapes $name]
     set pins [${model}_pins $shapes $fingers $w]
     set outline [concat {*}[dict values $shapes]]
     foreach pin $pins {

@@ -121,7 +121,8 @@ Input timing at wake
    The wake figures hold when the pattern player starts the idle pattern 1001 at the bit boundary at
    which pd falls (its 50 % point), so that the running sum of the bits has zero mean and the filter
    sees no start-up step. A release later in the bit costs at most one ADC sample in the narrow range
-   and none in the wide range (tt, 27 C, extracted core, ``make wake_phase_sweep``, 2026-12-20):
+   and none in the wide range (tt, 27 C, ``make wake_phase_sweep``, 2026-12-20, with the core alone
+   drawn and extracted and the other blocks as schematics; not repeated on the four drawn blocks):
 
    ===============  ======================  ======================
    pd release       Wake, narrow (ns)       Wake, wide (ns)
@@ -136,20 +137,21 @@ Input timing at wake
 What the receiver sees
    Asleep, the outputs are high impedance. With the outputs held by the receiver and the bitstream
    static, each output draws the current and shows the capacitance below, the same in both ranges
-   within 1 nA and 1 fF (``make receiver_leakage``, extracted core, 2026-12-20). A positive current
-   flows into BOUTS. The split case holds outp at 0.85 V and outn at 0.35 V.
+   within 1 nA and 1 fF (``make receiver_leakage``, four extracted blocks, commit 9dc027d,
+   2026-12-21). A positive current flows into BOUTS. The split case holds outp at 0.85 V and outn at
+   0.35 V.
 
    ======================  ======================  ======================  ==================
    Corner                  Both at 0.6 V           Split, outp / outn      At 1 MHz
    ======================  ======================  ======================  ==================
-   tt, 1.2 V, 27 C         -0.83 to -0.88 nA       -0.24 / -1.59 nA        5.74 pF, 13.6 uS
-   ff, 1.32 V, 85 C        -121 to -122 nA         -95 / -150 nA           5.65 pF, 13.0 uS
+   tt, 1.2 V, 27 C         -0.82 to -0.85 nA       -0.24 / -1.55 nA        5.89 pF, 13.8 uS
+   ff, 1.32 V, 85 C        -120 nA                 -93 / -149 nA           5.81 pF, 13.2 uS
    ======================  ======================  ======================  ==================
 
-   Between the two outputs the receiver sees a DC resistance of 18 Mohm at ff, 85 C and 0.77 Gohm at
+   Between the two outputs the receiver sees a DC resistance of 18 Mohm at ff, 85 C and 0.78 Gohm at
    tt, 27 C, through the leakage of the off output devices to the supplies, since no path crosses
    between the outputs asleep. The supply current stays at 0.52 to 0.55 uA at ff and 7 nA at tt in
-   both cases. At 1 MHz the outputs show 3.97 pF with 13 uS between them, and at 10 MHz 2.12 pF with
+   both cases. At 1 MHz the outputs show 4.03 pF with 13 uS between them, and at 10 MHz 2.18 pF with
    56 to 59 uS.
 
 Cells
@@ -178,7 +180,7 @@ Cells
        cmc
    * - bouts_ota
      - vdd vss inp inn outp outn sensp sensn vcm ibias range pd
-     - op-amp and CMFB, drawn in Magic (layout/bouts_ota.tcl)
+     - op-amp and CMFB
    * - bouts_bias
      - vdd vss iref pd range ibias vcm
      - reference diode, ibias (10 uA narrow, 40 uA wide), vcm, power-down switches
@@ -189,6 +191,35 @@ Cells
 The network takes pd as well, since its wake clamp starts when pd falls. The core has a single bias
 port, and the CMFB mirrors its tail from the op-amp's bias diode, so the bias block sends one current.
 
+The four leaf blocks (bouts_driver, bouts_mfb, bouts_ota and bouts_bias) are each drawn in Magic by
+their own script in layout/ and pass DRC and LVS. They are not yet placed and wired at the top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 18 40
+
+   * - Block
+     - Size
+     - Area
+     - Matching
+   * - bouts_driver
+     - 65.4 x 33.5 um
+     - 2,192 um2
+     - sides mirrored about the centre line, equal tracks to dp and dn
+   * - bouts_mfb
+     - 211.5 x 283.2 um
+     - 59,890 um2
+     - resistor units of one size mirrored with dummies, switches over their halves, capacitors
+       mirrored, clamp logic apart
+   * - bouts_ota
+     - 238.0 x 177.8 um
+     - 42,313 um2
+     - common-centroid input pair with dummies, halves and wiring mirrored
+   * - bouts_bias
+     - 60.8 x 130.0 um
+     - 7,907 um2
+     - mirror devices as unit copies in rows with dummies at both ends, resistors as units
+
 Characteristics
 ---------------
 
@@ -196,14 +227,15 @@ Every figure below is the worst over the corners tt, ss and ff (1.2 V, 27 C; 1.0
 passives; 1.32 V, 85 C with bcs passives) and over -40 and 85 C where the row asks for both. The
 columns come from three sources:
 
-* Schematic: the core's hand-written schematic, with the driver, network and bias schematics and
-  estimated wire loads (``make schematic_figures``, 2026-12-20).
-* Extracted: the same with the drawn core's capacitance extraction, from the CI run of 2026-12-20
-  on commit 307ef36 (``.ci/run`` in a clean clone). Every locked row is judged on this column or
-  on the model.
-* Model: ``bouts/model.py``, with its closed loop fitted to the AC runs of the extracted core at the
-  same corner and mismatch sample and its other terms from block runs of the same netlists (model
-  and agreement benches of the same CI run).
+* Schematic: every block's hand-written schematic, with estimated wire loads between the blocks
+  (``make schematic_figures`` and the asym and model benches with ``--schematic``, commit b5af6ef,
+  2026-12-21).
+* Extracted: the same with the capacitance extractions of the four drawn blocks, from the CI run
+  @CI_RUN@ (``.ci/run`` in a clean clone). Every locked row is judged on this column or on the
+  model.
+* Model: ``bouts/model.py``, with its closed loop fitted to the AC runs of the four extractions at
+  the same corner and mismatch sample and its other terms from block runs of the same netlists
+  (model and agreement benches of the same CI run).
 
 .. list-table::
    :header-rows: 1
@@ -216,83 +248,83 @@ columns come from three sources:
      - Model
    * - Differential loop phase margin
      - at least 55 deg
-     - 81.8 deg
-     - 77.9 deg
+     - 81.9 deg
+     - 77.5 deg
      -
    * - Common-mode loop phase margin
      - at least 55 deg
-     - 59.8 deg
-     - 58.8 deg
+     - 59.5 deg
+     - 59.2 deg
      -
    * - -3 dB corner, narrow range
      - 0.7 to 1.3 MHz
-     - 0.779 to 1.199 MHz
-     - 0.782 to 1.204 MHz
+     - 0.778 to 1.198 MHz
+     - 0.775 to 1.191 MHz
      -
    * - -3 dB corner, wide range
      - 2.8 to 5.2 MHz
-     - 2.953 to 4.738 MHz
-     - 2.969 to 4.763 MHz
+     - 2.951 to 4.736 MHz
+     - 2.937 to 4.700 MHz
      -
    * - Output noise, 100 Hz to 4 MHz, wide, 85 C (from .noise)
      - at most 150 uV
-     - 121.7 uV
-     - 122.0 uV
+     - 120.6 uV
+     - 121.3 uV
      -
    * - SFDR of the 2^16-bit pattern at the ADC, narrow, worst sample, phase and temperature end
      - at least 66 dBc (stretch 74 dBc)
+     - 71.3 dBc (model of the schematics)
      -
-     -
-     - 71.4 dBc (ss, 1.08 V, 85 C)
+     - 70.8 dBc (ss, 1.08 V, 85 C)
    * - Model's closed loop against the transistors' AC run, 10 kHz to 80 MHz
      - within 1 dB
      -
      -
-     - 0.0011 dB
+     - 0.0019 dB
    * - SFDR lost to the stopband against the ideal Butterworth of the same corner
      - at most 0.5 dB
      -
      -
-     - -1.3 dB (a gain)
+     - -2.6 dB (a gain)
    * - Tone amplitude against the ideal, short pattern, tt
      - within 0.25 dB
      - -0.129 dB
-     - -0.130 dB
+     - -0.129 dB
      -
    * - Model against transistors, short pattern: tone amplitude / hd3 (narrow) / ADC-view SFDR
      - 0.25 dB / 2 dB / 1 dB
      -
      -
-     - -0.059 to -0.032 dB / -1.61 to +0.21 dB / -0.13 to +0.25 dB
+     - -0.058 to -0.032 dB / -1.57 to +0.09 dB / -0.15 to +0.41 dB
    * - Largest of hd2 to hd5, short pattern, locked corners
      - at most -60 dBc
-     - -76.3 dBc (ff, narrow)
-     - -76.2 dBc (tt, narrow)
-     - -78.2 dBc (ff, narrow)
-   * - Largest of hd2 to hd5, short pattern, ss, 1.08 V, 85 C
+     - -74.1 dBc (ss, wide)
+     - -74.1 dBc (ss, wide)
+     - -76.5 dBc (tt, narrow)
+   * - Third harmonic, ss, 1.08 V, 85 C, narrow
      -
-     - -71.4 dBc (hd3, narrow)
+     - -71.4 dBc (short pattern, ``make headroom``, core alone drawn)
      -
-     - -74.1 to -71.4 dBc (hd3, long pattern)
+     - -73.7 to -71.9 dBc (long pattern)
    * - Driver pulse-area asymmetry, abs(mean) + 3 sigma of 30 samples
      - at most 0.25 %
-     -
-     - 0.088 %
+     - 0.084 %
+     - 0.113 %
      -
    * - Power, short pattern, tt, narrow / wide
      - 1 mW / 3 mW
-     - 0.556 / 1.575 mW
-     - 0.555 / 1.571 mW
+     - 0.555 / 1.574 mW
+     - 0.564 / 1.580 mW
      -
    * - Power-down current at 85 C, every pin but iref
      - at most 2 uA
-     - 0.719 uA
-     - 0.626 uA
+     - 0.718 uA
+     - 0.634 uA
      -
    * - Wake, narrow range
      - at most 1500 ns
      - 952.9 ns
-     - 952.9 ns
+     - 702.8 ns
      -
    * - Wake, wide range
      - at most 400 ns (stretch 200 ns)
@@ -306,20 +338,20 @@ columns come from three sources:
      -
 
 The wake figures are the worst of three receiver levels left on the outputs during sleep. The
-driver asymmetry does not depend on the core, so it was not run on the schematic core. The model
-gives no corner, margin or wake, since it is built for the long pattern's linearity. Its SFDR is
-set at ss, 85 C by the op-amp's hd3, which the short pattern's tone bench reads at -71.4 dBc there
-(``make headroom``, schematic core), and at ff by the pattern and the filter: the pattern alone
-through the same closed loop reads 73.2 to 73.5 dBc. The stretch row is met at tt and at ss, -40 C.
-The negative stopband loss means that the circuit's stopband, with its input pole, gives more SFDR
-than the ideal Butterworth of the same corner. The locked tone rows run each corner at its own
-temperature, so ss, 85 C is given from its recorded run.
+model gives no corner, margin or wake, since it is built for the long pattern's linearity. Its SFDR
+is set at ss, 85 C by the op-amp's hd3, and at ff by the pattern and the filter. In the wide range
+the model reads hd3 several dB below the transistors (ss, wide: -80.2 against -74.1 dBc), which no
+row holds, since the SFDR rows are narrow-range rows. The stretch row is met in 50 of the 60 model
+runs and missed at ss, 85 C. The negative stopband loss means that the circuit's stopband, with its
+input pole, gives more SFDR than the ideal Butterworth of the same corner. The locked tone rows run
+each corner at its own temperature, so ss, 85 C is given from the model and from a recorded run
+made with the core alone drawn.
 
 Typical values
-   At tt, 1.2 V, 27 C on the extracted core: -3 dB corner 0.947 to 0.977 MHz (narrow) and 3.59 to
-   3.85 MHz (wide), tone amplitude -0.057 dB (narrow) and -0.130 dB (wide) from the ideal, largest
-   harmonic -76.2 dBc (narrow) and -79.8 dBc (wide), power-down current 0.23 to 0.31 uA at 85 C,
-   and an SFDR of 74.9 to 77.9 dBc on the model over ten samples at -40 and 85 C.
+   At tt, 1.2 V, 27 C on the four extractions: -3 dB corner 0.938 to 0.967 MHz (narrow) and 3.60 to
+   3.80 MHz (wide) over -40 to 85 C, tone amplitude -0.056 dB (narrow) and -0.129 dB (wide) from the
+   ideal, largest harmonic -76.0 dBc (narrow) and -79.7 dBc (wide), power-down current 0.24 to
+   0.32 uA at 85 C, and an SFDR of 74.9 to 78.9 dBc on the model over ten samples at -40 and 85 C.
 
 Figures
 -------

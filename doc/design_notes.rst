@@ -536,7 +536,23 @@ left), and the core alone.
 .. image:: bouts_layout.png
    :width: 100%
 
-@AREA_TABLE@
+The sizes below are signoff's (lvs of each block's configuration) and the wiring capacitance is the
+sum of every capacitor in Magic's extraction of the block (``make extracted``, commit b5af6ef,
+2026-12-21). The pex figure of each configuration reads a little more, since it sums the merged
+netlist, where each coupling under 1 fF stands on both of its nets (Extraction, below).
+
+============  ===============  ===========  ====================  ==============
+Block         Size (um)        Area (um2)   Wiring, Magic (fF)    pex (fF)
+============  ===============  ===========  ====================  ==============
+bouts_ota     238.0 x 177.8    42,313       3,545                 3,589
+bouts_driver  65.4 x 33.5      2,192        343                   345
+bouts_mfb     211.5 x 283.2    59,890       2,151                 2,231
+bouts_bias    60.8 x 130.0     7,907        656                   710
+All four                       112,302      6,695
+============  ===============  ===========  ====================  ==============
+
+The blocks are not yet placed and wired at the top level, so BOUTS has no drawn outline of its own.
+The four blocks add up to 0.112 mm2, more than half of it the network's capacitors.
 
 Core
 ~~~~
@@ -921,10 +937,15 @@ Couplings under 1 fF
    sleep_current         0.6339 uA                       0.6342 uA
    startup               1.053 us                        1.053 us
    edge_asymmetry        0.1164 %                        0.1129 %
-   @TONE_MODEL_ROWS@
+   tone, tt, narrow      -0.0562 dB, hd3 -76.04 dBc      -0.0561 dB, hd3 -76.01 dBc
+   sfdr, ss, 85 C        72.565 dBc                      72.609 dBc
+   sfdr, ff, 85 C        74.499 dBc                      74.509 dBc
    ====================  ==============================  ==============================
 
-   Every wake figure lands on the same ADC sample. The asymmetry figure moves within the spread of
+   The tone and sfdr lines are single runs of each netlist at the nominal sample (``signoff sim``,
+   2026-12-21). The stopband of the model's closed loop moved by up to 0.8 dB at 40 MHz, around
+   -78 to -80 dB, which moved no SFDR by more than 0.05 dB. Every wake figure lands on the same ADC
+   sample. The asymmetry figure moves within the spread of
    its 30 samples (sigma 0.037 %), whose time points move with the netlist.
 
 Operating point of the loop bench
@@ -1356,20 +1377,27 @@ Receiver leakage (``make receiver_leakage``)
    within 5 % (or 50 pA). The capacitance is Im(I) / (2 pi f V) and the conductance Re(I) / V. A
    positive current flows into BOUTS.
 
-   The circuit with the core alone drawn, at ff (1.32 V, 85 C) and tt (1.2 V, 27 C), on the
-   extracted core (2026-12-20):
+   On the four extracted blocks (commit 9dc027d, 2026-12-21), at ff (1.32 V, 85 C) and tt (1.2 V,
+   27 C):
 
    ======  ======  =========================  =========================  ============  ===================
    Corner  Range   Common case (nA)           Split case (nA)            Between the   outp at 1 MHz
                    outp / outn / supply uA    outp / outn / supply uA    outputs       C (pF) / G (uS)
    ======  ======  =========================  =========================  ============  ===================
-   ff      narrow  -121.05 / -121.96 / 0.524  -94.58 / -150.07 / 0.525   18.3 Mohm     5.651 / 12.99
-   ff      wide    -121.74 / -121.86 / 0.549  -95.25 / -149.64 / 0.551   18.4 Mohm     5.651 / 12.99
-   tt      narrow  -0.832 / -0.876 / 0.0068   -0.237 / -1.586 / 0.0070   766 Mohm      5.738 / 13.62
-   tt      wide    -0.868 / -0.879 / 0.0070   -0.268 / -1.587 / 0.0072   764 Mohm      5.738 / 13.62
+   ff      narrow  -119.62 / -120.44 / 0.523  -93.05 / -148.72 / 0.524   18.2 Mohm     5.808 / 13.24
+   ff      wide    -120.28 / -120.34 / 0.549  -93.62 / -148.41 / 0.550   18.3 Mohm     5.808 / 13.24
+   tt      narrow  -0.821 / -0.845 / 0.0067   -0.245 / -1.549 / 0.0069   781 Mohm      5.895 / 13.84
+   tt      wide    -0.842 / -0.849 / 0.0069   -0.267 / -1.550 / 0.0071   784 Mohm      5.895 / 13.84
    ======  ======  =========================  =========================  ============  ===================
 
-   outn reads the same capacitance and conductance as outp. Between the outputs the receiver sees
+   Against the run with the core alone drawn (2026-12-20) the currents moved by 4 % at most and each
+   output shows 0.16 pF more at 1 MHz, which the drawn network adds. Between the
+   outputs the receiver sees 4.03 pF with 13.2 uS at 1 MHz and 2.18 pF with 56.2 uS at 10 MHz at ff
+   (4.03 pF, 13.5 uS and 2.18 pF, 59.2 uS at tt). The four runs took 57 CPU-seconds.
+
+   The paragraph below and the figures in it come from the run with the core alone drawn:
+
+   outn reads the same capacitance and conductance as outp. Between the outputs the receiver saw
    3.97 pF with 13.0 uS at 1 MHz and 2.12 pF with 55.8 uS at 10 MHz at ff (3.97 pF, 13.3 uS and
    2.13 pF, 58.8 uS at tt). Nothing crosses straight between the outputs asleep: in a probe of the
    device currents at the operating point of the split case (ff, 85 C, narrow, schematic core), the
@@ -1386,42 +1414,67 @@ Receiver leakage (``make receiver_leakage``)
    each output in the wide range at ff and 308 nA at tt, with 7.99 pF and 8.53 pF at 1 MHz (see
    Capacitor plate ties leaking into the outputs).
 
-Schematic core (``make schematic_figures``)
+Schematics against extractions (``make schematic_figures``)
    The loop, ac, noise, startup, idle and tone benches ran at the corners and points of their rows
-   with the core's hand-written schematic (bouts_opamp and bouts_cmfb) in place of its merged
-   extraction, on the circuit as built (2026-12-20). The driver, the network and the bias are the
-   same schematics as in the sign-off. Each sweep covers both ranges, so signoff's own verdict
-   judges some rows at points they do not hold, and benches/schematic_report.py takes each row's
-   worst figure from the runs that the row covers. The extracted column is the CI run of
-   2026-12-20 (BOUTS, section Results).
+   with every block's hand-written schematic in place of its merged extraction (commit b5af6ef,
+   2026-12-21, four runs at a time). The asym bench ran its 30 mismatch samples at tt and the model
+   bench its 60 runs the same way (``signoff sim signoff/bouts.toml asym --schematic --samples 30``
+   and ``model --schematic --samples 10``). The schematics are the ones that describe the drawing:
+   resistors as their drawn units, the drawn finger counts, and the estimated wire loads between the
+   blocks. Each sweep covers both ranges, so signoff's own verdict judges some rows at points they do
+   not hold, and benches/schematic_report.py takes each row's worst figure from the runs that the row
+   covers. The extracted column is the main configuration's run on the four extractions in the CI run
+   (BOUTS, section Results).
 
-   ===============  ===============  ==================  ==================  ==================  ====================
-   Row              Limit            Schematic           Where               Extracted           Where
-   ===============  ===============  ==================  ==================  ==================  ====================
-   phase_margin     at least 55 deg  81.8 deg            ff, narrow, -40 C   77.9 deg            ff, narrow, -40 C
-   cm_phase_margin  at least 55 deg  59.8 deg            ff, wide, -40 C     58.8 deg            ff, wide, 85 C
-   corner_narrow    0.7 to 1.3 MHz   0.779 to 1.199 MHz  ss, 85 C            0.782 to 1.204 MHz  ss, 85 C
-   corner_wide      2.8 to 5.2 MHz   2.953 to 4.738 MHz  ss, 85 C            2.969 to 4.763 MHz  ss, 85 C
-   noise_wide       at most 150 uV   121.7 uV            ss, 85 C            122.0 uV            ss, 85 C
-   startup          at most 3 us     1.053 us            every run           1.053 us            tt, narrow
-   wake_wide        at most 400 ns   302.9 ns            ss, -40 C           302.8 ns            ss, 85 C
-   wake_narrow      at most 1500 ns  952.9 ns            ss, -40 C           952.9 ns            ss, -40 C
-   sleep_current    at most 2 uA     0.719 uA            ff, wide, 85 C      0.626 uA            ff, wide, 85 C
-   power_wide       at most 3 mW     1.575 mW            tt                  1.571 mW            tt
-   power_narrow     at most 1 mW     0.556 mW            tt                  0.555 mW            tt
-   function_tt      within 0.25 dB   -0.129 dB           tt, wide            -0.130 dB           tt, wide
-   function         at most -60 dBc  -76.3 dBc           ff, narrow          -76.2 dBc           tt, narrow
-   ===============  ===============  ==================  ==================  ==================  ====================
+   ================  ===============  ==================  ===================  ==================  ===================
+   Row               Limit            Schematics          Where                Extractions         Where
+   ================  ===============  ==================  ===================  ==================  ===================
+   phase_margin      at least 55 deg  81.86 deg           ff, narrow, -40 C    77.48 deg           ff, narrow, -40 C
+   cm_phase_margin   at least 55 deg  59.52 deg           ff, wide, -40 C      59.21 deg           ff, wide, 85 C
+   corner_narrow     0.7 to 1.3 MHz   0.7776 to 1.198     ss, 85 C             0.7747 to 1.191     ss, 85 C
+   corner_wide       2.8 to 5.2 MHz   2.951 to 4.736      ss, 85 C             2.937 to 4.700      ss, 85 C
+   edge_asymmetry    within 0.25 %    0.0837 %            tt, 30 samples       0.1129 %            tt, 30 samples
+   noise_wide        at most 150 uV   120.6 uV            ss, 85 C             121.3 uV            ss, 85 C
+   sfdr              at least 66 dBc  71.33 dBc           ss, 85 C, sample 4   70.75 dBc           ss, 85 C, sample 9
+   startup           at most 3 us     1.053 us            every run            1.053 us            tt, narrow
+   wake_wide         at most 400 ns   302.9 ns            ss, -40 C            302.8 ns            ss, -40 C
+   wake_narrow       at most 1500 ns  952.9 ns            ss, -40 C            702.8 ns            ss, -40 C
+   sleep_current     at most 2 uA     0.718 uA            ff, wide, 85 C       0.634 uA            ff, wide, 85 C
+   power_wide        at most 3 mW     1.574 mW            tt                   1.580 mW            tt
+   power_narrow      at most 1 mW     0.555 mW            tt                   0.564 mW            tt
+   function_tt       within 0.25 dB   -0.129 dB           tt, wide             -0.129 dB           tt, wide
+   function          at most -60 dBc  -74.14 dBc          ss, wide             -74.10 dBc          ss, wide
+   ================  ===============  ==================  ===================  ==================  ===================
 
-   Every row holds on the schematic core as well. The two cores differ most in the differential
-   phase margin, which the extraction lowers by 3.9 degrees at the same worst point, and in the
-   sleep current, which reads 15 % higher on the schematic. Every other figure lies within 1 % or one
-   ADC sample of the extracted one. The wake figures come from idle runs that still used KLU, which
-   the idle bench has dropped since (Benches, Tone bench operating point at ss), and the idle run at
-   ss, -40 C, wide, reads the same wake on both solvers.
+   What moved:
 
-   The target took 15 minutes of wall time with four runs at a time and 48 minutes of run-folder
-   time: tone 19.9, idle 20.8, startup 6.1 and the loop, ac and noise runs 1.5.
+   - The differential loop loses 4.4 degrees at its worst point, most of it to the core's own
+     wiring, as with the core alone drawn (3.9 degrees). The common-mode loop moves by 0.3 degree.
+   - Both corners fall by 0.4 to 0.5 % at ss, 85 C, where the extraction adds the network's wiring
+     and its switches' junctions (the schematic leaves junction areas at zero). The narrow range
+     keeps 0.075 MHz of margin.
+   - The driver's asymmetry grows from 0.084 to 0.113 % (0.109 % in the driver's own
+     configuration). The mean stays near zero (-0.003 %) and sigma grows from 0.028 to 0.037 %. The
+     extraction lists the devices in another order, so each sample draws its mismatch onto other
+     devices. A sigma from 30 samples has a standard error of 13 %, so the rise (1.8 standard errors
+     of the difference) may be chance, and it was not pinned down further.
+   - The SFDR's worst figure falls by 0.6 dB, at ss, 85 C in both, where the op-amp's hd3 sets it.
+     The worst sample differs for the same reason as above. Over all 60 runs the extractions read 70.75
+     to 78.89 dBc against 71.33 to 78.79 dBc, and the stretch row is missed in 10 runs against 30,
+     since the drawn network's stopband lies deeper (stopband_loss -4.27 to -2.62 dB against -3.60 to
+     -1.11 dB).
+   - The narrow wake falls from 952.9 to 702.8 ns in the receiver case that leaves the differential
+     extreme. Its slow tail crosses the 5 mV band five ADC samples earlier, and the common-mode
+     settling of the same case (302.8 ns) and the other cases do not move.
+   - The sleep current reads 12 % lower on the extractions. Its cause was not traced.
+   - The power rises by 5.5 uW (wide) and 9 uW (narrow), of the order of the driver's 343 fF of
+     extracted wiring charged at the bit edges.
+   - Noise, start-up, the wide wake and the tone's amplitude and harmonics move by less than 1 % or
+     not at all.
+
+   The target took 24 minutes of wall time with four runs at a time, while the crossed-corner run
+   shared the machine, and 81 minutes of run-folder time: tone 38.0, idle 31.6, startup 9.0 and the
+   loop, ac and noise runs 2.0. The asym and model sweeps took 3.4 and 5.7 minutes of wall time.
 
 CPU time
 --------

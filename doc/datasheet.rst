@@ -357,34 +357,39 @@ Figures
 -------
 
 ``make plots`` reruns the benches behind these figures and redraws them with
-benches/datasheet_plots.py. The curves come from the extracted core with the driver, network and
-bias as schematics, and the SFDR from the model built on them.
+benches/datasheet_plots.py. The curves come from the four extracted blocks and the SFDR from the
+model built on them, all run on commit 9dc027d (2026-12-21).
 
 .. figure:: ac_response.png
 
    Differential gain in both ranges at tt, ss and ff, each at -40 and 85 C, with the -3 dB line and
-   the corner limits shaded (ac bench, runs of 2026-12-20).
+   the corner limits shaded (ac bench).
 
 .. figure:: tone_tt_narrow.png
 
    Spectrum of the short pattern in the narrow range at tt over one pattern period, without a
-   window: the ADC's 256 held samples above, the continuous output below (tone bench at tt, run of
-   2026-12-20). The sampled floor is the short pattern's own shaped noise, folded from above 10 MHz.
-   Its largest spur lies 66.3 dBc below the tone (same samples), so this pattern is too short to
-   show the SFDR of the specification.
+   window: the ADC's 256 held samples above, the continuous output below (tone bench at tt). The
+   sampled floor is the short pattern's own shaped noise, folded from above 10 MHz. Its largest spur
+   lies 69.6 dBc below the tone (same samples), so this pattern is too short to show the SFDR of the
+   specification.
 
 .. figure:: sfdr_model.png
 
    Worst-phase SFDR of the 2^16-bit pattern at the ADC in the narrow range, one point for each of
    ten mismatch samples at each corner and temperature end, with the 66 dBc limit and the 74 dBc
-   stretch line (model bench in the CI run of 2026-12-20 on commit 307ef36).
+   stretch line (model bench).
 
 .. figure:: wake_tt_wide.png
 
    ADC samples after pd falls in the wide range at tt, -40 and 85 C, for the three levels that the
    receiver leaves on the outputs in sleep. Each trace is drawn from its settled value, the mean of
    the last ten samples before the next power-down, and the grey band is the 5 mV within which the
-   wake figure counts it as settled (idle bench at tt, runs of 2026-12-20).
+   wake figure counts it as settled (idle bench at tt).
+
+.. figure:: bouts_layout.png
+
+   The four drawn blocks side by side, from the left: the core (bouts_ota), the driver, the network
+   (bouts_mfb) and the bias, 0.112 mm2 in all (``make layout-plot``).
 
 .. figure:: bouts_ota_layout.png
 

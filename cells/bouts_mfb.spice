@@ -51,9 +51,9 @@ XMp2 clamp delayb nor1 vdd sg13_lv_pmos w=4u l=0.13u
 XMcn clampb clamp vss vss sg13_lv_nmos w=1u l=0.13u
 XMcp clampb clamp vdd vdd sg13_lv_pmos w=2u l=0.13u
 * Transmission gates, since the receiver may leave the network near either rail
-XMkn xp clamp xn vss sg13_lv_nmos w=40u l=1u ng=4            ; long channel for the low threshold at mid-rail
-XMkp xp clampb xn vdd sg13_lv_pmos w=40u l=0.5u ng=4         ; conducts when the X nodes sit high
-XMk2pn outn clamp inp vss sg13_lv_nmos w=20u l=1u ng=2       ; C2 of 2.8p or 5.6p in a few ns
+XMkn xp clamp xn vss sg13_lv_nmos w=40u l=1u ng=4        ; long channel for the low threshold at mid-rail
+XMkp xp clampb xn vdd sg13_lv_pmos w=40u l=0.5u ng=4     ; conducts when the X nodes sit high
+XMk2pn outn clamp inp vss sg13_lv_nmos w=20u l=1u ng=2   ; C2 of 2.8p or 5.6p in a few ns
 XMk2pp outn clampb inp vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XMk2nn outp clamp inn vss sg13_lv_nmos w=20u l=1u ng=2
 XMk2np outp clampb inn vdd sg13_lv_pmos w=20u l=0.5u ng=2
@@ -66,7 +66,7 @@ XR1pa1 dp r1pd vss rppd w=2u l=38.4u b=0                 ; R1pa, 10k
 XR1pa2 r1pd r1p vss rppd w=2u l=38.4u b=0
 XR1pb1 r1p r1px vss rppd w=2u l=38.4u b=0                ; R1pb, 10k, bypassed in wide
 XR1pb2 r1px xp vss rppd w=2u l=38.4u b=0
-XS1p r1p wide xp vss sg13_lv_nmos w=30u l=1u ng=2             ; Ron < 1k at ss, 1.08 V, -40 C
+XS1p r1p wide xp vss sg13_lv_nmos w=30u l=1u ng=2        ; Ron < 1k at ss, 1.08 V, -40 C
 XR2pa1 outn r2po vss rppd w=2u l=38.4u b=0
 XR2pa2 r2po r2p vss rppd w=2u l=38.4u b=0
 XR2pb1 r2p r2px vss rppd w=2u l=38.4u b=0
@@ -74,10 +74,10 @@ XR2pb2 r2px xp vss rppd w=2u l=38.4u b=0
 XS2p r2p wide xp vss sg13_lv_nmos w=30u l=1u ng=2
 XR3pa xp r3p vss rppd w=2u l=38.4u b=0                   ; 5k, one unit
 XR3pb r3p inp vss rppd w=2u l=38.4u b=0
-XS3p r3p wide inp vss sg13_lv_nmos w=60u l=1u ng=4            ; Ron < 500 at ss, 1.08 V, -40 C
+XS3p r3p wide inp vss sg13_lv_nmos w=60u l=1u ng=4       ; Ron < 500 at ss, 1.08 V, -40 C
 XC2pa inp outn cap_cmim w=43.3u l=43.3u                  ; 2.81p, bottom plate on the output
 XC2pb c2p outn cap_cmim w=43.3u l=43.3u
-XT2p inp narrow c2p vss sg13_lv_nmos w=40u l=1u ng=4          ; on the virtual-ground side, so its Ron barely moves
+XT2p inp narrow c2p vss sg13_lv_nmos w=40u l=1u ng=4     ; on the virtual-ground side, so its Ron barely moves
 
 * N HALF
 XR1na1 dn r1nd vss rppd w=2u l=38.4u b=0
@@ -105,7 +105,7 @@ XC1a1 xp xn cap_cmim w=39.03u l=39.03u                   ; 2 x 2.29p = 4.58p flo
 XC1a2 xn xp cap_cmim w=39.03u l=39.03u
 XC1b1 c1p c1n cap_cmim w=47.15u l=47.15u                 ; 2 x 3.33p = 6.67p floating, added in narrow
 XC1b2 c1n c1p cap_cmim w=47.15u l=47.15u
-XT1p xp narrow c1p vss sg13_lv_nmos w=100u l=1u ng=10          ; two in series with C1b, 100u keeps the zero far
+XT1p xp narrow c1p vss sg13_lv_nmos w=100u l=1u ng=10    ; two in series with C1b, 100u keeps the zero far
 XT1n xn narrow c1n vss sg13_lv_nmos w=100u l=1u ng=10
 
 * INPUT POLE

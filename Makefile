@@ -12,6 +12,11 @@ PYTHON = $(VENV)/bin/python
 # The benches' post scripts run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# One thread a process, as for ngspice. OpenBLAS's own threads doubled the CPU time of the pattern
+# build and took more from every post script and model run, for no gain in wall time.
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 .PHONY: all venv patterns check test signoff tone-tt layout extracted layout-plot plots plot-ac plot-tone plot-wake plot-sfdr headroom \
 	crossed mismatch cm_step_check wake_phase_sweep receiver_leakage schematic_figures matched_caps clean
 
@@ -175,11 +180,11 @@ check: test signoff
 test: patterns
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when an earlier one fails. Four runs at a time at most: with eight
-# ngspice runs on eight cores each run took 1.7 times the CPU time that it takes alone, and with
-# four 1.1 times (design notes, CPU time).
+# Every configuration runs even when an earlier one fails. Two runs at a time, as on a two-core CI
+# machine: on eight cores each ngspice run took 1.7 times the CPU time that it takes alone with
+# eight at a time, 1.2 times with four and the same with two (design notes, CPU time).
 CONFIGS = $(CONFIG) $(BLOCKS:%=signoff/%.toml)
-SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+SIGNOFF_JOBS ?= 2
 
 signoff: patterns layout extracted
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status

@@ -653,9 +653,10 @@ Matched nets of the core
      to 9.5 degrees at tt, narrow, loop bench).
 
 Phase margin after extraction
-   The loop bench on the drawn core as built, in degrees, from the CI run of 2026-12-20 in a clean
-   clone: Magic's extraction in the core configuration, and the merged extraction in the main
-   configuration. The common-mode loop of the wide range at ff is the closest to its limit. The core
+   The loop bench on the drawn core with the other blocks as schematics, in degrees, from the CI run
+   of 2026-12-20 on commit 307ef36 in a clean clone: Magic's extraction in the core configuration,
+   and the merged extraction in the main configuration. The figures on four extractions are in the
+   README and under Schematics against extractions. The common-mode loop of the wide range at ff is the closest to its limit. The core
    configuration prints its common-mode margin without a row. Before the sense switches and the
    mirrored wiring the same runs read 78.0 and 59.0 degrees at worst on the merged extraction.
 

@@ -21,10 +21,14 @@ Vcmn sensn outn dc 0 ac 0
 Icmp 0 outp dc 0 ac 0
 Icmn 0 outn dc 0 ac 0
 
-* 1 Tohm from every node to ground. Without it the operating point at ss, -40 C in the narrow range
-* met a singular matrix at a resistor link of the extracted core and ended in ngspice's transient
-* fallback, which found the same solution (phase margins within 0.001 degree).
+* OPERATING POINT AIDS
+* On the drawn blocks the operating point at ss, -40 C met a singular matrix at a link between two
+* resistor units, failed gmin and source stepping and fell back to a transient, in one
+* configuration or the other. 1 Tohm from every node to ground and a start at vcm on the loop's
+* nets find it by gmin stepping at every point, and the phase margins read as from the fallback.
 .options rshunt=1e12
+.nodeset v(outp)=0.6 v(outn)=0.6 v(corep)=0.6 v(coren)=0.6 v(sensp)=0.6 v(sensn)=0.6
++ v(inp)=0.6 v(inn)=0.6 v(vcm)=0.6
 
 .control
 set units=degrees

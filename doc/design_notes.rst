@@ -957,8 +957,8 @@ Operating point of the loop bench
    from every node to ground (``rshunt``) cleared it there, but the CI run on commit 07860b4 met the
    same fallback in the core's configuration at ss, -40 C in the wide range, where the singular
    matrix lay at the link between the two units of the bias block's reference resistor. The bench
-   now also starts Newton's iterations at 0.6 V on the loop's nets (``.nodeset`` on the outputs,
-   sense ports, network outputs and vcm). With both, every loop run of both configurations finds its
+   now also starts Newton's iterations at 0.6 V on the loop's nets (``.nodeset`` on the core's
+   outputs and inputs, the sense ports and vcm). With both, every loop run of both configurations finds its
    operating point by gmin stepping without a singular matrix, and the phase margins read as from
    the fallback (92.648 and 65.702 degrees at ss, -40 C, wide, in the core's configuration). Each
    shunt carries under 1 pA. The noise bench keeps no such shunt, since each would add its own

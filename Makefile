@@ -182,7 +182,7 @@ test: patterns
 
 # Every configuration runs even when an earlier one fails. Two runs at a time, as on a two-core CI
 # machine: on eight cores each ngspice run took 1.7 times the CPU time that it takes alone with
-# eight at a time, 1.2 times with four and the same with two (design notes, CPU time).
+# eight at a time, 1.1 to 1.3 times with four and the same with two (design notes, CPU time).
 CONFIGS = $(CONFIG) $(BLOCKS:%=signoff/%.toml)
 SIGNOFF_JOBS ?= 2
 

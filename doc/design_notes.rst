@@ -906,9 +906,9 @@ Merged netlists of the four blocks
 
 Couplings under 1 fF
    The first sign-off on four merged extractions ran the transients two to four times as long as on
-   the core alone: an idle run in the narrow range took 634 to 698 s against 148 to 280 s, an asym
-   run 63 to 73 s against 24 to 33 s (run folders of a ``make check`` on commit c263861, eight runs
-   at a time). One asym run at tt, nominal, on each mix of drawn and schematic blocks put it on the
+   the core alone: an idle run in the narrow range took 573 to 698 s and the first two asym runs 63
+   and 69 s (run folders of a ``make check`` on commit c263861, eight runs at a time), against 62 to
+   280 s for any idle run and 24 to 33 s for an asym run in the CI run of 307ef36. One asym run at tt, nominal, on each mix of drawn and schematic blocks put it on the
    network: 44 s with the core alone drawn, 43 s with the driver added, 52 s with the bias and 92 s
    with the network or with all four (``signoff sim``, 2026-12-21, with other runs on the machine).
    The deck of the run with the core and the network, run again by ngspice alone, took 81 s as it
@@ -1485,6 +1485,43 @@ Schematics against extractions (``make schematic_figures``)
 
 CPU time
 --------
+
+With four drawn blocks
+   The CI run @CI_RUN_LONG@ in a clean clone (``.ci/run`` under ``/usr/bin/time``, eight cores,
+   HOME empty, two simulations at a time) took @WALL@ s of wall time and @CPU@ CPU-minutes (@USER@
+   user, @SYS@ system) for everything that CI does: the four layouts and extractions, the tests,
+   and all five configurations whole with their planted faults. @BUDGET_SENTENCE@ Its run folders
+   split the time as below. With two runs at a time each run's wall time is its CPU time.
+
+@CPU_TABLE@
+
+   DRC, LVS and extraction of the four blocks and the four layout and LVS faults took @DRC@ minutes,
+   the pattern build, the tests and the layouts @BUILD@.
+
+   We met the budget this way:
+
+   - Couplings under 1 fF go to ground in the merged netlists. On the full netlists the transients
+     ran two to four times as long (Layout, Extraction).
+   - The driver's gate-finger fault is caught by model_edge_area, one model run at tt, where it
+     reran the 60 runs of the sfdr row before (20.4 CPU-minutes in the CI run of 307ef36). The
+     fault reads -0.4 % of a bit there, against a limit of 0.25 %.
+   - The core's configuration simulates the merged netlist, as the other three do. Its loop runs
+     took 18 to 132 s on Magic's netlist and take 5 to 28 s.
+   - CI runs two simulations at a time. On this machine, a virtual one with eight cores that other
+     machines share, a tone run at tt in the narrow range (four extractions, 2026-12-21) took
+     280 CPU-seconds alone at one time of the night and 329 s two hours later, 323 to 329 s with two
+     at a time, 390 to 428 s with four and 483 s with eight. The whole of ``make check`` took
+     199.2 CPU-minutes with eight at a time (1,970 s, commit 1c584a8) and the first CI run with four
+     drawn blocks 208.3 with four at a time (3,446 s, commit 07860b4, on the slower machine). Two at a
+     time is also what a two-core CI machine runs.
+   - Python runs one BLAS thread, which took the pattern build from 55 to 26 CPU-seconds.
+
+   The tone and agreement benches still run the same transient at the same six points, about @DUP@
+   CPU-minutes in the run above. The locked rows name both benches, function and power on the tone
+   bench and model_agreement on the agreement bench, at the same corners and ranges, and benches
+   share no results, so neither run can go without a change of the limits. The machine's own speed
+   moved the same runs by 17 % within the night, so the figure above can move by as much on another
+   day.
 
 With the drawn stopband
    The CI run of 2026-12-20 on commit 307ef36 in a clean clone (``.ci/run`` under

@@ -955,12 +955,14 @@ Operating point of the loop bench
    point through ngspice's transient fallback (``make check`` on commit 1c584a8). The circuit is the
    same as before the reduction, which changed only capacitors and so the order of the matrix. 1 Tohm
    from every node to ground (``rshunt``) cleared it there, but the CI run on commit 07860b4 met the
-   same fallback in the core's configuration at ss, -40 C in the wide range, where the singular
-   matrix lay at the link between the two units of the bias block's reference resistor. The bench
-   now also starts Newton's iterations at 0.6 V on the loop's nets (``.nodeset`` on the core's
-   outputs and inputs, the sense ports and vcm). With both, every loop run of both configurations finds its
-   operating point by gmin stepping without a singular matrix, and the phase margins read as from
-   the fallback (92.648 and 65.702 degrees at ss, -40 C, wide, in the core's configuration). Each
+   same fallback in the core's configuration at ss, -40 C in the wide range, after the first Newton
+   steps had driven the network's resistors far beyond their model's voltage range. The bench now
+   also starts Newton's iterations at 0.6 V on the loop's nets (``.nodeset`` on the core's outputs
+   and inputs, the sense ports and vcm). With the start values alone a singular matrix remained at
+   the link between the two units of the bias block's reference resistor, which gmin stepping got
+   past. With both, every loop run of the main and the core's configuration finds its operating
+   point by gmin stepping without a singular matrix, and the phase margins read as from the
+   fallback (92.648 and 65.702 degrees at ss, -40 C, wide, in the core's configuration). Each
    shunt carries under 1 pA. The noise bench keeps no such shunt, since each would add its own
    noise.
 

@@ -80,14 +80,6 @@ set drop_clear 0.45  ;# least centre distance of two Metal4 drops of different n
 # HELPERS
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-proc device {name} {
-    global devices
-    foreach {dname model w l units nets} $devices {
-        if {$dname eq $name} {return [list $model $w $l $units $nets]}
-    }
-    error "no device $name in the table"
-}
-
 proc terminal_net {model nets role} {
     switch $model {
         nmos {return [dict get [list d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b vss] $role]}

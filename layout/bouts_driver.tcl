@@ -50,12 +50,10 @@ set drop_width 0.2
 # HELPERS
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-proc device {name} {
-    global devices
-    foreach {dname model w l fingers nets} $devices {
-        if {$dname eq $name} {return [list $model [expr {double($w) / $fingers}] $l $fingers $nets]}
-    }
-    error "no device $name in the table"
+# Each finger's width, which the generator takes
+proc finger_device {name} {
+    lassign [device $name] model w l fingers nets
+    return [list $model [expr {double($w) / $fingers}] $l $fingers $nets]
 }
 
 proc partner {name} {
@@ -84,7 +82,7 @@ proc terminal_net {model nets role} {
 # Pins of a cell placed with its origin at x0 (side 1) or mirrored about x = 0 with its origin at
 # -x0 (side -1), at y = 0
 proc placed_pins {name x0 side} {
-    lassign [device $name] model w l fingers nets
+    lassign [finger_device $name] model w l fingers nets
     lassign [make_cell $model $w $l $fingers] cell outline cell_pins
     set oy [lindex $outline 1]
     set cx [expr {$side * $x0}]
@@ -104,7 +102,7 @@ proc placed_pins {name x0 side} {
 }
 
 proc outline_of {name} {
-    lassign [device $name] model w l fingers
+    lassign [finger_device $name] model w l fingers
     return [lindex [make_cell $model $w $l $fingers] 1]
 }
 

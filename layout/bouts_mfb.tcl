@@ -144,14 +144,6 @@ set head_offset 0.5   ;# via stacks on a resistor head, off its centre so both h
 # HELPERS
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-proc device {name} {
-    global devices
-    foreach {dname model w l fingers nets} $devices {
-        if {$dname eq $name} {return [list $model $w $l $fingers $nets]}
-    }
-    error "no device $name in the table"
-}
-
 proc partner_net {net} {
     global partners
     set position [lsearch -exact $partners $net]

@@ -111,14 +111,6 @@ set drop_width 0.2
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # PLACEMENT
-proc device {name} {
-    global devices
-    foreach {dname model w l fingers nets} $devices {
-        if {$dname eq $name} {return [list $model $w $l $fingers $nets]}
-    }
-    error "no device $name in the table"
-}
-
 proc partner {name} {
     global partners
     foreach {a b} $partners {

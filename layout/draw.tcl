@@ -78,6 +78,16 @@ proc columns {rects} {
     return $result
 }
 
+# DEVICE TABLE
+# A device's model, size, fingers and nets from the script's table
+proc device {name} {
+    global devices
+    foreach {dname model w l fingers nets} $devices {
+        if {$dname eq $name} {return [list $model $w $l $fingers $nets]}
+    }
+    error "no device $name in the table"
+}
+
 # CELL GENERATION
 # A generated cell is saved in the work folder and read back as rectangles by layer
 proc generated_shapes {name} {

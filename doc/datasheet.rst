@@ -89,10 +89,12 @@ of the switched-out capacitors are tied to vss while BOUTS is awake. The op-amp 
 four times higher in the wide range.
 
 Above its crossover the op-amp keeps a gain near one, so a capacitor between the middles of the
-two R1 adds a pole near 15 MHz in the narrow range. With it the stopband from 20 to 80 MHz, where
-the noise that folds into the ADC's band comes from, lies 2 to 8 dB below that of the ideal
-Butterworth of the same corner. No switch sits in series with it. In the wide range the range
-switch puts it on the X node as part of C1.
+two R1 adds a pole near 15 MHz in the narrow range. No switch sits in series with it. In the wide
+range the range switch puts it on the X node as part of C1. With the pole, the noise that folds
+into the ADC's band from 20 to 80 MHz costs less SFDR than it would through the ideal Butterworth of
+the same corner (SFDR lost to the stopband, under Characteristics). On the drawn network the
+stopband does not lie below the ideal one at every frequency. It dips far below it near 40 MHz and
+rises above it near 80 MHz at the typical and slow corners.
 
 The output common mode is set by a resistive-sense CMFB against vcm, which the bias block makes as a
 mirrored current into an rppd resistor. vcm therefore follows the resistor corner by about 10 %.
@@ -224,8 +226,8 @@ Characteristics
 ---------------
 
 Every figure below is the worst over the corners tt, ss and ff (1.2 V, 27 C; 1.08 V, -40 C with wcs
-passives; 1.32 V, 85 C with bcs passives) and over -40 and 85 C where the row asks for both. The
-columns come from three sources:
+passives; 1.32 V, 85 C with bcs passives) and over -40 and 85 C where the row asks for both, unless
+its row names a corner. The columns come from three sources:
 
 * Schematic: every block's hand-written schematic, with estimated wire loads between the blocks
   (``make schematic_figures`` and the asym and model benches with ``--schematic``, commit b5af6ef,
@@ -306,7 +308,7 @@ columns come from three sources:
      - -71.4 dBc (short pattern, ``make headroom``, core alone drawn)
      -
      - -73.7 to -71.9 dBc (long pattern)
-   * - Driver pulse-area asymmetry, abs(mean) + 3 sigma of 30 samples
+   * - Driver pulse-area asymmetry, abs(mean) + 3 sigma of 30 samples, tt
      - at most 0.25 %
      - 0.084 %
      - 0.113 %
@@ -337,15 +339,20 @@ columns come from three sources:
      - 1.053 us
      -
 
-The wake figures are the worst of three receiver levels left on the outputs during sleep. The
-model gives no corner, margin or wake, since it is built for the long pattern's linearity. Its SFDR
-is set at ss, 85 C by the op-amp's hd3, and at ff by the pattern and the filter. In the wide range
-the model reads hd3 several dB below the transistors (ss, wide: -80.2 against -74.1 dBc), which no
-row holds, since the SFDR rows are narrow-range rows. The stretch row is met in 50 of the 60 model
-runs and missed at ss, 85 C. The negative stopband loss means that the circuit's stopband, with its
-input pole, gives more SFDR than the ideal Butterworth of the same corner. The locked tone rows run
-each corner at its own temperature, so ss, 85 C is given from the model and from a recorded run
-made with the core alone drawn.
+The wake figures hold for the idle bench's three receiver cases (outp near vdd with outn near vss,
+both near vdd, both near vss), each after 1 us of sleep, and each figure is the worst of the three.
+Other receiver levels, or a longer sleep, take several hundred nanoseconds longer in the narrow
+range, and the benches do not run them.
+
+The asymmetry row's 30 samples run at tt alone. The asymmetry is larger at the slow corner, where
+the drawn driver's own asymmetry is largest, and no row holds it there.
+
+The model gives no corner, margin or wake, since it is built for the long pattern's linearity. Its
+SFDR is set at ss, 85 C by the op-amp's hd3, and at ff by the pattern and the filter. In the wide
+range the model reads hd3 several dB below the transistors (ss, wide: -80.2 against -74.1 dBc),
+which no row holds, since the SFDR rows are narrow-range rows. The stretch row is met in 50 of the
+60 model runs and missed at ss, 85 C. The locked tone rows run each corner at its own temperature,
+so ss, 85 C is given from the model and from a recorded run made with the core alone drawn.
 
 Typical values
    At tt, 1.2 V, 27 C on the four extractions: -3 dB corner 0.938 to 0.967 MHz (narrow) and 3.60 to

@@ -1470,8 +1470,8 @@ Schematics against extractions (``make schematic_figures``)
    - The SFDR's worst figure falls by 0.6 dB, at ss, 85 C in both, where the op-amp's hd3 sets it.
      The worst sample differs for the same reason as above. Over all 60 runs the extractions read 70.75
      to 78.89 dBc against 71.33 to 78.79 dBc, and the stretch row is missed in 10 runs against 30,
-     since the drawn network's stopband lies deeper (stopband_loss -4.27 to -2.62 dB against -3.60 to
-     -1.11 dB).
+     since the drawn network's stopband costs less SFDR (stopband_loss -4.27 to -2.62 dB against -3.60
+     to -1.11 dB).
    - The narrow wake falls from 952.9 to 702.8 ns in the receiver case that leaves the differential
      extreme. Its slow tail crosses the 5 mV band five ADC samples earlier, and the common-mode
      settling of the same case (302.8 ns) and the other cases do not move.

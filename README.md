@@ -65,8 +65,8 @@ schematics: phase_margin for the core (signoff/bouts_ota.toml), edge_asymmetry f
 the bias (signoff/bouts_bias.toml). The rows marked drawn core, driver, network or bias are those.
 Rows marked own are the project's, in signoff/bouts.toml: they hold the model's closed loop to the
 transistors' AC runs, the SFDR that the circuit's stopband costs against the ideal Butterworth of
-the same corner (negative where the stopband is lower), the model's driver term at the nominal
-sample, and the model's hd3 and ADC-view SFDR to the transistors' on the short pattern. The SFDR
+the same corner (negative where it costs less than the ideal one), the model's driver term at the
+nominal sample, and the model's hd3 and ADC-view SFDR to the transistors' on the short pattern. The SFDR
 rows are judged on the model (bouts/model.py), whose closed loop is fitted to the AC runs of the same
 netlists at each corner and mismatch sample, and whose other terms come from block runs of the same
 netlists. signoff words the main configuration's rows as met on the configured netlists, which are
